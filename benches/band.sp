@@ -1,0 +1,18 @@
+Intcia gain at the band edges
+.param fchop=4k ten=50u
+.param amp1=1m freq1=10 amp2=1m freq2=150
+.include $ROOT/cells/intcia.sp
+.include $ROOT/benches/environment.inc
+
+* normal mode
+vtm1 tm1_src 0 0
+vtm0 tm0_src 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vref) v(inp_src) v(inn_src)
+tran 1u 105m 0 2u
+wrdata wave.dat v(out) v(vref) v(inp_src) v(inn_src)
+.endc
+.end

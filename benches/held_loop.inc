@@ -1,0 +1,22 @@
+* Intcia loop with the choppers held
+
+* The servo (eservo, lservo) is a bench fixture and never part of the IP. Cfb blocks
+* DC, so it sets the operating point through 1e20 H, which puts its double
+* integrator with Cfb at 1.6 mHz, far below the band.
+.subckt held_loop INP INN OTAOUT OUT VREF IREF VDD VSS
+
+* hold every chopper straight, enabled and released
+xbias IREF VDD VBP VBN VCP VCN VB2 IREP VCI VDD VSS ia_bias
+xclock VSS VDD VDD VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
++ SHORT SETTLE PARK STEP STEPB VDD VSS ia_clock
+
+* signal path, loop broken between OTAOUT and OUT by the bench
+xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
+xfeedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS ia_feedback
+xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS ia_ota
+
+* bench servo fixture
+eservo servo VSS OUT VREF 1000
+lservo servo VGN 1e20
+
+.ends held_loop

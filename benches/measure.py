@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+"""Waveform measurements for the Intcia testbenches."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy
+
+CHOP_HZ = 4000.0
+GAIN_NOMINAL = 100.0
+# Ctest over Cin as drawn: 4 units in series with 2 parallel units against 100 units
+STEP_RATIO = 1.0 / 600.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform files
+
+def load(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(header)}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
+    if len(header) < 2 or header[0].lower() != "time":
+        raise MeasureError(f"{path}: the first column is not time")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {word.lower(): data[:, index] for index, word in enumerate(header)}
+    waves = {"time": time}
+    for name in names:
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+        waves[name] = columns[name.lower()]
+    return waves
+
+
+def window(time, value, start, stop):
+    """The samples between start and stop, with both ends interpolated in."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    ends = numpy.interp([start, stop], time, value)
+    return (numpy.concatenate(([start], time[inside], [stop])),
+            numpy.concatenate(([ends[0]], value[inside], [ends[1]])))
+
+
+# Whole-period measures
+
+def tone(time, value, frequency, start, periods):
+    """Complex peak amplitude at one frequency over whole periods (cosine reference)."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("a tone is taken over a whole number of periods")
+    span = periods / frequency
+    t, v = window(time, value, start, start + span)
+    phase = numpy.exp(-2j * math.pi * frequency * t)
+    return 2.0 / span * numpy.trapezoid(v * phase, t)
+
+
+def mean(time, value, start, stop):
+    t, v = window(time, value, start, stop)
+    return numpy.trapezoid(v, t) / (stop - start)
+
+
+def period_means(time, value, period, start, count):
+    return numpy.array([mean(time, value, start + k * period, start + (k + 1) * period) for k in range(count)])
+
+
+def closed_loop_gain(time, output, source, frequency, start, periods):
+    """Gain in dB from source to output, refused unless the output is in phase."""
+    response = tone(time, output, frequency, start, periods)
+    stimulus = tone(time, source, frequency, start, periods)
+    if abs(stimulus) == 0:
+        raise MeasureError(f"no stimulus at {frequency:g} Hz")
+    ratio = response / stimulus
+    phase = math.degrees(math.atan2(ratio.imag, ratio.real))
+    if abs(phase) > 45:
+        raise MeasureError(f"output is {phase:.1f} deg from the input at {frequency:g} Hz (swapped chopper or inverted loop)")
+    return 20 * math.log10(abs(ratio)), phase
+
+
+def settle_time(times, values, final, tolerance):
+    """First time after which every value stays within tolerance of final."""
+    if len(times) != len(values) or len(times) == 0:
+        raise MeasureError("settle_time needs equal, non-empty series")
+    outside = numpy.nonzero(numpy.abs(numpy.asarray(values) - final) > tolerance)[0]
+    if len(outside) == 0:
+        return times[0]
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError("the record ends before the value settles")
+    return times[last + 1]
+
+
+def worst(values):
+    """Largest magnitude, with its index."""
+    if len(values) == 0:
+        raise MeasureError("nothing to pick a worst from")
+    index = int(numpy.argmax(numpy.abs(values)))
+    return values[index], index
+
+
+# Bench figures
+
+def bench_gain(waves, args):
+    start = args.start
+    periods = round(args.periods)
+    source = waves["v(inp_src)"] - waves["v(inn_src)"]
+    output = waves["v(out)"] - waves["v(vref)"]
+    for frequency in args.freq:
+        gain, phase = closed_loop_gain(waves["time"], output, source, frequency, start, periods * frequency / args.freq[0])
+        label = f"gain_{frequency:g}hz" if len(args.freq) > 1 else "gain"
+        print(f"{label}_db = {gain:.4f}")
+        print(f"{label}_phase_deg = {phase:.3f}")
+
+
+def bench_offset(waves, args):
+    output = waves["v(out)"] - waves["v(vref)"]
+    count = round(args.periods)
+    means = period_means(waves["time"], output, 1 / CHOP_HZ, args.start, count)
+    offset = numpy.mean(means) / GAIN_NOMINAL
+    print(f"output_mean_mv = {numpy.mean(means) * 1e3:.4f}")
+    print(f"offset_uv = {abs(offset) * 1e6:.3f}")
+
+
+def bench_supply(waves, args):
+    count = round(args.periods)
+    current = period_means(waves["time"], waves["i(vdd)"], 1 / CHOP_HZ, args.start, count)
+    print(f"idd_ua = {abs(numpy.mean(current)) * 1e6:.4f}")
+
+
+def bench_startup(waves, args):
+    time = waves["time"]
+    output = waves["v(out)"] - waves["v(vref)"]
+    source = waves["v(inp_src)"] - waves["v(inn_src)"]
+    period = 1 / CHOP_HZ
+    count = int(math.floor((time[-1] - args.start) / period + 1e-9))
+    means = period_means(time, output, period, args.start, count)
+    inputs = period_means(time, source, period, args.start, count)
+
+    # fit the last 20 ms as offset plus gain times input
+    tail = int(round(0.02 / period))
+    if count < 2 * tail:
+        raise MeasureError("the record is too short for a steady-state fit")
+    basis = numpy.column_stack([numpy.ones(tail), inputs[-tail:]])
+    (level, gain), *_ = numpy.linalg.lstsq(basis, means[-tail:], rcond=None)
+    residual = means - gain * inputs
+    starts = args.start + period * numpy.arange(count)
+    settled = settle_time(starts + period, residual, level, 0.010)
+    print(f"settle_ms = {(settled - args.enable) * 1e3:.3f}")
+    print(f"steady_gain = {gain:.3f}")
+
+    # ripple of each chopping period once the input is taken out
+    ripples = []
+    for k in range(count):
+        t, v = window(time, output - gain * source, starts[k], starts[k] + period)
+        ripples.append(v.max() - v.min())
+    ripples = numpy.array(ripples)
+    peak, index = worst(ripples)
+    print(f"ripple_first_mv = {ripples[0] * 1e3:.2f}")
+    print(f"ripple_last_mv = {ripples[-1] * 1e3:.2f}")
+    print(f"ripple_max_mv = {peak * 1e3:.2f}")
+    print(f"ripple_max_at_ms = {(starts[index] - args.enable) * 1e3:.2f}")
+
+
+def bench_teststep(waves, args):
+    time = waves["time"]
+    output = waves["v(out)"] - waves["v(vref)"]
+    source = waves["v(inp_src)"] - waves["v(inn_src)"]
+    gain_db, _ = closed_loop_gain(time, output, source, 100.0, args.start, 2)
+    normal = 10 ** (gain_db / 20)
+
+    # find the first rising edge of STEP
+    step = waves["v(xdut.step)"]
+    rising = numpy.nonzero((step[:-1] < args.vdd / 2) & (step[1:] >= args.vdd / 2))[0]
+    if len(rising) == 0:
+        raise MeasureError("STEP never rises")
+    start = time[rising[0] + 1]
+    print(f"step_start_ms = {start * 1e3:.3f}")
+
+    # take plateaus over the second half of each half period
+    half = 32 / CHOP_HZ
+    plateau = 16 / CHOP_HZ
+    high = mean(time, output, start + half - plateau, start + half)
+    low = mean(time, output, start + 2 * half - plateau, start + 2 * half)
+    expected = 2 * args.vdd * STEP_RATIO
+    step_gain = (high - low) / expected
+    if step_gain <= 0:
+        raise MeasureError("the test step came out inverted")
+    print(f"gain_normal = {normal:.4f}")
+    print(f"gain_step = {step_gain:.4f}")
+    print(f"error_pct = {abs(step_gain / normal - 1) * 100:.4f}")
+
+
+BENCHES = {
+    "gain": (bench_gain, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)"]),
+    "offset": (bench_offset, ["v(out)", "v(vref)"]),
+    "supply": (bench_supply, ["i(vdd)"]),
+    "startup": (bench_startup, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)"]),
+    "teststep": (bench_teststep, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(xdut.step)"]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Intcia waveform measurements")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--file", default="wave.dat", help="wrdata file, in SIGNOFF_DIR when set")
+    parser.add_argument("--start", type=float, default=5e-3, help="first sample of the measuring window, s")
+    parser.add_argument("--periods", type=float, default=2, help="whole periods measured")
+    parser.add_argument("--freq", type=float, nargs="+", default=[100.0])
+    parser.add_argument("--enable", type=float, default=0.0, help="time of EN rising, s")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    args = parser.parse_args(argv)
+
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
+    function, names = BENCHES[args.bench]
+    try:
+        print(f"measuring {args.bench} from {path}", file=sys.stderr)
+        function(load(path, names), args)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+Intcia residual offset in input-short mode
+.param fchop=4k ten=50u
+.param amp1=0 freq1=100 amp2=0 freq2=150
+.include $ROOT/cells/intcia.sp
+.include $ROOT/benches/environment.inc
+
+* input-short mode
+vtm1 tm1_src 0 {vdd}
+vtm0 tm0_src 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vref)
+tran 1u 8m 0 2u
+wrdata wave.dat v(out) v(vref)
+.endc
+.end

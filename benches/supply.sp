@@ -1,0 +1,18 @@
+Intcia supply current while chopping
+.param fchop=4k ten=50u
+.param amp1=2.5m freq1=100 amp2=0 freq2=150
+.include $ROOT/cells/intcia.sp
+.include $ROOT/benches/environment.inc
+
+* normal mode
+vtm1 tm1_src 0 0
+vtm0 tm0_src 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdd)
+tran 1u 8m 0 2u
+wrdata wave.dat i(vdd)
+.endc
+.end

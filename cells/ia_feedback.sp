@@ -1,0 +1,116 @@
+* Intcia feedback network
+
+.subckt ia_feedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS
+
+* park gating
+* PARK opens both OUT switches and closes both VREF switches, so that the
+* outer Cfb plates sit at VREF whatever phase the chopper is in.
+xmn_inv_park park_n PARK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, two gate loads
+xmp_inv_park park_n PARK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+
+* OUT to the VGN plate, PV and not PARK
+xmn_nand_os1 out_s_n PV nand_os VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; two in series, doubled from minimum
+xmn_nand_os2 nand_os park_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
+xmp_nand_os1 out_s_n PV VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up, one device is enough
+xmp_nand_os2 out_s_n park_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same
+xmn_inv_os out_s out_s_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; one 1.2 um switch gate in a few ns
+xmp_inv_os out_s out_s_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS
+
+* OUT to the VGP plate, PVB and not PARK
+xmn_nand_oc1 out_c_n PVB nand_oc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; mirror of the straight gate
+xmn_nand_oc2 nand_oc park_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
+xmp_nand_oc1 out_c_n PVB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same
+xmp_nand_oc2 out_c_n park_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same
+xmn_inv_oc out_c out_c_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
+xmp_inv_oc out_c out_c_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+
+* VREF to the VGP plate, PV or PARK
+xmn_nor_rs1 ref_s_n PV VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
+xmn_nor_rs2 ref_s_n PARK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmp_nor_rs1 nor_rs PV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
+xmp_nor_rs2 ref_s_n PARK nor_rs VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmn_inv_rs ref_s ref_s_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; one 1.2 um switch gate in a few ns
+xmp_inv_rs ref_s ref_s_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS
+
+* VREF to the VGN plate, PVB or PARK
+xmn_nor_rc1 ref_c_n PVB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; mirror of the straight gate
+xmn_nor_rc2 ref_c_n PARK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmp_nor_rc1 nor_rc PVB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_nor_rc2 ref_c_n PARK nor_rc VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmn_inv_rc ref_c ref_c_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
+xmp_inv_rc ref_c ref_c_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+
+* feedback chopper
+* Bodies sit on the OUT or VREF terminal, each PMOS in its own n-well and
+* each NMOS in an isolated p-well.
+xmn_chop_on plate_n out_s OUT OUT sg13_lv_nmos w=1.2u l=0.13u ng=1 ; about 15 kohm at cold near VDD/2, under the 20 kohm limit
+xmp_chop_on plate_n out_s_n OUT OUT sg13_lv_pmos w=1.2u l=0.13u ng=1 ; equal to the NMOS
+xmn_chop_rp plate_p ref_s VREF VREF sg13_lv_nmos w=1.2u l=0.13u ng=1 ; same
+xmp_chop_rp plate_p ref_s_n VREF VREF sg13_lv_pmos w=1.2u l=0.13u ng=1 ; same
+xmn_chop_op plate_p out_c OUT OUT sg13_lv_nmos w=1.2u l=0.13u ng=1 ; same
+xmp_chop_op plate_p out_c_n OUT OUT sg13_lv_pmos w=1.2u l=0.13u ng=1 ; same
+xmn_chop_rn plate_n ref_c VREF VREF sg13_lv_nmos w=1.2u l=0.13u ng=1 ; same
+xmp_chop_rn plate_n ref_c_n VREF VREF sg13_lv_pmos w=1.2u l=0.13u ng=1 ; same
+
+* Cfb pair, top plates on the amplifier input
+xc_fb_p VGP plate_p cap_cmim w=8.115u l=8.115u ; one Cin unit, gain of 100
+xc_fb_n VGN plate_n cap_cmim w=8.115u l=8.115u ; same unit
+
+* pseudo-resistors from VCI
+* The gates sit at VSS and the shared n-well at VCI, so the well leakage is
+* drawn from VCI and not from the amplifier input.
+xmp_pseudo_p1 VCI VSS pseudo_p1 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; Vsg = VCI in weak inversion, eight 20 um units give near 0.5 Gohm at tt
+xmp_pseudo_p2 pseudo_p1 VSS pseudo_p2 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_p3 pseudo_p2 VSS pseudo_p3 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_p4 pseudo_p3 VSS pseudo_p4 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_p5 pseudo_p4 VSS pseudo_p5 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_p6 pseudo_p5 VSS pseudo_p6 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_p7 pseudo_p6 VSS pseudo_p7 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_p8 pseudo_p7 VSS VGP VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n1 VCI VSS pseudo_n1 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n2 pseudo_n1 VSS pseudo_n2 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n3 pseudo_n2 VSS pseudo_n3 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n4 pseudo_n3 VSS pseudo_n4 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n5 pseudo_n4 VSS pseudo_n5 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n6 pseudo_n5 VSS pseudo_n6 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n7 pseudo_n6 VSS pseudo_n7 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+xmp_pseudo_n8 pseudo_n7 VSS VGN VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+
+* settle switches
+xmn_settle_p VGP SETTLE VCI VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; few kohm near 0.3 V, small and equal on both sides for matched injection
+xmn_settle_n VGN SETTLE VCI VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same as the VGP side
+
+* estimated wire loads
+xc_plate_p plate_p VSS cparasitic c=5f ; bottom plate and four switch drains
+xc_plate_n plate_n VSS cparasitic c=5f
+xc_vgp VGP VSS cparasitic c=5f
+xc_vgn VGN VSS cparasitic c=5f
+xc_park_n park_n VSS cparasitic c=3f
+xc_out_s out_s VSS cparasitic c=2f
+xc_out_s_n out_s_n VSS cparasitic c=2f
+xc_out_c out_c VSS cparasitic c=2f
+xc_out_c_n out_c_n VSS cparasitic c=2f
+xc_ref_s ref_s VSS cparasitic c=2f
+xc_ref_s_n ref_s_n VSS cparasitic c=2f
+xc_ref_c ref_c VSS cparasitic c=2f
+xc_ref_c_n ref_c_n VSS cparasitic c=2f
+xc_nand_os nand_os VSS cparasitic c=1f
+xc_nand_oc nand_oc VSS cparasitic c=1f
+xc_nor_rs nor_rs VSS cparasitic c=1f
+xc_nor_rc nor_rc VSS cparasitic c=1f
+xc_pseudo_p1 pseudo_p1 VSS cparasitic c=1f
+xc_pseudo_p2 pseudo_p2 VSS cparasitic c=1f
+xc_pseudo_p3 pseudo_p3 VSS cparasitic c=1f
+xc_pseudo_p4 pseudo_p4 VSS cparasitic c=1f
+xc_pseudo_p5 pseudo_p5 VSS cparasitic c=1f
+xc_pseudo_p6 pseudo_p6 VSS cparasitic c=1f
+xc_pseudo_p7 pseudo_p7 VSS cparasitic c=1f
+xc_pseudo_n1 pseudo_n1 VSS cparasitic c=1f
+xc_pseudo_n2 pseudo_n2 VSS cparasitic c=1f
+xc_pseudo_n3 pseudo_n3 VSS cparasitic c=1f
+xc_pseudo_n4 pseudo_n4 VSS cparasitic c=1f
+xc_pseudo_n5 pseudo_n5 VSS cparasitic c=1f
+xc_pseudo_n6 pseudo_n6 VSS cparasitic c=1f
+xc_pseudo_n7 pseudo_n7 VSS cparasitic c=1f
+
+.ends ia_feedback

@@ -1,0 +1,108 @@
+// Intcia control logic
+
+`timescale 1ns / 1ps
+
+module ia_ctrl (
+    input  logic       clk,
+    input  logic       en,
+    input  logic [1:0] tm,
+    output logic       hold,
+    output logic       short,
+    output logic       settle,
+    output logic       park,
+    output logic       step,
+    output logic       stepb
+);
+
+  localparam logic [1:0] ModeHold = 2'b01;
+  localparam logic [1:0] ModeStep = 2'b11;
+
+  // Settle periods plus the one park period after them
+  // EN rises at any point of a clock period, so the count after EN starts one
+  // higher and the partial first period is not counted.
+  localparam logic [3:0] ReleaseCount = 4'd9;
+  localparam logic [3:0] ReleaseCountEnable = ReleaseCount + 4'd1;
+  localparam logic [4:0] HalfStepLast = 5'd31;
+
+  logic [1:0] tm_meta;
+  logic [1:0] tm_sync;
+  logic       sync_started;
+  logic       sync_valid;
+  logic [1:0] mode;
+  logic [3:0] release_count;
+  logic [4:0] step_count;
+
+  logic       mode_change;
+  logic [1:0] mode_next;
+  logic [3:0] release_next;
+  logic       step_enable;
+
+  // Synchronise TM
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      tm_meta      <= 2'b00;
+      tm_sync      <= 2'b00;
+      sync_started <= 1'b0;
+      sync_valid   <= 1'b0;
+    end else begin
+      tm_meta      <= tm;
+      tm_sync      <= tm_meta;
+      sync_started <= 1'b1;
+      sync_valid   <= sync_started;
+    end
+
+  // Decode the next mode and release count
+  // Until the synchroniser holds a real sample, the mode is loaded from its
+  // first stage without a restart, so that a mode other than 00 at EN rising
+  // does not stretch the first settle.
+  always_comb begin
+    mode_change = sync_valid && (tm_sync != mode);
+    mode_next   = sync_valid ? tm_sync : tm_meta;
+
+    if (mode_change) release_next = ReleaseCount;
+    else if (release_count != 4'd0) release_next = release_count - 4'd1;
+    else release_next = 4'd0;
+
+    step_enable = (mode_next == ModeStep) && (release_next == 4'd0);
+  end
+
+  // Register the mode outputs
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      mode          <= 2'b00;
+      release_count <= ReleaseCountEnable;
+      hold          <= 1'b0;
+      short         <= 1'b1;
+      settle        <= 1'b1;
+      park          <= 1'b1;
+    end else begin
+      mode          <= mode_next;
+      release_count <= release_next;
+      hold          <= (mode_next == ModeHold);
+      short         <= mode_next[1] || (release_next != 4'd0);
+      settle        <= (release_next > 4'd1);
+      park          <= (release_next != 4'd0);
+    end
+
+  // Divide the clock by 64 into the step level
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      step       <= 1'b0;
+      stepb      <= 1'b0;
+      step_count <= 5'd0;
+    end else if (!step_enable) begin
+      step       <= 1'b0;
+      stepb      <= 1'b0;
+      step_count <= 5'd0;
+    end else if (!step && !stepb) begin
+      step       <= 1'b1;
+      step_count <= 5'd0;
+    end else begin
+      step_count <= step_count + 5'd1;
+      if (step_count == HalfStepLast) begin
+        step  <= !step;
+        stepb <= !stepb;
+      end
+    end
+
+endmodule

@@ -1,0 +1,229 @@
+"""Waveform measurement tests"""
+
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def uneven_time(stop, points):
+    # jitter the grid as a transient would
+    base = numpy.linspace(0, stop, points)
+    jitter = 0.3 * (stop / points) * numpy.sin(numpy.arange(points) * 1.7)
+    jitter[0] = jitter[-1] = 0
+    return numpy.sort(base + jitter)
+
+
+# Tones
+
+def test_tone_amplitude_and_phase():
+    time = uneven_time(0.04, 40001)
+    value = 0.25 * numpy.cos(2 * math.pi * 100 * time - 0.3) + 0.01
+    amplitude = measure.tone(time, value, 100.0, 0.01, 2)
+    assert abs(abs(amplitude) - 0.25) < 1e-4
+    assert abs(numpy.angle(amplitude) + 0.3) < 1e-3
+
+
+def test_gain_of_100_reads_40_db():
+    time = uneven_time(0.03, 30001)
+    source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
+    chop = 0.02 * numpy.sign(numpy.sin(2 * math.pi * 4000 * time))
+    output = 100 * source + chop
+    gain, phase = measure.closed_loop_gain(time, output, source, 100.0, 0.005, 2)
+    assert abs(gain - 40.0) < 0.01
+    assert abs(phase) < 0.5
+
+
+def test_gain_catches_factor_of_two():
+    time = uneven_time(0.03, 30001)
+    source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
+    gain, _ = measure.closed_loop_gain(time, 200 * source, source, 100.0, 0.005, 2)
+    assert abs(gain - 46.02) < 0.01
+
+
+def test_gain_refuses_inverted_output():
+    time = uneven_time(0.03, 30001)
+    source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
+    with pytest.raises(measure.MeasureError, match="deg from the input"):
+        measure.closed_loop_gain(time, -100 * source, source, 100.0, 0.005, 2)
+
+
+def test_gain_refuses_quadrature_output():
+    time = uneven_time(0.03, 30001)
+    source = numpy.sin(2 * math.pi * 100 * time)
+    output = 100 * numpy.cos(2 * math.pi * 100 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.closed_loop_gain(time, output, source, 100.0, 0.005, 2)
+
+
+def test_tone_needs_whole_periods():
+    time = uneven_time(0.03, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, numpy.sin(time), 100.0, 0.0, 1.5)
+
+
+def test_window_outside_record_fails():
+    time = numpy.linspace(0, 0.01, 101)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.window(time, time, 0.005, 0.02)
+
+
+# Means and settling
+
+def test_period_means_of_a_ramp():
+    time = uneven_time(0.002, 20001)
+    means = measure.period_means(time, time, 2.5e-4, 0.0, 8)
+    expected = 2.5e-4 * (numpy.arange(8) + 0.5)
+    assert numpy.allclose(means, expected, rtol=1e-4)
+
+
+def test_mean_removes_chopper_square_wave():
+    time = uneven_time(0.01, 50001)
+    value = 0.1 * numpy.sign(numpy.sin(2 * math.pi * 4000 * time)) + 1e-3
+    assert abs(measure.mean(time, value, 0.0, 0.01) - 1e-3) < 2e-5
+
+
+def test_settle_time_known_answer():
+    times = numpy.arange(10) * 1.0
+    values = numpy.array([5.0, 3.0, 2.0, 1.2, 1.05, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert measure.settle_time(times, values, 1.0, 0.1) == 4.0
+    assert measure.settle_time(times, values, 1.0, 1.5) == 2.0
+
+
+def test_settle_time_catches_late_excursion():
+    times = numpy.arange(6) * 1.0
+    values = numpy.array([1.0, 1.0, 1.0, 2.0, 1.0, 1.0])
+    assert measure.settle_time(times, values, 1.0, 0.1) == 4.0
+
+
+def test_settle_time_refuses_unsettled_record():
+    with pytest.raises(measure.MeasureError, match="before the value settles"):
+        measure.settle_time([0.0, 1.0, 2.0], [0.0, 0.0, 5.0], 0.0, 0.1)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst(numpy.array([0.1, -0.7, 0.3])) == (-0.7, 1)
+    assert measure.worst(numpy.array([0.3, -0.7, 0.1])) == (-0.7, 1)
+    assert measure.worst(numpy.array([0.2, 0.9]))[0] == 0.9
+    assert measure.worst(numpy.array([0.9, 0.2]))[0] == 0.9
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst(numpy.array([]))
+
+
+# Files
+
+def test_load_reads_named_columns(tmp_path):
+    path = tmp_path / "wave.dat"
+    write(path, {"time": [0.0, 1.0, 2.0], "v(out)": [0.1, 0.2, 0.3]})
+    waves = measure.load(str(path), ["v(out)"])
+    assert list(waves["v(out)"]) == [0.1, 0.2, 0.3]
+
+
+def test_load_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        measure.load(str(tmp_path / "none.dat"), ["v(out)"])
+
+
+def test_load_garbled_line_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(out)\n0 0.1\n1 x\n2 0.3\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.load(str(path), ["v(out)"])
+
+
+def test_load_short_line_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(out)\n0 0.1\n1\n2 0.3\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.load(str(path), ["v(out)"])
+
+
+def test_load_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    write(path, {"time": [0.0, 1.0, 2.0], "v(out)": [0.1, 0.2, 0.3]})
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.load(str(path), ["v(vref)"])
+
+
+def test_load_nan_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(out)\n0 0.1\n1 nan\n2 0.3\n")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.load(str(path), ["v(out)"])
+
+
+# Whole benches on synthetic records
+
+def test_offset_bench_reads_input_referred_mean(tmp_path, capsys):
+    time = uneven_time(0.01, 40001)
+    out = 0.6 + 2e-3 + 0.05 * numpy.sign(numpy.sin(2 * math.pi * 4000 * time))
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6)})
+    assert measure.main(["offset", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "16"]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_uv = 20.0" in printed
+
+
+def test_supply_bench_reads_mean_current(tmp_path, capsys):
+    time = uneven_time(0.004, 20001)
+    current = -4e-6 - 1e-6 * numpy.sign(numpy.sin(2 * math.pi * 4000 * time))
+    write(tmp_path / "wave.dat", {"time": time, "i(vdd)": current})
+    assert measure.main(["supply", "--file", str(tmp_path / "wave.dat"), "--start", "0.001", "--periods", "8"]) == 0
+    assert "idd_ua = 4.00" in capsys.readouterr().out
+
+
+def test_gain_bench_fails_on_missing_file(tmp_path):
+    assert measure.main(["gain", "--file", str(tmp_path / "none.dat")]) == 1
+
+
+def step_record(vdd, gain_step, gain_normal):
+    # a step from 30 ms, after a 100 Hz tone at the normal gain
+    time = uneven_time(0.06, 120001)
+    source = numpy.where(time < 0.025, 1e-3 * numpy.sin(2 * math.pi * 100 * time), 0.0)
+    out = 0.6 + gain_normal * source
+    step_start = 0.03
+    half = 32 / 4000
+    level = vdd * measure.STEP_RATIO * gain_step
+    in_step = time >= step_start
+    phase = numpy.floor((time - step_start) / half).astype(int) % 2
+    out = numpy.where(in_step, 0.6 + numpy.where(phase == 0, level, -level), out)
+    step = numpy.where(in_step & (phase == 0), 1.2, 0.0)
+    return time, source, out, step
+
+
+def test_teststep_bench_known_error(tmp_path, capsys):
+    time, source, out, step = step_record(1.2, 98.0, 100.0)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--vdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "error_pct = 2.0" in printed
+
+
+def test_teststep_bench_refuses_inverted_step(tmp_path):
+    time, source, out, step = step_record(1.2, -100.0, 100.0)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--vdd", "1.2"]) == 1
+
+
+def test_teststep_bench_fails_without_step(tmp_path):
+    time, source, out, step = step_record(1.2, 100.0, 100.0)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": 0 * step})
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--vdd", "1.2"]) == 1
