@@ -3,134 +3,138 @@
 .subckt ia_clock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD CLKB PV PVB PI PIB
 + SHORT SETTLE PARK STEP STEPB VDD VSS
 
-* Clock input Schmitt NAND
+* Clock input Schmitt NOR
 * CLK arrives through the source impedance of the pin with slow edges, so the
 * input stage uses 0.5 um channels and hysteresis to keep the crowbar current
-* and the chatter small. EN low opens the foot and holds clock_n high.
-XMN1 clock_n CLK schmitt_n VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long channel limits crowbar on 100 ns edges
-XMN2 schmitt_n CLK enable_foot VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ same as MN1 so the stack splits evenly
-XMN3 enable_foot EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 $ EN foot, as wide as the stack so it adds little resistance
-XMN4 VDD clock_n schmitt_n VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 $ feedback half the stack width sets the upper trip point
-XMP1 clock_n CLK schmitt_p VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ twice the NMOS width for a mid-supply trip point
-XMP2 schmitt_p CLK VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ same as MP1 so the stack splits evenly
-XMP3 clock_n EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 $ only holds clock_n high while EN is low
-XMP4 VSS clock_n schmitt_p VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 $ feedback sets the lower trip point
-XCw_clock_n clock_n VSS cparasitic c=4f $ short run to three gate inputs
-XCw_schmitt_n schmitt_n VSS cparasitic c=1f $ inside the stack
-XCw_schmitt_p schmitt_p VSS cparasitic c=1f $ inside the stack
-XCw_enable_foot enable_foot VSS cparasitic c=1f $ inside the stack
+* and the chatter small. EN low opens the header and holds clock_n low, so
+* CLKB rests high and EN rising never gives the logic a clock edge.
+XMN0 enable_n EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; EN comes from a pin with slow edges, long channel limits crowbar
+XMP0 enable_n EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ; twice the NMOS for a mid-supply trip point
+XMN1 clock_n CLK schmitt_n VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; long channel limits crowbar on 100 ns edges
+XMN2 schmitt_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; same as MN1 so the stack splits evenly
+XMN3 clock_n enable_n VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; only holds clock_n low while EN is low
+XMN4 VDD clock_n schmitt_n VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; feedback half the stack width sets the upper trip point
+XMP1 clock_n CLK schmitt_p VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; twice the NMOS width for a mid-supply trip point
+XMP2 schmitt_p CLK enable_head VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; same as MP1 so the stack splits evenly
+XMP3 enable_head enable_n VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; EN header, as wide as the stack so it adds little resistance
+XMP4 VSS clock_n schmitt_p VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ; feedback sets the lower trip point
+XCw_enable_n enable_n VSS cparasitic c=2f ; short local net
+XCw_clock_n clock_n VSS cparasitic c=4f ; short run to three gate inputs
+XCw_schmitt_n schmitt_n VSS cparasitic c=1f ; inside the stack
+XCw_schmitt_p schmitt_p VSS cparasitic c=1f ; inside the stack
+XCw_enable_head enable_head VSS cparasitic c=1f ; inside the stack
 
 * Logic clock driver
-XMN5 CLKB clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.2 pF and the bridge in under 20 ns at cold
-XMP5 CLKB clock_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
+XMN5 CLKB clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF and the bridge in under 20 ns at cold
+XMP5 CLKB clock_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
 
 * Hold inverter
-XMN6 hold_n HOLDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one gate load
-XMP6 hold_n HOLDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio for a mid-supply trip point
-XCw_hold_n hold_n VSS cparasitic c=2f $ short local net
+XMN6 hold_n HOLDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMP6 hold_n HOLDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio for a mid-supply trip point
+XCw_hold_n hold_n VSS cparasitic c=2f ; short local net
 
 * Phase request NAND3
 * The crossed phase is requested only while CLK is low, EN is high and HOLDD
 * is low. Every other case requests the straight phase, which is the held state.
-XMN7 straight_request clock_n request_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ three in series, doubled width keeps edges near an inverter's
-XMN8 request_mid EN request_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as MN7
-XMN9 request_foot hold_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as MN7
-XMP7 straight_request clock_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ parallel pull-up, one device is enough
-XMP8 straight_request EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ same as MP7
-XMP9 straight_request hold_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ same as MP7
-XMN10 crossed_request straight_request VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, two gate loads
-XMP10 crossed_request straight_request VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XCw_straight_request straight_request VSS cparasitic c=3f $ runs to both halves of the phase core
-XCw_crossed_request crossed_request VSS cparasitic c=3f $ runs to both halves of the phase core
-XCw_request_mid request_mid VSS cparasitic c=1f $ inside the stack
-XCw_request_foot request_foot VSS cparasitic c=1f $ inside the stack
+XMN7 straight_request clock_n request_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; three in series, doubled width keeps edges near an inverter's
+XMN8 request_mid EN request_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same as MN7
+XMN9 request_foot hold_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same as MN7
+XMP7 straight_request clock_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up, one device is enough
+XMP8 straight_request EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same as MP7
+XMP9 straight_request hold_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same as MP7
+XMN10 crossed_request straight_request VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, two gate loads
+XMP10 crossed_request straight_request VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XCw_straight_request straight_request VSS cparasitic c=3f ; runs to both halves of the phase core
+XCw_crossed_request crossed_request VSS cparasitic c=3f ; runs to both halves of the phase core
+XCw_request_mid request_mid VSS cparasitic c=1f ; inside the stack
+XCw_request_foot request_foot VSS cparasitic c=1f ; inside the stack
 
 * Non-overlap core, straight half
-XMN11 straight_core crossed_request VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, drives three small gates
-XMN12 straight_core crossed_delayed VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ same as MN11
-XMP11 straight_core crossed_request straight_pullup VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ series pair, doubled for the stack
-XMP12 straight_pullup crossed_delayed VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ same as MP11
-XCw_straight_core straight_core VSS cparasitic c=3f $ feeds the delay and two drivers
-XCw_straight_pullup straight_pullup VSS cparasitic c=1f $ inside the stack
+XMN11 straight_core crossed_request VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, drives three small gates
+XMN12 straight_core crossed_delayed VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as MN11
+XMP11 straight_core crossed_request straight_pullup VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; series pair, doubled for the stack
+XMP12 straight_pullup crossed_delayed VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same as MP11
+XCw_straight_core straight_core VSS cparasitic c=3f ; feeds the delay and two drivers
+XCw_straight_pullup straight_pullup VSS cparasitic c=1f ; inside the stack
 
 * Non-overlap core, crossed half
-XMN13 crossed_core straight_request VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ mirror of MN11
-XMN14 crossed_core straight_delayed VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ mirror of MN12
-XMP13 crossed_core straight_request crossed_pullup VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ mirror of MP11
-XMP14 crossed_pullup straight_delayed VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ mirror of MP12
-XCw_crossed_core crossed_core VSS cparasitic c=3f $ feeds the delay and two drivers
-XCw_crossed_pullup crossed_pullup VSS cparasitic c=1f $ inside the stack
+XMN13 crossed_core straight_request VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; mirror of MN11
+XMN14 crossed_core straight_delayed VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; mirror of MN12
+XMP13 crossed_core straight_request crossed_pullup VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; mirror of MP11
+XMP14 crossed_pullup straight_delayed VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; mirror of MP12
+XCw_crossed_core crossed_core VSS cparasitic c=3f ; feeds the delay and two drivers
+XCw_crossed_pullup crossed_pullup VSS cparasitic c=1f ; inside the stack
 
 * Gap delay of the straight half
 * A long PMOS charges a MIM capacitor after the core falls, which sets the
 * non-overlap gap. The NMOS resets the ramp at once, so that only the falling
 * edge is delayed.
-XMP15 straight_ramp straight_core VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ weak pull-up, about 0.7 uA sets the gap with the MIM
-XMN15 straight_ramp straight_core VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ fast reset of the ramp within one gap
-XC1 straight_ramp VSS cap_cmim w=14u l=14u $ about 0.3 pF, with MP15 a gap near 300 ns at tt
-XMN16 straight_delayed straight_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ long channel limits crowbar on the slow ramp
-XMP16 straight_delayed straight_ramp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ long channel limits crowbar on the slow ramp
-XCw_straight_ramp straight_ramp VSS cparasitic c=3f $ short strap to the MIM
-XCw_straight_delayed straight_delayed VSS cparasitic c=4f $ runs back across the core
+XMP15 straight_ramp straight_core VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up, about 0.7 uA sets the gap with the MIM
+XMN15 straight_ramp straight_core VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast reset of the ramp within one gap
+XC1 straight_ramp VSS cap_cmim w=17u l=17u ; about 0.44 pF, with MP15 a gap near 300 ns at tt
+XMN16 straight_delayed straight_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ; long channel limits crowbar on the slow ramp
+XMP16 straight_delayed straight_ramp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ; long channel limits crowbar on the slow ramp
+XCw_straight_ramp straight_ramp VSS cparasitic c=3f ; short strap to the MIM
+XCw_straight_delayed straight_delayed VSS cparasitic c=4f ; runs back across the core
 
 * Gap delay of the crossed half
-XMP17 crossed_ramp crossed_core VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ mirror of MP15
-XMN17 crossed_ramp crossed_core VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ mirror of MN15
-XC2 crossed_ramp VSS cap_cmim w=14u l=14u $ mirror of C1
-XMN18 crossed_delayed crossed_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ mirror of MN16
-XMP18 crossed_delayed crossed_ramp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ mirror of MP16
-XCw_crossed_ramp crossed_ramp VSS cparasitic c=3f $ short strap to the MIM
-XCw_crossed_delayed crossed_delayed VSS cparasitic c=4f $ runs back across the core
+XMP17 crossed_ramp crossed_core VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 ; mirror of MP15
+XMN17 crossed_ramp crossed_core VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; mirror of MN15
+XC2 crossed_ramp VSS cap_cmim w=17u l=17u ; mirror of C1
+XMN18 crossed_delayed crossed_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ; mirror of MN16
+XMP18 crossed_delayed crossed_ramp VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ; mirror of MP16
+XCw_crossed_ramp crossed_ramp VSS cparasitic c=3f ; short strap to the MIM
+XCw_crossed_delayed crossed_delayed VSS cparasitic c=4f ; runs back across the core
 
 * Phase predrivers
-XMN19 straight_core_n straight_core VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one driver gate load
-XMP19 straight_core_n straight_core VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XMN20 crossed_core_n crossed_core VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one driver gate load
-XMP20 crossed_core_n crossed_core VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XCw_straight_core_n straight_core_n VSS cparasitic c=2f $ short local net
-XCw_crossed_core_n crossed_core_n VSS cparasitic c=2f $ short local net
+XMN19 straight_core_n straight_core VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one driver gate load
+XMP19 straight_core_n straight_core VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XMN20 crossed_core_n crossed_core VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one driver gate load
+XMP20 crossed_core_n crossed_core VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XCw_straight_core_n straight_core_n VSS cparasitic c=2f ; short local net
+XCw_crossed_core_n crossed_core_n VSS cparasitic c=2f ; short local net
 
 * Voltage chopper drivers
-XMN21 PV straight_core_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 1 pF of switch gates in about 20 ns at cold
-XMP21 PV straight_core_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ twice the NMOS for equal edges
-XMN22 PVB crossed_core_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ same load as PV
-XMP22 PVB crossed_core_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same load as PV
+XMN21 PV straight_core_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 1 pF of switch gates in about 20 ns at cold
+XMP21 PV straight_core_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN22 PVB crossed_core_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same load as PV
+XMP22 PVB crossed_core_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; same load as PV
 
 * Current chopper drivers
 * PI and PIB are the complements of the crossed and straight cores, so they
 * overlap for exactly the gap of the voltage chopper.
-XMN23 PI crossed_core VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 1 pF of switch gates in about 20 ns at cold
-XMP23 PI crossed_core VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ twice the NMOS for equal edges
-XMN24 PIB straight_core VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ same load as PI
-XMP24 PIB straight_core VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same load as PI
+XMN23 PI crossed_core VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 1 pF of switch gates in about 20 ns at cold
+XMP23 PI crossed_core VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN24 PIB straight_core VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; same load as PI
+XMP24 PIB straight_core VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; same load as PI
 
 * Control buffers
 * Every control line is buffered twice, so that no bridge or logic output
 * drives a switch gate and the polarity is kept.
-XMN25 short_n SHORTD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one gate load
-XMP25 short_n SHORTD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XMN26 SHORT short_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.2 pF of switch gates in about 15 ns at cold
-XMP26 SHORT short_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
-XMN27 settle_n SETTLED VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one gate load
-XMP27 settle_n SETTLED VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XMN28 SETTLE settle_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.2 pF of switch gates in about 15 ns at cold
-XMP28 SETTLE settle_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
-XMN29 park_n PARKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one gate load
-XMP29 park_n PARKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XMN30 PARK park_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.2 pF of switch gates in about 15 ns at cold
-XMP30 PARK park_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
-XMN31 step_n STEPD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one gate load
-XMP31 step_n STEPD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XMN32 STEP step_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.2 pF of gates in about 15 ns at cold
-XMP32 STEP step_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
-XMN33 stepb_n STEPBD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, one gate load
-XMP33 stepb_n STEPBD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum ratio
-XMN34 STEPB stepb_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.2 pF of gates in about 15 ns at cold
-XMP34 STEPB stepb_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
-XCw_short_n short_n VSS cparasitic c=2f $ short local net
-XCw_settle_n settle_n VSS cparasitic c=2f $ short local net
-XCw_park_n park_n VSS cparasitic c=2f $ short local net
-XCw_step_n step_n VSS cparasitic c=2f $ short local net
-XCw_stepb_n stepb_n VSS cparasitic c=2f $ short local net
+XMN25 short_n SHORTD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMP25 short_n SHORTD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XMN26 SHORT short_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF of switch gates in about 15 ns at cold
+XMP26 SHORT short_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN27 settle_n SETTLED VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMP27 settle_n SETTLED VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XMN28 SETTLE settle_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF of switch gates in about 15 ns at cold
+XMP28 SETTLE settle_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN29 park_n PARKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMP29 park_n PARKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XMN30 PARK park_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF of switch gates in about 15 ns at cold
+XMP30 PARK park_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN31 step_n STEPD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMP31 step_n STEPD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XMN32 STEP step_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF of gates in about 15 ns at cold
+XMP32 STEP step_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN33 stepb_n STEPBD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMP33 stepb_n STEPBD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XMN34 STEPB stepb_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF of gates in about 15 ns at cold
+XMP34 STEPB stepb_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+XCw_short_n short_n VSS cparasitic c=2f ; short local net
+XCw_settle_n settle_n VSS cparasitic c=2f ; short local net
+XCw_park_n park_n VSS cparasitic c=2f ; short local net
+XCw_step_n step_n VSS cparasitic c=2f ; short local net
+XCw_stepb_n stepb_n VSS cparasitic c=2f ; short local net
 
 .ends ia_clock

@@ -13,6 +13,13 @@ xfeedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS ia_feedback
 xota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS ia_ota
 
 * control logic
-LOGIC_SNIPPET
+* The logic runs in Icarus through d_cosim, and the bridges stand only
+* between it and the clock cell, whose buffers drive every switch gate.
+aclock_in [CLKB EN TM1 TM0] [clock_d enable_d tm1_d tm0_d] ctrl_in
+actrl [clock_d enable_d tm1_d tm0_d] [hold_d short_d settle_d park_d step_d stepb_d] ctrl_logic
+actrl_out [hold_d short_d settle_d park_d step_d stepb_d] [HOLDD SHORTD SETTLED PARKD STEPD STEPBD] ctrl_out
+.model ctrl_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ia_ctrl.vvp"]
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 
 .ends intcia

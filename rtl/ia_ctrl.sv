@@ -18,12 +18,15 @@ module ia_ctrl (
   localparam logic [1:0] ModeStep = 2'b11;
 
   // Settle periods plus the one park period after them
-  // EN rises at any point of a clock period, so the count after EN starts one
-  // higher and the partial first period is not counted.
+  // The count after EN starts one lower, because the reset synchroniser adds
+  // two edges and the first of them falls in a partial period.
   localparam logic [3:0] ReleaseCount = 4'd9;
-  localparam logic [3:0] ReleaseCountEnable = ReleaseCount + 4'd1;
+  localparam logic [3:0] ReleaseCountEnable = ReleaseCount - 4'd1;
   localparam logic [4:0] HalfStepLast = 5'd31;
 
+  logic       enable_reset_n;
+  logic [1:0] enable_sync;
+  logic       reset_n;
   logic [1:0] tm_meta;
   logic [1:0] tm_sync;
   logic       sync_started;
@@ -37,9 +40,32 @@ module ia_ctrl (
   logic [3:0] release_next;
   logic       step_enable;
 
+  // Apply the EN reset at time zero
+  // The co-simulator sets its inputs before any process waits on them, so an
+  // EN that starts low reaches no flop as a falling edge. The model therefore
+  // copies EN one delta later. Synthesis takes EN as it is.
+`ifdef SYNTHESIS
+  assign enable_reset_n = en;
+`else
+  initial begin
+    enable_reset_n = 1'b1;
+    #0 enable_reset_n = en;
+    forever @(en) enable_reset_n = en;
+  end
+`endif
+
+  // Release the reset on a clock edge
+  // The clock cell gates CLKB with EN, so EN rising in the high half of CLK
+  // gives a clock edge together with the reset release.
+  always_ff @(posedge clk or negedge enable_reset_n)
+    if (!enable_reset_n) enable_sync <= 2'b00;
+    else enable_sync <= {enable_sync[0], 1'b1};
+
+  assign reset_n = enable_sync[1];
+
   // Synchronise TM
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       tm_meta      <= 2'b00;
       tm_sync      <= 2'b00;
       sync_started <= 1'b0;
@@ -67,8 +93,8 @@ module ia_ctrl (
   end
 
   // Register the mode outputs
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       mode          <= 2'b00;
       release_count <= ReleaseCountEnable;
       hold          <= 1'b0;
@@ -85,8 +111,8 @@ module ia_ctrl (
     end
 
   // Divide the clock by 64 into the step level
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       step       <= 1'b0;
       stepb      <= 1'b0;
       step_count <= 5'd0;
