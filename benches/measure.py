@@ -10,7 +10,7 @@ import numpy
 
 CHOP_HZ = 4000.0
 GAIN_NOMINAL = 100.0
-# Ctest over Cin as drawn: 4 units in series with 2 parallel units against 100 units
+# Ctest over Cin: a T network of 1, 4 and 1 units gives Cu/6 against 100 units
 STEP_RATIO = 1.0 / 600.0
 
 
@@ -68,16 +68,6 @@ def window(time, value, start, stop):
 
 # Whole-period measures
 
-def tone(time, value, frequency, start, periods):
-    """Complex peak amplitude at one frequency over whole periods (cosine reference)."""
-    if periods < 1 or int(periods) != periods:
-        raise MeasureError("a tone is taken over a whole number of periods")
-    span = periods / frequency
-    t, v = window(time, value, start, start + span)
-    phase = numpy.exp(-2j * math.pi * frequency * t)
-    return 2.0 / span * numpy.trapezoid(v * phase, t)
-
-
 def mean(time, value, start, stop):
     t, v = window(time, value, start, stop)
     return numpy.trapezoid(v, t) / (stop - start)
@@ -87,17 +77,41 @@ def period_means(time, value, period, start, count):
     return numpy.array([mean(time, value, start + k * period, start + (k + 1) * period) for k in range(count)])
 
 
-def closed_loop_gain(time, output, source, frequency, start, periods):
-    """Gain in dB from source to output, refused unless the output is in phase."""
-    response = tone(time, output, frequency, start, periods)
-    stimulus = tone(time, source, frequency, start, periods)
-    if abs(stimulus) == 0:
-        raise MeasureError(f"no stimulus at {frequency:g} Hz")
-    ratio = response / stimulus
-    phase = math.degrees(math.atan2(ratio.imag, ratio.real))
-    if abs(phase) > 45:
-        raise MeasureError(f"output is {phase:.1f} deg from the input at {frequency:g} Hz (swapped chopper or inverted loop)")
-    return 20 * math.log10(abs(ratio)), phase
+def tones(time, value, frequencies, start, count):
+    """Complex peak amplitudes of known tones, fitted to per-period means.
+
+    The means over whole chopping periods remove the ripple, and a least-squares
+    fit with a constant term takes each tone over a window that need not hold
+    whole periods of it. Averaging scales every tone by the same factor in the
+    source and in the output, so their ratio is exact."""
+    if count < 2 * len(frequencies) + 2 or int(count) != count:
+        raise MeasureError(f"{count} chopping periods are too few to fit {len(frequencies)} tones")
+    period = 1 / CHOP_HZ
+    means = period_means(time, value, period, start, int(count))
+    centres = start + period * (numpy.arange(int(count)) + 0.5)
+    columns = [numpy.ones(int(count))]
+    for frequency in frequencies:
+        columns += [numpy.cos(2 * math.pi * frequency * centres), numpy.sin(2 * math.pi * frequency * centres)]
+    basis = numpy.column_stack(columns)
+    if numpy.linalg.cond(basis) > 1e4:
+        raise MeasureError("the window is too short to tell the tones from the offset")
+    fit, *_ = numpy.linalg.lstsq(basis, means, rcond=None)
+    return [complex(fit[1 + 2 * k], -fit[2 + 2 * k]) for k in range(len(frequencies))]
+
+
+def closed_loop_gains(time, output, source, frequencies, start, count):
+    """Gain in dB and phase from source to output per tone, refused unless in phase."""
+    results = []
+    for frequency, response, stimulus in zip(frequencies, tones(time, output, frequencies, start, count),
+                                             tones(time, source, frequencies, start, count)):
+        if abs(stimulus) == 0:
+            raise MeasureError(f"no stimulus at {frequency:g} Hz")
+        ratio = response / stimulus
+        phase = math.degrees(math.atan2(ratio.imag, ratio.real))
+        if abs(phase) > 45:
+            raise MeasureError(f"output is {phase:.1f} deg from the input at {frequency:g} Hz (swapped chopper or inverted loop)")
+        results.append((20 * math.log10(abs(ratio)), phase))
+    return results
 
 
 def settle_time(times, values, final, tolerance):
@@ -124,12 +138,10 @@ def worst(values):
 # Bench figures
 
 def bench_gain(waves, args):
-    start = args.start
-    periods = round(args.periods)
     source = waves["v(inp_src)"] - waves["v(inn_src)"]
     output = waves["v(out)"] - waves["v(vref)"]
-    for frequency in args.freq:
-        gain, phase = closed_loop_gain(waves["time"], output, source, frequency, start, periods * frequency / args.freq[0])
+    results = closed_loop_gains(waves["time"], output, source, args.freq, args.start, round(args.periods))
+    for frequency, (gain, phase) in zip(args.freq, results):
         label = f"gain_{frequency:g}hz" if len(args.freq) > 1 else "gain"
         print(f"{label}_db = {gain:.4f}")
         print(f"{label}_phase_deg = {phase:.3f}")
@@ -159,10 +171,10 @@ def bench_startup(waves, args):
     means = period_means(time, output, period, args.start, count)
     inputs = period_means(time, source, period, args.start, count)
 
-    # fit the last 20 ms as offset plus gain times input
-    tail = int(round(0.02 / period))
-    if count < 2 * tail:
-        raise MeasureError("the record is too short for a steady-state fit")
+    # fit the last periods as offset plus gain times input
+    tail = round(args.tail)
+    if count < tail + 4:
+        raise MeasureError(f"{count} periods leave too few ahead of the {tail}-period steady-state fit")
     basis = numpy.column_stack([numpy.ones(tail), inputs[-tail:]])
     (level, gain), *_ = numpy.linalg.lstsq(basis, means[-tail:], rcond=None)
     residual = means - gain * inputs
@@ -170,6 +182,7 @@ def bench_startup(waves, args):
     settled = settle_time(starts + period, residual, level, 0.010)
     print(f"settle_ms = {(settled - args.enable) * 1e3:.3f}")
     print(f"steady_gain = {gain:.3f}")
+    print(f"steady_level_mv = {level * 1e3:.3f}")
 
     # ripple of each chopping period once the input is taken out
     ripples = []
@@ -182,30 +195,37 @@ def bench_startup(waves, args):
     print(f"ripple_last_mv = {ripples[-1] * 1e3:.2f}")
     print(f"ripple_max_mv = {peak * 1e3:.2f}")
     print(f"ripple_max_at_ms = {(starts[index] - args.enable) * 1e3:.2f}")
+    for k in range(count):
+        print(f"ripple_period{k:02d}_mv = {ripples[k] * 1e3:.2f}")
 
 
 def bench_teststep(waves, args):
     time = waves["time"]
     output = waves["v(out)"] - waves["v(vref)"]
     source = waves["v(inp_src)"] - waves["v(inn_src)"]
-    gain_db, _ = closed_loop_gain(time, output, source, 100.0, args.start, 2)
+    period = 1 / CHOP_HZ
+    [(gain_db, _)] = closed_loop_gains(time, output, source, [100.0], args.start, round(args.periods))
     normal = 10 ** (gain_db / 20)
 
-    # find the first rising edge of STEP
+    # find the first falling edge of STEP after it rose
     step = waves["v(xdut.step)"]
-    rising = numpy.nonzero((step[:-1] < args.vdd / 2) & (step[1:] >= args.vdd / 2))[0]
+    high = step >= args.vdd / 2
+    rising = numpy.nonzero(~high[:-1] & high[1:])[0]
     if len(rising) == 0:
         raise MeasureError("STEP never rises")
-    start = time[rising[0] + 1]
-    print(f"step_start_ms = {start * 1e3:.3f}")
+    falling = numpy.nonzero(high[:-1] & ~high[1:])[0]
+    falling = falling[falling > rising[0]]
+    if len(falling) == 0:
+        raise MeasureError("STEP never falls after it rose")
+    edge = time[falling[0] + 1]
+    print(f"step_fall_ms = {edge * 1e3:.3f}")
 
-    # take plateaus over the second half of each half period
-    half = 32 / CHOP_HZ
-    plateau = 16 / CHOP_HZ
-    high = mean(time, output, start + half - plateau, start + half)
-    low = mean(time, output, start + 2 * half - plateau, start + 2 * half)
+    # compare the plateaus just before and after the edge
+    plateau = round(args.plateau) * period
+    level_high = mean(time, output, edge - plateau, edge)
+    level_low = mean(time, output, edge + period, edge + period + plateau)
     expected = 2 * args.vdd * STEP_RATIO
-    step_gain = (high - low) / expected
+    step_gain = (level_high - level_low) / expected
     if step_gain <= 0:
         raise MeasureError("the test step came out inverted")
     print(f"gain_normal = {normal:.4f}")
@@ -227,7 +247,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--file", default="wave.dat", help="wrdata file, in SIGNOFF_DIR when set")
     parser.add_argument("--start", type=float, default=5e-3, help="first sample of the measuring window, s")
-    parser.add_argument("--periods", type=float, default=2, help="whole periods measured")
+    parser.add_argument("--periods", type=float, default=8, help="chopping periods measured")
+    parser.add_argument("--tail", type=float, default=16, help="chopping periods in the steady-state fit")
+    parser.add_argument("--plateau", type=float, default=4, help="chopping periods in each test-step plateau")
     parser.add_argument("--freq", type=float, nargs="+", default=[100.0])
     parser.add_argument("--enable", type=float, default=0.0, help="time of EN rising, s")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))

@@ -12,7 +12,7 @@ vtm0 tm0_src 0 0
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(inp_src) v(inn_src)
-tran 1u 50m 0 2u
+tran 1u 8m 0 2u
 wrdata wave.dat v(out) v(vref) v(inp_src) v(inn_src)
 .endc
 .end

@@ -12,7 +12,7 @@ vtm0 tm0_src 0 0
 set wr_singlescale
 set wr_vecnames
 save i(vdd)
-tran 1u 8m 0 2u
+tran 1u 3.8m 0 2u
 wrdata wave.dat i(vdd)
 .endc
 .end

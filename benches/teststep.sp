@@ -4,15 +4,15 @@ Intcia test-step gain against normal-mode gain
 .include $ROOT/cells/intcia.sp
 .include $ROOT/benches/environment.inc
 
-* normal mode, then test-step mode from 25 ms
-vtm1 tm1_src 0 pwl(0 0 25m 0 25.001m {vdd})
-vtm0 tm0_src 0 pwl(0 0 25m 0 25.001m {vdd})
+* normal mode, then test-step mode from 5.3 ms
+vtm1 tm1_src 0 pwl(0 0 5.3m 0 5.301m {vdd})
+vtm0 tm0_src 0 pwl(0 0 5.3m 0 5.301m {vdd})
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
-tran 1u 48m 0 2u
+tran 1u 17.3m 0 2u
 wrdata wave.dat v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
 .endc
 .end

@@ -30,49 +30,63 @@ def uneven_time(stop, points):
 # Tones
 
 def test_tone_amplitude_and_phase():
-    time = uneven_time(0.04, 40001)
+    time = uneven_time(0.01, 40001)
     value = 0.25 * numpy.cos(2 * math.pi * 100 * time - 0.3) + 0.01
-    amplitude = measure.tone(time, value, 100.0, 0.01, 2)
-    assert abs(abs(amplitude) - 0.25) < 1e-4
+    [amplitude] = measure.tones(time, value, [100.0], 0.002, 20)
+    assert abs(abs(amplitude) - 0.25 * numpy.sinc(100 / 4000)) < 1e-4
     assert abs(numpy.angle(amplitude) + 0.3) < 1e-3
 
 
+def test_two_tones_over_part_of_a_period():
+    time = uneven_time(0.025, 100001)
+    value = 0.1 * numpy.sin(2 * math.pi * 10 * time) + 0.05 * numpy.sin(2 * math.pi * 150 * time + 1.0) - 0.02
+    low, high = measure.tones(time, value, [10.0, 150.0], 0.003, 80)
+    assert abs(abs(low) - 0.1) < 1e-3
+    assert abs(abs(high) / numpy.sinc(150 / 4000) - 0.05) < 1e-4
+
+
 def test_gain_of_100_reads_40_db():
-    time = uneven_time(0.03, 30001)
+    time = uneven_time(0.01, 40001)
     source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
     chop = 0.02 * numpy.sign(numpy.sin(2 * math.pi * 4000 * time))
-    output = 100 * source + chop
-    gain, phase = measure.closed_loop_gain(time, output, source, 100.0, 0.005, 2)
+    output = 100 * source + chop + 0.05
+    [(gain, phase)] = measure.closed_loop_gains(time, output, source, [100.0], 0.0025, 20)
     assert abs(gain - 40.0) < 0.01
     assert abs(phase) < 0.5
 
 
 def test_gain_catches_factor_of_two():
-    time = uneven_time(0.03, 30001)
+    time = uneven_time(0.01, 40001)
     source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
-    gain, _ = measure.closed_loop_gain(time, 200 * source, source, 100.0, 0.005, 2)
+    [(gain, _)] = measure.closed_loop_gains(time, 200 * source, source, [100.0], 0.0025, 20)
     assert abs(gain - 46.02) < 0.01
 
 
 def test_gain_refuses_inverted_output():
-    time = uneven_time(0.03, 30001)
+    time = uneven_time(0.01, 40001)
     source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
     with pytest.raises(measure.MeasureError, match="deg from the input"):
-        measure.closed_loop_gain(time, -100 * source, source, 100.0, 0.005, 2)
+        measure.closed_loop_gains(time, -100 * source, source, [100.0], 0.0025, 20)
 
 
 def test_gain_refuses_quadrature_output():
-    time = uneven_time(0.03, 30001)
+    time = uneven_time(0.01, 40001)
     source = numpy.sin(2 * math.pi * 100 * time)
     output = 100 * numpy.cos(2 * math.pi * 100 * time)
     with pytest.raises(measure.MeasureError):
-        measure.closed_loop_gain(time, output, source, 100.0, 0.005, 2)
+        measure.closed_loop_gains(time, output, source, [100.0], 0.0025, 20)
 
 
-def test_tone_needs_whole_periods():
-    time = uneven_time(0.03, 3001)
-    with pytest.raises(measure.MeasureError):
-        measure.tone(time, numpy.sin(time), 100.0, 0.0, 1.5)
+def test_tones_refuse_a_window_too_short():
+    time = uneven_time(0.01, 40001)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.tones(time, numpy.sin(2 * math.pi * time), [1.0], 0.0, 8)
+
+
+def test_tones_refuse_too_few_periods():
+    time = uneven_time(0.01, 4001)
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.tones(time, numpy.sin(time), [100.0], 0.0, 3)
 
 
 def test_window_outside_record_fails():
