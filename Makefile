@@ -6,8 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain band offset teststep supply startup loop bandwidth noise
 BENCH ?= gain
 CORNER ?= tt
+CORES ?= 2
 
-.PHONY: all build gmid typical sim unit signoff test clean
+.PHONY: all build gmid typical sim unit signoff test review review-holdstep review-gap clean
 
 all: build
 
@@ -30,6 +31,21 @@ typical: build
 sim: build
 	$(SIGNOFF) sim signoff/intcia.toml $(BENCH) --corner $(CORNER)
 
+# design-review runs, outside CI
+REVIEW := review/intcia_review.toml
+
+review: review-holdstep review-gap
+
+review-holdstep: build
+	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
+	$(SIGNOFF) sim $(REVIEW) holdstep_sequence --corner tt,slow --out build/review/holdstep-sequence
+
+review-gap: build
+	rm -rf build/review/gap2 && mkdir -p build/review/gap2
+	cp cells/*.sp build/review/gap2/
+	patch -s -d build/review/gap2 < review/double-gap.patch
+	$(SIGNOFF) sim $(REVIEW) teststep --corner cold,slow -D cells=build/review/gap2 --out build/review/gap2-run
+
 # project tests, then sign-off of every configuration
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +53,7 @@ unit:
 signoff: build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(CORES) $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -6,6 +6,7 @@ Intcia closed-loop bandwidth with the choppers held
 vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 iref vddref iref 100n
+cpin_iref iref 0 1p
 vrefsrc vref_src 0 {vdd/2}
 rvref vref_src vref 1k
 
@@ -62,6 +63,9 @@ echo "ron_mirror_b_ohm = $&ron_mirror_b"
 
 ac dec 40 1 1meg
 let gain = db(v(out)/(v(inp_src) - v(inn_src)))
+set wr_singlescale
+set wr_vecnames
+wrdata closed.dat gain
 meas ac gain_10hz_db find gain at=10
 meas ac gain_100hz_db find gain at=100
 meas ac gain_1khz_db find gain at=1k

@@ -1,9 +1,12 @@
 * Bench environment
 
 * supplies and references
+* The IREF pin carries 1 pF of pad and routing. With the bare current source
+* alone, ngspice stopped at cold with a time step too small on node IREF.
 vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 iref vddref iref 100n
+cpin_iref iref 0 1p
 vrefsrc vref_src 0 {vdd/2}
 rvref vref_src vref 1k
 
@@ -31,4 +34,3 @@ cload out 0 2p
 rtm1 tm1_src tm1 1k
 rtm0 tm0_src tm0 1k
 
-xdut inp inn out vref iref clk en tm1 tm0 vdd 0 intcia

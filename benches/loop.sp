@@ -6,6 +6,7 @@ Intcia loop gain with the choppers held
 vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 iref vddref iref 100n
+cpin_iref iref 0 1p
 vrefsrc vref_src 0 {vdd/2}
 rvref vref_src vref 1k
 
@@ -85,6 +86,9 @@ let pm = 180 + phase_at_unity
 echo "pm_deg = $&pm"
 echo "unity_hz = $&unity_hz"
 echo "dc_loop_db = $&dc_loop_db"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat mag ph
 
 * count unity crossings
 let crossings = 0

@@ -6,6 +6,7 @@ Intcia input-referred noise at 4 kHz with the choppers held
 vdd vdd 0 {vdd}
 vddref vddref 0 {vdd}
 iref vddref iref 100n
+cpin_iref iref 0 1p
 vrefsrc vref_src 0 {vdd/2}
 rvref vref_src vref 1k
 

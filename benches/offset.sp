@@ -4,6 +4,8 @@ Intcia residual offset in input-short mode
 .include $ROOT/cells/intcia.sp
 .include $ROOT/benches/environment.inc
 
+xdut inp inn out vref iref clk en tm1 tm0 vdd 0 intcia
+
 * input-short mode
 vtm1 tm1_src 0 {vdd}
 vtm0 tm0_src 0 0

@@ -4,6 +4,8 @@ Intcia supply current while chopping
 .include $ROOT/cells/intcia.sp
 .include $ROOT/benches/environment.inc
 
+xdut inp inn out vref iref clk en tm1 tm0 vdd 0 intcia
+
 * normal mode
 vtm1 tm1_src 0 0
 vtm0 tm0_src 0 0

@@ -4,6 +4,8 @@ Intcia test-step gain against normal-mode gain
 .include $ROOT/cells/intcia.sp
 .include $ROOT/benches/environment.inc
 
+xdut inp inn out vref iref clk en tm1 tm0 vdd 0 intcia
+
 * normal mode, then test-step mode from 5.3 ms
 vtm1 tm1_src 0 pwl(0 0 5.3m 0 5.301m {vdd})
 vtm0 tm0_src 0 pwl(0 0 5.3m 0 5.301m {vdd})
@@ -12,7 +14,7 @@ vtm0 tm0_src 0 pwl(0 0 5.3m 0 5.301m {vdd})
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
-tran 1u 17.3m 0 2u
+tran 1u 17.9m 0 2u
 wrdata wave.dat v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
 .endc
 .end

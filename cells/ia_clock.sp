@@ -3,26 +3,22 @@
 .subckt ia_clock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD CLKB PV PVB PI PIB
 + SHORT SETTLE PARK STEP STEPB VDD VSS
 
-* Clock input Schmitt NOR
-* CLK arrives through the source impedance of the pin with slow edges, so the
-* input stage uses 0.5 um channels and hysteresis to keep the crowbar current
-* and the chatter small. EN low opens the header and holds clock_n low, so
-* CLKB rests high and EN rising never gives the logic a clock edge.
+* Clock input NOR
+* CLK arrives through the source impedance of the pin with 100 ns edges, so
+* the input stage uses 0.5 um channels to keep the crowbar current small. It
+* has no hysteresis, because the regenerative snap of a Schmitt stage stopped
+* the transient with a time step too small. EN low opens the header and holds
+* clock_n low, so CLKB rests high and EN rising never gives the logic a clock
+* edge.
 XMN0 enable_n EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; EN comes from a pin with slow edges, long channel limits crowbar
 XMP0 enable_n EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ; twice the NMOS for a mid-supply trip point
-XMN1 clock_n CLK schmitt_n VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; long channel limits crowbar on 100 ns edges
-XMN2 schmitt_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; same as MN1 so the stack splits evenly
+XMN1 clock_n CLK VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; long channel limits crowbar on 100 ns edges
 XMN3 clock_n enable_n VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; only holds clock_n low while EN is low
-XMN4 VDD clock_n schmitt_n VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; feedback half the stack width sets the upper trip point
-XMP1 clock_n CLK schmitt_p VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; twice the NMOS width for a mid-supply trip point
-XMP2 schmitt_p CLK enable_head VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; same as MP1 so the stack splits evenly
-XMP3 enable_head enable_n VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; EN header, as wide as the stack so it adds little resistance
-XMP4 VSS clock_n schmitt_p VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ; feedback sets the lower trip point
+XMP1 clock_n CLK input_p VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; twice the NMOS width, in series with the header
+XMP3 input_p enable_n VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; EN header, as wide as MP1 so it adds little resistance
 XCw_enable_n enable_n VSS cparasitic c=2f ; short local net
 XCw_clock_n clock_n VSS cparasitic c=4f ; short run to three gate inputs
-XCw_schmitt_n schmitt_n VSS cparasitic c=1f ; inside the stack
-XCw_schmitt_p schmitt_p VSS cparasitic c=1f ; inside the stack
-XCw_enable_head enable_head VSS cparasitic c=1f ; inside the stack
+XCw_input_p input_p VSS cparasitic c=1f ; inside the stack
 
 * Logic clock driver
 XMN5 CLKB clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF and the bridge in under 20 ns at cold

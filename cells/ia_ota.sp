@@ -27,12 +27,12 @@ xmn_chop_pd casc_d PIB fold_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; same
 xmn_chop_no casc_o PIB fold_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; same
 
 * NMOS cascodes
-xmn_casc_d diode VCN casc_d VSS sg13_lv_nmos w=4u l=1u ng=1 ; weak inversion at 0.4 uA, low Vgs keeps the folding node near 0.3 V
-xmn_casc_o stage1 VCN casc_o VSS sg13_lv_nmos w=4u l=1u ng=1 ; same
+xmn_casc_d diode VCN casc_d VSS sg13_lv_nmos w=8u l=2u ng=1 ; weak inversion at 0.4 uA, 2 um channels raise the output resistance and lower the residual offset
+xmn_casc_o stage1 VCN casc_o VSS sg13_lv_nmos w=8u l=2u ng=1 ; same
 
 * PMOS cascodes
-xmp_casc_d diode VCP top_d VDD sg13_lv_pmos w=4u l=1u ng=1 ; weak inversion at 0.4 uA
-xmp_casc_o stage1 VCP top_o VDD sg13_lv_pmos w=4u l=1u ng=1 ; same
+xmp_casc_d diode VCP top_d VDD sg13_lv_pmos w=8u l=2u ng=1 ; weak inversion at 0.4 uA, same length as the NMOS cascodes
+xmp_casc_o stage1 VCP top_o VDD sg13_lv_pmos w=8u l=2u ng=1 ; same
 
 * mirror devices, gates on the diode side
 xmp_mirror_a mirror_a diode VDD VDD sg13_lv_pmos w=6u l=4u ng=1 ; gm/ID near 18 so Vsg stays within 50 mV of the output stage Vsg

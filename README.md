@@ -1,0 +1,100 @@
+# Intcia
+
+Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change.
+
+```
+ INP ──┬─────────┐ ┌─────────┐ Cin  vgp  ┌─────────────────────────┐
+       │ input   ├─┤ input   ├──||──┬────┤+ ia_ota                 │
+       │ short   │ │ chopper ├──||──┼─┬──┤- PMOS pair, folded      ├──┬── OUT ── 2 pF
+ INN ──┴─────────┘ └─────────┘ Cin  │ │  │  cascode, demodulating  │  │
+        ia_input               vgn  │ │  │  and mirror choppers,   │  │
+        Ctest tee ─ step drive ─────┤ │  │  Miller stage, nulling  │  │
+        pseudo-resistors, settle ───┤ │  │  device and replica     │  │
+        to VCI (ia_feedback)        │ │  └─────────────────────────┘  │
+                                    └─┴── Cfb ── feedback chopper ────┴── VREF
+ IREF ── ia_bias ── bias lines, VCI      CLK, EN, TM ── ia_ctrl ── ia_clock ── phases
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from transistor-level schematics of the leaf blocks, with estimated wire loads and the junction areas that the kit computes, simulated in ngspice 45 by `signoff`. No block is drawn yet, so no figure comes from an extracted layout and none from a model. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis.
+
+## Quick start
+
+You need the tools below on the PATH and the IHP SG13G2 kit under `PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, which runs every bench at its corners and judges each row of the specification |
+| ngspice 45 with XSPICE and OSDI | circuit simulation |
+| Icarus Verilog (`iverilog`, `vvp`) | the control logic, co-simulated inside ngspice through `d_cosim` |
+| Python 3 with NumPy, Matplotlib and pytest | waveform measurements, plots and their tests (`requirements.txt`) |
+
+To run the whole circuit at the typical corner and print its figures (the main job):
+
+```
+make typical
+```
+
+To run the tests, which are the project's own short tests followed by `signoff run` on every configuration in `signoff/` at every corner:
+
+```
+make test
+```
+
+`.ci/run` installs what it needs and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end.
+
+| Target | Action |
+|---|---|
+| `make build` | compiles `rtl/ia_ctrl.sv` into `build/ia_ctrl.vvp` for the co-simulation |
+| `make typical` | every bench of `signoff/intcia.toml` at tt |
+| `make sim BENCH=gain CORNER=slow` | one bench at one corner |
+| `make test` | unit tests, then `signoff run` on each configuration |
+| `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, slow and cold (`sizing/gmid.py`) |
+| `make review` | the design-review runs that are kept out of CI (`review/`) |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | supply and ground |
+| INP, INN | input | VDD/2 common mode | electrode leads |
+| OUT | output | VREF + 100 (INP - INN) | single-ended output into a 2 pF load |
+| VREF | input | VDD/2 | mid-supply reference |
+| IREF | input | 100 nA into the pin | bias reference |
+| CLK | input | 4 kHz, 50 % duty | chopping clock |
+| EN | input | CMOS | low powers the amplifier down and resets the logic |
+| TM1, TM0 | input | CMOS | test mode |
+
+| TM | Mode | Choppers | Amplifier input | Test step |
+|---|---|---|---|---|
+| 00 | normal | running | electrodes | off |
+| 01 | chop-stopped | held straight | electrodes | off |
+| 10 | input-short | running | both sides at VREF | off |
+| 11 | test-step | running | both sides at VREF | 62.5 Hz, 4 mV peak to peak at the input |
+
+After EN rises and after every change of TM, the logic holds SETTLE for 8 clock periods, with vgp and vgn at VCI, the input at VREF and both Cfb plates at VREF. SETTLE falls first, and one clock period later PARK and SHORT release the feedback chopper and the input, so the output is valid about 2.5 ms after EN.
+
+## Design files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`) and the top level `intcia` |
+| `rtl/ia_ctrl.sv` | the control logic |
+| `benches/` | one ngspice testbench per row, the shared bench environment, and `measure.py` for the transient figures |
+| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
+| `review/` | the design-review runs |
+| `doc/` | the design review, the datasheet, its plots and the notes on design failures |
+
+## Simulation time
+
+Each chopping transient starts from EN rising and runs at about 17 to 20 s of CPU per simulated millisecond at tt, because every chopping edge takes a few hundred picosecond steps. The benches are therefore as short as their measurements allow.
+
+CPU_TABLE
+
+## Simulation settings
+
+The sign-off configuration sets `method=gear reltol=1e-4 rshunt=1e12`. The 1 Tohm shunt gives the capacitive nodes (vg, the pseudo-resistor taps and the Ctest tees) a DC path while EN is low, and draws about 1 % of the input pair's gate current. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz. The notes under `doc/failures/` give the reasons.
