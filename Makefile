@@ -1,35 +1,51 @@
 # Intcia build, benches and sign-off
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYENV := $(VENV)/installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain band offset teststep supply startup loop bandwidth noise
 BENCH ?= gain
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: all build gmid typical sim unit signoff test review review-holdstep review-gap clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap clean
 
 all: build
 
+# Python for the measurements, plots and tests
+# The benches call python3 from the PATH, so every target below runs with the
+# project's environment first on it.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+$(PYENV): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
 # logic for the d_cosim co-simulation
-build: build/ia_ctrl.vvp
+build: build/ia_ctrl.vvp $(PYENV)
 
 build/ia_ctrl.vvp: rtl/ia_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
 # sizing tables
-gmid:
+gmid: $(PYENV)
 	$(PYTHON) sizing/gmid.py
 
 # main job: the whole circuit at typical
 typical: build
-	$(SIGNOFF) sim signoff/intcia.toml $(BENCHES) --corner tt
+	$(SIGNOFF) sim -j $(CORES) signoff/intcia.toml $(BENCHES) --corner tt
 
 # one bench at one corner
 sim: build
 	$(SIGNOFF) sim signoff/intcia.toml $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the last sign-off run
+plots: $(PYENV)
+	$(PYTHON) doc/plots.py --runs build/signoff/intcia --out doc/plots
 
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
@@ -47,8 +63,8 @@ review-gap: build
 	$(SIGNOFF) sim $(REVIEW) teststep --corner cold,slow -D cells=build/review/gap2 --out build/review/gap2-run
 
 # project tests, then sign-off of every configuration
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: $(PYENV)
+	$(PYTHON) -m pytest -v tests
 
 signoff: build
 	@for config in $(CONFIGS); do \

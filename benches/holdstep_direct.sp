@@ -13,7 +13,8 @@ vtm0 tm0_src 0 {vdd}
 
 .control
 save v(out) v(vref) v(xdut.park) v(xdut.settle) v(xdut.short)
-tran 1u 3.3m 0 2u
+* Limit steps to 1 us, because 2 us steps ended in a failed CLK edge at slow
+tran 1u 3.3m 0 1u
 
 * release order
 meas tran settle_fall when v(xdut.settle)=0.6 fall=1

@@ -13,7 +13,8 @@ vtm0 tm0_src 0 pwl(0 0 2.75m 0 2.751m {vdd})
 
 .control
 save v(out) v(vref) v(xdut.park)
-tran 1u 9.8m 0 2u
+* Limit steps to 1 us, because 2 us steps ended in a failed CLK edge at slow
+tran 1u 9.8m 0 1u
 
 * last release and the held step after it
 meas tran park_fall when v(xdut.park)=0.6 fall=last

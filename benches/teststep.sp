@@ -14,7 +14,8 @@ vtm0 tm0_src 0 pwl(0 0 5.3m 0 5.301m {vdd})
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
-tran 1u 17.9m 0 2u
+* Limit steps to 1 us, because 2 us steps ended in a failed CLK edge at slow
+tran 1u 17.9m 0 1u
 wrdata wave.dat v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
 .endc
 .end

@@ -30,7 +30,7 @@ You need the tools below on the PATH and the IHP SG13G2 kit under `PDK_ROOT`.
 | `signoff` | the project's sign-off command, which runs every bench at its corners and judges each row of the specification |
 | ngspice 45 with XSPICE and OSDI | circuit simulation |
 | Icarus Verilog (`iverilog`, `vvp`) | the control logic, co-simulated inside ngspice through `d_cosim` |
-| Python 3 with NumPy, Matplotlib and pytest | waveform measurements, plots and their tests (`requirements.txt`) |
+| Python 3 with `venv` | waveform measurements, plots and their tests, with the packages of `requirements.txt` |
 
 To run the whole circuit at the typical corner and print its figures (the main job):
 
@@ -44,7 +44,7 @@ To run the tests, which are the project's own short tests followed by `signoff r
 make test
 ```
 
-`.ci/run` installs what it needs and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end.
+On first use, make creates a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs the system packages and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end.
 
 | Target | Action |
 |---|---|
@@ -53,6 +53,7 @@ make test
 | `make sim BENCH=gain CORNER=slow` | one bench at one corner |
 | `make test` | unit tests, then `signoff run` on each configuration |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, slow and cold (`sizing/gmid.py`) |
+| `make plots` | the datasheet plots in `doc/plots/`, from the last sign-off run |
 | `make review` | the design-review runs that are kept out of CI (`review/`) |
 
 ## Pins
@@ -97,4 +98,4 @@ CPU_TABLE
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 rshunt=1e12`. The 1 Tohm shunt gives the capacitive nodes (vg, the pseudo-resistor taps and the Ctest tees) a DC path while EN is low, and draws about 1 % of the input pair's gate current. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 rshunt=1e11`. The 100 Gohm shunt gives the capacitive nodes (vg, the pseudo-resistor taps and the Ctest tees) a DC path while EN is low, and draws about a tenth of the input pair's gate current, equally on both sides. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz. The notes under `doc/failures/` give the reasons.
