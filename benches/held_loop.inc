@@ -4,8 +4,8 @@
 * blocks DC, so it sets the operating point through 1e20 H, which puts its
 * double integrator with Cfb far below 1 mHz. A gain of 1000 left every
 * operating-point method failing on the pseudo-resistor chains, so the servo
-* has a gain of 1 around a fixed 0.31 V, near VCI, and OUT settles within
-* some tens of millivolts of VREF.
+* has a gain of 1 around the level of vgp, which it senses without loading.
+* OUT then settles at VREF plus the held offset.
 .subckt held_loop INP INN OTAOUT OUT VREF IREF VDD VSS
 
 * hold every chopper straight, enabled and released
@@ -19,8 +19,7 @@ xfeedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS ia_feedback
 xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS ia_ota
 
 * bench servo fixture
-vservo_ref servo_ref VSS 0.31
-eservo servo servo_ref OUT VREF 1
+bservo servo VSS v = v(VGP) + v(OUT) - v(VREF)
 lservo servo VGN 1e20
 
 .ends held_loop

@@ -81,22 +81,23 @@ def tones(time, value, frequencies, start, count):
     """Complex peak amplitudes of known tones, fitted to per-period means.
 
     The means over whole chopping periods remove the ripple, and a least-squares
-    fit with a constant term takes each tone over a window that need not hold
-    whole periods of it. Averaging scales every tone by the same factor in the
-    source and in the output, so their ratio is exact."""
-    if count < 2 * len(frequencies) + 2 or int(count) != count:
+    fit with an offset and a linear drift takes each tone over a window that
+    need not hold whole periods of it. Averaging scales every tone by the same
+    factor in the source and in the output, so their ratio is exact."""
+    if count < 2 * len(frequencies) + 3 or int(count) != count:
         raise MeasureError(f"{count} chopping periods are too few to fit {len(frequencies)} tones")
     period = 1 / CHOP_HZ
     means = period_means(time, value, period, start, int(count))
     centres = start + period * (numpy.arange(int(count)) + 0.5)
-    columns = [numpy.ones(int(count))]
+    drift = (centres - centres.mean()) / (centres[-1] - centres[0])
+    columns = [numpy.ones(int(count)), drift]
     for frequency in frequencies:
         columns += [numpy.cos(2 * math.pi * frequency * centres), numpy.sin(2 * math.pi * frequency * centres)]
     basis = numpy.column_stack(columns)
     if numpy.linalg.cond(basis) > 1e4:
-        raise MeasureError("the window is too short to tell the tones from the offset")
+        raise MeasureError("the window is too short to tell the tones from the offset and drift")
     fit, *_ = numpy.linalg.lstsq(basis, means, rcond=None)
-    return [complex(fit[1 + 2 * k], -fit[2 + 2 * k]) for k in range(len(frequencies))]
+    return [complex(fit[2 + 2 * k], -fit[3 + 2 * k]) for k in range(len(frequencies))]
 
 
 def closed_loop_gains(time, output, source, frequencies, start, count):

@@ -25,7 +25,7 @@ The architecture was reviewed before the first circuit was written, by reading i
    * - R3
      - A bench servo through 1e12 H resonates with Cfb near 16 Hz and corrupts the held gain and the loop gain.
      - serious
-     - The servo inductor is 1e20 H. Bandwidth is taken against the gain at 100 Hz, and phase margin at the last unity crossing. The servo gain is 1, not 1000, because no operating point was found with 1000 (``doc/failures/held-servo-operating-point.md``).
+     - The servo inductor is 1e20 H. Bandwidth is taken against the gain at 100 Hz, and phase margin at the last unity crossing. The servo gain is 1 around the level of vgp, not 1000, because no operating point was found with 1000 (``doc/failures/held-servo-operating-point.md``).
      - Every held bench prints its closed-loop gain at 10 Hz, 100 Hz and 1 kHz, and the loop bench prints its number of unity crossings. At tt the gain reads 39.951, 39.946 and 39.774 dB with one crossing. The 10 Hz and 100 Hz figures agree within 0.01 dB. The 1 kHz figure is 0.17 dB lower because of the closed-loop pole at 4.95 kHz, not because of the servo.
    * - R4
      - The steady chopper ripple is gm1 Vos/(4 fchop Cc), twice the first estimate, and can clip the output with ECG present.

@@ -55,6 +55,15 @@ def test_gain_of_100_reads_40_db():
     assert abs(phase) < 0.5
 
 
+def test_gain_ignores_a_drifting_output():
+    time = uneven_time(0.025, 100001)
+    source = 1e-3 * numpy.sin(2 * math.pi * 10 * time)
+    output = 100 * source + 0.02 + 1.5 * time
+    [(gain, phase)] = measure.closed_loop_gains(time, output, source, [10.0], 0.003, 80)
+    assert abs(gain - 40.0) < 0.01
+    assert abs(phase) < 0.5
+
+
 def test_gain_catches_factor_of_two():
     time = uneven_time(0.01, 40001)
     source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)

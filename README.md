@@ -98,4 +98,4 @@ CPU_TABLE
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 rshunt=1e11`. The 100 Gohm shunt gives the capacitive nodes (vg, the pseudo-resistor taps and the Ctest tees) a DC path while EN is low, and draws about a tenth of the input pair's gate current, equally on both sides. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 rshunt=5e11`. The 500 Gohm shunt gives the capacitive nodes (vg, the pseudo-resistor taps and the Ctest tees) a DC path while EN is low, and draws about 2 % of the input pair's gate current, equally on both sides. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF. The notes under `doc/failures/` give the reasons.
