@@ -16,7 +16,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - With the choppers held, a bootstrapped switch gate has no defined level, and at cold (ss, 1.08 V, 0 C) its on-resistance reaches megaohms.
      - serious
      - Electrode-level switches are static transmission gates with the body tied to the electrode-side terminal, gates driven rail to rail in every mode, sized for at most 20 kohm at cold.
-     - The loop, bandwidth and noise benches print every held phase level and the on-resistance of each closed switch (``ron_*_ohm``) at every corner of the sign-off run. At tt the input chopper reads 2.1 kohm and the feedback chopper 2.7 kohm. The 100 ms chop-stopped transient at fast and hot with 1.08 V is not yet run.
+     - The loop, bandwidth and noise benches print every held phase level and the on-resistance of each closed switch (``ron_*_ohm``) at every corner of the sign-off run. In the sign-off run the input chopper reads 2.1 kohm at tt and 10.2 kohm at cold, and the feedback chopper 2.7 kohm and 13.4 kohm. The 100 ms chop-stopped transient at fast and hot with 1.08 V is not yet run.
    * - R2
      - A bootstrapped gate exceeds the 1.6 V terminal limit of the kit at fast.
      - serious
@@ -26,7 +26,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - A bench servo through 1e12 H resonates with Cfb near 16 Hz and corrupts the held gain and the loop gain.
      - serious
      - The servo inductor is 1e20 H. Bandwidth is taken against the gain at 100 Hz, and phase margin at the last unity crossing. The servo gain is 1 around the level of vgp, not 1000, because no operating point was found with 1000 (``doc/failures/held-servo-operating-point.md``).
-     - Every held bench prints its closed-loop gain at 10 Hz, 100 Hz and 1 kHz, and the loop bench prints its number of unity crossings. At tt the gain reads 39.951, 39.946 and 39.774 dB with one crossing. The 10 Hz and 100 Hz figures agree within 0.01 dB. The 1 kHz figure is 0.17 dB lower because of the closed-loop pole at 4.95 kHz, not because of the servo.
+     - Every held bench prints its closed-loop gain at 10 Hz, 100 Hz and 1 kHz, and the loop bench prints its number of unity crossings. In the sign-off run the 10 Hz and 100 Hz figures agree within 0.005 dB at every corner (39.966 and 39.963 dB at tt), and the loop has one crossing at every corner. The 1 kHz figure is 0.1 to 0.3 dB lower because of the closed-loop pole near 4 kHz, not because of the servo.
    * - R4
      - The steady chopper ripple is gm1 Vos/(4 fchop Cc), twice the first estimate, and can clip the output with ECG present.
      - serious
@@ -41,17 +41,17 @@ The architecture was reviewed before the first circuit was written, by reading i
      - SETTLE releases vg with charge left on Cfb from a railed output.
      - serious
      - During SETTLE the input is at VREF and both Cfb plates are at VREF, and chopping transients start from EN rising.
-     - The startup bench prints settle_ms and the peak-to-peak ripple of each chopping period (``ripple_periodNN_mv``) with a 2.5 mV, 100 Hz input, at every corner, to 8 ms and without mismatch. The 50 ms run at slow and cold with a mismatch seed is not yet run.
+     - The startup bench prints settle_ms and the peak-to-peak ripple of each chopping period (``ripple_periodNN_mv``) with a 2.5 mV, 100 Hz input, at every corner, to 8 ms and without mismatch. In the sign-off run every corner settles in 3.0 ms, and the ripple of the last period reads 58 to 124 mV peak to peak. The 50 ms run at slow and cold with a mismatch seed is not yet run.
    * - R7
      - A chop-stopped reading depends on the modes before it.
      - serious
      - SETTLE follows every TM change, and the step drive rests at equal levels outside test-step mode and during SETTLE.
-     - ``make review-holdstep`` runs ``benches/holdstep.sp`` at tt and slow, with 0.2 mV inserted in series with the OTA input in place of a mismatch seed. It enters 01 from EN and through 00, 11 and 01, and prints the held step of each entry, their ratio, and the step over 101 Vos. With +0.2 mV the held step read -24.4 mV from EN and -29.2 mV through 00, 11 and 01 at tt, and -20.2 mV and -25.7 mV at slow. The reading therefore still depends on the modes before it, by 19 % at tt and 27 % at slow, and the cause is not yet found. R7 stays open in ``signoff/pending``. The two signs of Vos differ by a gain of 163 from the OTA input at tt, against 101 for Vos (Cin + Cfb)/Cfb alone, so Cp (mostly the gate capacitance of the input pair) adds about 60 %.
+     - ``make review-holdstep`` runs ``benches/holdstep.sp`` at tt and slow, with 0.2 mV inserted in series with the OTA input in place of a mismatch seed. It enters 01 from EN and through 00, 11 and 01, and prints the held step of each entry, their ratio, and the step over 101 Vos. With +0.2 mV the held step read -25.6 mV from EN and -30.7 mV through 00, 11 and 01 at tt, and -24.6 mV and -30.3 mV at slow. The reading therefore still depends on the modes before it, by 20 % at tt and 23 % at slow, and the cause is not yet found. R7 stays open in ``signoff/pending``. The two signs of Vos differ by a gain of 163 from the OTA input at tt, against 101 for Vos (Cin + Cfb)/Cfb alone, so Cp (mostly the gate capacitance of the input pair) adds about 60 %.
    * - R8
      - The test-step drive and the feedback chopper switch at different times, which lowers the step gain by 1.6 % per microsecond of skew.
      - minor
      - The drive is formed in ia_input from the voltage-chopper phases gated by STEP.
-     - ``make review-gap`` reruns the teststep bench at cold and slow on a copy of the cells with both gap capacitors doubled in area (``review/double-gap.patch``). R8_RESULT
+     - ``make review-gap`` reruns the teststep bench at cold and slow on a copy of the cells with both gap capacitors doubled in area (``review/double-gap.patch``). With the gap doubled, error_pct read 0.56 % at cold and 1.61 % at slow, against 0.60 % and 1.73 % with the normal gap in the sign-off run, so it moved by less than 0.2 %.
    * - R9
      - The bandwidth row is set on the extracted core, but every bench ran on schematic blocks.
      - serious
@@ -66,4 +66,4 @@ The architecture was reviewed before the first circuit was written, by reading i
      - A single SETTLE signal both opens the vg switches and returns Cfb to OUT, so charge from a railed output can be trapped on vg.
      - serious
      - SETTLE opens the vg switches first. PARK holds both Cfb plates at VREF and SHORT holds the input for one more clock period, and only then is Cfb returned to OUT.
-     - Already handled in ``rtl/ia_ctrl.sv``. The holdstep run prints the delay from SETTLE falling to PARK and SHORT falling, and enters 01 with the offset of each sign, so that OUT starts from each rail. At tt and slow SETTLE falls at 2.270 ms and PARK and SHORT 250 us later. With 0.2 mV of each sign the held output read -24.4 mV and +40.8 mV at tt, near the expected size and nowhere near a rail, so no charge is trapped on vg. The two readings differ in size because of the raw offset of the OTA with the choppers held, about +50 uV at tt.
+     - Already handled in ``rtl/ia_ctrl.sv``. The holdstep run prints the delay from SETTLE falling to PARK and SHORT falling, and enters 01 with the offset of each sign, so that OUT starts from each rail. At tt and slow SETTLE falls at 2.270 ms and PARK and SHORT 250 us later. With 0.2 mV of each sign the held output read -25.6 mV and +39.6 mV at tt, near the expected size and nowhere near a rail, so no charge is trapped on vg. The two readings differ in size because of the raw offset of the OTA with the choppers held, about +43 uV at tt.

@@ -17,7 +17,21 @@ Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run signoff/intcia.toml`) on a clean clone of commit d7dd78e, with the corners and the source of each figure. Later commits changed only documents and the reasons in `signoff/pending`.
+
+| Row | Limit | Worst | Corners run | Source | Status |
+|---|---|---|---|---|---|
+| Gain at 100 Hz, choppers running | 39.6 to 40.4 dB | 39.86 dB at slow (39.94 at tt) | tt, slow, fast, cold | schematic | met |
+| Gain at 10 Hz, choppers running | 39.6 to 40.4 dB | 40.13 dB | tt | schematic | met |
+| Gain at 150 Hz, choppers running | 39.6 to 40.4 dB | 39.97 dB | tt | schematic | met |
+| Phase margin, choppers held, 2 pF | at least 55 deg | 90.1 deg at tt | tt, slow, fast, cold | schematic | met |
+| -3 dB bandwidth, choppers held | at least 2 kHz at slow, extracted | 3.85 kHz | slow | schematic, not extracted | met on the schematic, extracted figure pending |
+| Residual input offset, 20 mismatch samples | at most 25 uV | 50.3 uV at slow (41.5 at tt), 10 of 40 samples over | tt, slow | schematic | missed, pending |
+| Input noise at 4 kHz, choppers held | at most 100 nV/rtHz | 95.6 nV/rtHz at fast (77.6 at tt) | tt, slow, fast, cold | schematic, estimate from `.noise` | met |
+| Test step against normal-mode gain | at most 2 % | 1.73 % at slow (0.17 at tt) | tt, slow, fast, cold | schematic | met |
+| Supply current | at most 9 uA | 4.20 uA | tt | schematic | met |
+| Start-up from EN to within 10 mV | at most 10 ms | 3.0 ms | tt, slow, fast, cold | schematic | met |
+| Model rows, logic bench, reset test, flow | see the specification | not built | none | none | pending |
 
 Every figure above comes from transistor-level schematics of the leaf blocks, with estimated wire loads and the junction areas that the kit computes, simulated in ngspice 45 by `signoff`. No block is drawn yet, so no figure comes from an extracted layout and none from a model. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis.
 
@@ -44,7 +58,7 @@ To run the tests, which are the project's own short tests followed by `signoff r
 make test
 ```
 
-On first use, make creates a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs the system packages and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end.
+On first use, make creates a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs the system packages and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end. The project is at SIGNOFF OPEN, with the open items listed there.
 
 | Target | Action |
 |---|---|
@@ -94,7 +108,17 @@ After EN rises and after every change of TM, the logic holds SETTLE for 8 clock 
 
 Each chopping transient starts from EN rising and runs at about 17 to 20 s of CPU per simulated millisecond at tt, because every chopping edge takes a few hundred picosecond steps. The benches are therefore as short as their measurements allow.
 
-CPU_TABLE
+The sign-off run took 38 min 45 s on two cores (76 min of CPU). Each chopping run below is a single ngspice process at tt, timed during that run while a second run shared the machine.
+
+| Bench | Simulated time | CPU time at tt | Runs in CI |
+|---|---|---|---|
+| gain | 5.8 ms | 80 s | 4 corners |
+| band | 22.8 ms | 327 s | tt |
+| offset | 3.8 ms | 55 s a sample | 20 samples at tt and 20 at slow |
+| teststep | 17.9 ms | 262 s | 4 corners |
+| supply | 3.8 ms | 54 s | tt |
+| startup | 8 ms | 112 s | 4 corners |
+| loop, bandwidth, noise | AC and `.noise` | 7 s each | 4 corners (bandwidth at slow) |
 
 ## Simulation settings
 

@@ -6,7 +6,20 @@ Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier f
 
 The figures below come from the sign-off run named in the README, on transistor-level schematics with estimated wire loads. No block is drawn yet, so none of them is extracted. Noise is an estimate from `.noise` with the choppers held.
 
-CHARACTERISTICS_TABLE
+| Parameter | Condition | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|---|
+| Gain at 100 Hz (dB) | choppers running, from the electrode source | 39.94 | 39.86 | 39.96 | 39.91 | 39.6 to 40.4 |
+| Gain at 10 Hz (dB) | choppers running | 40.13 | | | | 39.6 to 40.4 |
+| Gain at 150 Hz (dB) | choppers running | 39.97 | | | | 39.6 to 40.4 |
+| Phase margin (deg) | choppers held, 2 pF | 90.1 | 90.3 | 90.6 | 90.6 | at least 55 |
+| -3 dB bandwidth (kHz) | choppers held | | 3.85 | | | at least 2 (extracted) |
+| Residual offset, worst of 20 samples (uV) | input-short mode, chopping | 41.5 | 50.3 | | | at most 25 |
+| Input noise at 4 kHz (nV/rtHz) | choppers held, `.noise` estimate | 77.6 | 84.4 | 95.6 | 69.4 | at most 100 |
+| Test-step gain error (%) | against the normal-mode gain | 0.17 | 1.73 | 0.25 | 0.60 | at most 2 |
+| Supply current (uA) | choppers running | 4.20 | | | | at most 9 |
+| Start-up (ms) | EN to within 10 mV, 2.5 mV at 100 Hz in | 3.0 | 3.0 | 3.0 | 3.0 | at most 10 |
+
+All figures come from the run of `.ci/run` on commit d7dd78e. A blank cell is a corner that the specification does not ask for.
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C, resistors and capacitors at wcs), fast (ff, 1.32 V, 0 C, bcs) and cold (ss, 1.08 V, 0 C, wcs).
 

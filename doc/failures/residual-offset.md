@@ -12,4 +12,4 @@ Most of the residual offset is systematic. With no mismatch and no offset at all
 |---|---|---|
 | 1 | OTA cascodes from 4/1 um to 8/2 um, for more output resistance | 18.4 uV to 15.1 uV |
 
-Each run above is the offset bench at tt with nominal models, 3.8 ms from EN, measured over the four chopping periods after 2.75 ms. The mismatch figures of the sign-off run are in the README. The row stays in `signoff/pending` until it is met.
+Each run above is the offset bench at tt with nominal models, 3.8 ms from EN, measured over the four chopping periods after 2.75 ms. After attempt 1 the sign-off run (20 samples at tt and 20 at slow) read from 1.2 uV to 41.5 uV at tt and up to 50.3 uV at slow, with 2 samples over 25 uV at tt and 8 at slow. The row stays in `signoff/pending` until it is met.
