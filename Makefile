@@ -60,7 +60,7 @@ review-gap: build
 	rm -rf build/review/gap2 && mkdir -p build/review/gap2
 	cp cells/*.sp build/review/gap2/
 	patch -s -d build/review/gap2 < review/double-gap.patch
-	$(SIGNOFF) sim $(REVIEW) teststep --corner cold,slow -D cells=build/review/gap2 --out build/review/gap2-run
+	$(SIGNOFF) sim signoff/intcia.toml teststep --corner cold,slow -D cells=build/review/gap2 --out build/review/gap2-run
 
 # project tests, then sign-off of every configuration
 unit: $(PYENV)

@@ -2,6 +2,8 @@
 
 * This copy of the top level exists only in this testbench. The source vos in
 * series with the OTA input stands for the offset of the input pair.
+.include $ROOT/cells/intcia.sp
+
 .subckt intcia_offset INP INN OUT VREF IREF CLK EN TM1 TM0 VDD VSS
 xbias IREF EN VBP VBN VCP VCN VB2 IREP VCI VDD VSS ia_bias
 xclock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD CLKB PV PVB PI PIB
@@ -10,10 +12,5 @@ xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS ia_feedback
 vos VGP vgp_ota {vos}
 xota vgp_ota VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS ia_ota
-aclock_in [CLKB EN TM1 TM0] [clock_d enable_d tm1_d tm0_d] ctrl_in
-actrl [clock_d enable_d tm1_d tm0_d] [hold_d short_d settle_d park_d step_d stepb_d] ctrl_logic
-actrl_out [hold_d short_d settle_d park_d step_d stepb_d] [HOLDD SHORTD SETTLED PARKD STEPD STEPBD] ctrl_out
-.model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ia_ctrl.vvp"]
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+xlogic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ia_logic
 .ends intcia_offset

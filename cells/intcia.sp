@@ -13,16 +13,22 @@ xfeedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS ia_feedback
 xota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS ia_ota
 
 * control logic
+xlogic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ia_logic
+
+.ends intcia
+
+* Control logic in co-simulation
 * The logic runs in Icarus through d_cosim, and the bridges stand only
 * between it and the clock cell, whose buffers drive every switch gate.
+.subckt ia_logic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD
 aclock_in [CLKB EN TM1 TM0] [clock_d enable_d tm1_d tm0_d] ctrl_in
 actrl [clock_d enable_d tm1_d tm0_d] [hold_d short_d settle_d park_d step_d stepb_d] ctrl_logic
 actrl_out [hold_d short_d settle_d park_d step_d stepb_d] [HOLDD SHORTD SETTLED PARKD STEPD STEPBD] ctrl_out
+
 * A bridge input between its two thresholds reads as unknown, and Icarus
 * takes 0 to x and x to 1 as two rising edges. Both thresholds therefore sit
 * at mid-supply, so that every CLKB edge is exactly one clock edge.
 .model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ia_ctrl.vvp"]
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
-
-.ends intcia
+.ends ia_logic

@@ -57,7 +57,7 @@ def main():
     # closed-loop gain with the choppers held, at slow where its row is set
     data = read(find(args.runs, "bandwidth", "slow", "closed.dat"))
     figure, axis = plt.subplots(figsize=(5, 3))
-    axis.semilogx(data["frequency"], data["gain"])
+    axis.semilogx(data["frequency"], data["closed"])
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.set_ylim(0, 45)

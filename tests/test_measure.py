@@ -45,21 +45,17 @@ def test_two_tones_over_part_of_a_period():
     assert abs(abs(high) / numpy.sinc(150 / 4000) - 0.05) < 1e-4
 
 
-def test_gain_of_100_reads_40_db():
-    time = uneven_time(0.01, 40001)
-    source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
-    chop = 0.02 * numpy.sign(numpy.sin(2 * math.pi * 4000 * time))
-    output = 100 * source + chop + 0.05
-    [(gain, phase)] = measure.closed_loop_gains(time, output, source, [100.0], 0.0025, 20)
-    assert abs(gain - 40.0) < 0.01
-    assert abs(phase) < 0.5
-
-
-def test_gain_ignores_a_drifting_output():
-    time = uneven_time(0.025, 100001)
-    source = 1e-3 * numpy.sin(2 * math.pi * 10 * time)
-    output = 100 * source + 0.02 + 1.5 * time
-    [(gain, phase)] = measure.closed_loop_gains(time, output, source, [10.0], 0.003, 80)
+@pytest.mark.parametrize("frequency, stop, start, count, disturbance", [
+    # chopper ripple and an offset at 100 Hz
+    (100.0, 0.01, 0.0025, 20, lambda t: 0.02 * numpy.sign(numpy.sin(2 * math.pi * 4000 * t)) + 0.05),
+    # a drifting output over part of a 10 Hz period
+    (10.0, 0.025, 0.003, 80, lambda t: 0.02 + 1.5 * t),
+])
+def test_gain_of_100_reads_40_db(frequency, stop, start, count, disturbance):
+    time = uneven_time(stop, 40001)
+    source = 2.5e-3 * numpy.sin(2 * math.pi * frequency * time)
+    output = 100 * source + disturbance(time)
+    [(gain, phase)] = measure.closed_loop_gains(time, output, source, [frequency], start, count)
     assert abs(gain - 40.0) < 0.01
     assert abs(phase) < 0.5
 
