@@ -17,7 +17,7 @@ Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (
 
 ## Results
 
-The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run signoff/intcia.toml`) on a clean clone of commit e106ef3, with the corners and the source of each figure. That run ended with SIGNOFF OPEN and gave the same figures as the run on d7dd78e that the datasheet names.
+The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run signoff/intcia.toml`) on a clean clone of commit 6920726, with the corners and the source of each figure. That run ended with SIGNOFF OPEN and gave the same figures as the runs on d7dd78e and e106ef3.
 
 | Row | Limit | Worst | Corners run | Source | Status |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ After EN rises and after every change of TM, the logic holds SETTLE for 8 clock 
 
 Each chopping transient starts from EN rising and runs at about 17 to 20 s of CPU per simulated millisecond at tt, because every chopping edge takes a few hundred picosecond steps. The benches are therefore as short as their measurements allow.
 
-The sign-off run took 37 to 39 min on two cores (73 to 76 min of CPU). Each chopping run below is a single ngspice process at tt, timed during that run while a second run shared the machine.
+The sign-off run took 37 to 42 min on two cores (73 to 76 min of CPU). Each chopping run below is a single ngspice process at tt, timed during that run while a second run shared the machine.
 
 | Bench | Simulated time | CPU time at tt | Runs in CI |
 |---|---|---|---|

@@ -19,7 +19,7 @@ The figures below come from the sign-off run named in the README, on transistor-
 | Supply current (uA) | choppers running | 4.20 | | | | at most 9 |
 | Start-up (ms) | EN to within 10 mV, 2.5 mV at 100 Hz in | 3.0 | 3.0 | 3.0 | 3.0 | at most 10 |
 
-All figures come from the run of `.ci/run` on commit d7dd78e. A blank cell is a corner that the specification does not ask for.
+All figures come from the run of `.ci/run` on commit d7dd78e, and the runs on e106ef3 and 6920726 gave the same figures. A blank cell is a corner that the specification does not ask for.
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C, resistors and capacitors at wcs), fast (ff, 1.32 V, 0 C, bcs) and cold (ss, 1.08 V, 0 C, wcs).
 
