@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices clean
 
 all: build
 
@@ -50,11 +50,14 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap
+review: review-holdstep review-gap review-devices
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
 	$(SIGNOFF) sim $(REVIEW) holdstep_sequence --corner tt,slow --out build/review/holdstep-sequence
+
+review-devices: build
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) held_devices --schematic --corner tt,slow,fast,cold --out build/review/held-devices
 
 review-gap: build
 	rm -rf build/review/gap2 && mkdir -p build/review/gap2
