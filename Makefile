@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup clean
 
 all: build
 
@@ -50,7 +50,7 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap review-devices
+review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
@@ -58,6 +58,20 @@ review-holdstep: build
 
 review-devices: build
 	$(SIGNOFF) sim -j $(CORES) $(REVIEW) held_devices --schematic --corner tt,slow,fast,cold --out build/review/held-devices
+
+review-walk: build
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) walk --corner tt,slow --out build/review/walk
+
+review-hold: build
+	$(SIGNOFF) sim $(REVIEW) hold_long --corner fast --at temp=70 --at vdd=1.08 --out build/review/hold-long
+
+# count the kit's safe-operating-area warnings
+review-soa: build
+	$(SIGNOFF) sim $(REVIEW) soa --corner fast --out build/review/soa
+	@echo "soa_warnings = $$(grep -c 'has exceeded' build/review/soa/spec/soa/fast/run.log)"
+
+review-startup: build
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) startup_long --corner slow,cold --samples 2 --out build/review/startup-long
 
 review-gap: build
 	rm -rf build/review/gap2 && mkdir -p build/review/gap2
