@@ -1,0 +1,411 @@
+# Intcia OTA core layout
+
+import os
+import subprocess
+import sys
+
+import gdstk
+
+# unit sizes: kit device, w and l in um, fingers
+# The tail is drawn as two units and each sink as seven, so that netgen's
+# parallel merge gives the schematic's 20u/4u ng=20 and 6.02u/40u ng=14.
+SIZES = {
+    "tail": ("pmos", 10, 4, 10),
+    "pair": ("pmos", 30, 3, 3),
+    "dummy": ("pmos", 10, 3, 1),
+    "sink": ("nmos", 0.86, 40, 2),
+    "chop_n": ("nmos", 1, 0.13, 1),
+    "casc_n": ("nmos", 8, 2, 1),
+    "inv_n": ("nmos", 0.3, 0.13, 1),
+    "casc_p": ("pmos", 8, 2, 1),
+    "mirror": ("pmos", 6, 4, 1),
+    "chop_p": ("pmos", 1, 0.13, 1),
+    "inv_p": ("pmos", 0.6, 0.13, 1),
+    "out": ("pmos", 1.2, 1, 1),
+    "null": ("pmos", 1.2, 1, 1),
+    "load": ("nmos", 8, 8, 1),
+}
+CC_SIDE = 73
+
+# floorplan rows, top to bottom: (name, [(well or tap net, [(unit, name, source, drain, gate)])])
+# Source and drain alternate along the fingers, starting with the source.
+PAIR_TOP = [("dummy", "dummy_1", "tail", "tail", "tail"),
+            ("pair", "in_p1", "tail", "fold_p", "VGP"),
+            ("pair", "in_n1", "tail", "fold_n", "VGN"),
+            ("pair", "in_n2", "tail", "fold_n", "VGN"),
+            ("pair", "in_p2", "tail", "fold_p", "VGP"),
+            ("dummy", "dummy_2", "tail", "tail", "tail")]
+PAIR_BOTTOM = [("dummy", "dummy_3", "tail", "tail", "tail"),
+               ("pair", "in_n3", "tail", "fold_n", "VGN"),
+               ("pair", "in_p3", "tail", "fold_p", "VGP"),
+               ("pair", "in_p4", "tail", "fold_p", "VGP"),
+               ("pair", "in_n4", "tail", "fold_n", "VGN"),
+               ("dummy", "dummy_4", "tail", "tail", "tail")]
+SINK_ORDER = "pnnppnnppnnppn"
+
+ROWS = [
+    ("tail", [("VDD", [("tail", "tail_a", "VDD", "tail", "VBP"),
+                       ("tail", "tail_b", "VDD", "tail", "VBP")])]),
+    ("mirror", [("VDD", [("inv_p", "inv_p_pi", "VDD", "pi_n", "PI"),
+                         ("inv_p", "inv_p_pib", "VDD", "pib_n", "PIB"),
+                         ("mirror", "mirror_a", "VDD", "mirror_a", "diode"),
+                         ("chop_p", "chop_ad", "mirror_a", "top_d", "pi_n"),
+                         ("chop_p", "chop_ao", "mirror_a", "top_o", "pib_n"),
+                         ("casc_p", "casc_pd", "top_d", "diode", "VCP"),
+                         ("casc_p", "casc_po", "top_o", "stage1", "VCP"),
+                         ("chop_p", "chop_bo", "mirror_b", "top_o", "pi_n"),
+                         ("chop_p", "chop_bd", "mirror_b", "top_d", "pib_n"),
+                         ("mirror", "mirror_b", "VDD", "mirror_b", "diode")])]),
+    ("output", [("VDD", [("out", f"out{k}", "VDD", "OUT", "stage1") for k in range(1, 5)]
+                 + [("out", "rep_out", "VDD", "replica", "replica")]),
+                ("stage1", [("null", f"null{k}", "stage1", "comp", "IREP") for k in range(1, 4)]),
+                ("replica", [("null", "rep_null", "replica", "IREP", "IREP")])]),
+    ("pair_top", [("tail", PAIR_TOP)]),
+    ("pair_bottom", [("tail", PAIR_BOTTOM)]),
+    ("nchop", [("VSS", [("inv_n", "inv_n_pi", "VSS", "pi_n", "PI"),
+                        ("inv_n", "inv_n_pib", "VSS", "pib_n", "PIB"),
+                        ("chop_n", "chop_po", "fold_p", "casc_o", "PI"),
+                        ("chop_n", "chop_pd", "fold_p", "casc_d", "PIB"),
+                        ("casc_n", "casc_nd", "casc_d", "diode", "VCN"),
+                        ("casc_n", "casc_no", "casc_o", "stage1", "VCN"),
+                        ("chop_n", "chop_nd", "fold_n", "casc_d", "PI"),
+                        ("chop_n", "chop_no", "fold_n", "casc_o", "PIB")])]),
+    ("load", [("VSS", [("load", f"load{k}", "VSS", "OUT", "VB2") for k in range(1, 5)])]),
+] + [(f"sink{k}", [("VSS", [("sink", f"sink_{side}{k}", "VSS", "fold_" + side, "VBN")])])
+     for k, side in enumerate(SINK_ORDER)]
+RING_ROWS = ("pair_top", "pair_bottom")
+
+PORTS = "VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS".split()
+INNER = "tail fold_p fold_n casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_n replica comp".split()
+
+# layers
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
+
+# pitches in um
+GAP = 0.6
+TRACK = 0.6
+PAD = 0.29
+GROUP_GAP = 4.0
+RING_MARGIN = 1.4
+X_ROWS = 5.0
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, side):
+    box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def via(cell, x, y, lower, upper):
+    stack = [METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5]
+    for layer in stack[stack.index(lower):stack.index(upper) + 1]:
+        square(cell, layer, x, y, 0.19 if layer in (VIA1, VIA2, VIA3, VIA4) else PAD)
+
+
+def number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+class Kit:
+    def __init__(self, library, folder):
+        self.library = library
+        self.folder = folder
+        self.cells = {}
+        self.python = os.environ.get("PYTHON_EXE", "python3")
+
+    def cell(self, kind, **params):
+        name = kind + "_" + "_".join(f"{key}{number(value)}" for key, value in params.items())
+        if name in self.cells:
+            return self.cells[name]
+        path = os.path.join(self.folder, name + ".gds")
+        if not os.path.exists(path):
+            arguments = [f"{key}={value:g}u" if key != "ng" else f"ng={value}"
+                         for key, value in params.items()]
+            subprocess.run([self.python, "layout/pcell.py", path, name, kind] + arguments, check=True)
+        loaded = gdstk.read_gds(path)
+        cell = next(c for c in loaded.cells if c.name == name)
+        self.library.add(cell)
+        self.cells[name] = cell
+        return cell
+
+
+class Device:
+    def __init__(self, unit, name, source, drain, gate):
+        self.kind, self.w, self.l, self.ng = SIZES[unit]
+        self.name, self.gate = name, gate
+        self.nets = [source if k % 2 == 0 else drain for k in range(self.ng + 1)]
+        self.finger = self.w / self.ng
+        self.pitch = self.l + 0.38
+        self.width = self.ng * self.pitch + 0.3
+
+    def strips(self, x):
+        return [x + 0.15 + k * self.pitch for k in range(self.ng + 1)]
+
+    def gates(self, x):
+        return [x + 0.34 + self.l / 2 + k * self.pitch for k in range(self.ng)]
+
+
+def build_rows():
+    rows = []
+    for name, groups in ROWS:
+        row = {"name": name, "groups": [], "stubs": {"gate": [], "sd": []}}
+        x = X_ROWS
+        for net, members in groups:
+            devices = []
+            for member in members:
+                device = Device(*member)
+                device.x = x
+                devices.append(device)
+                x += device.width + GAP
+            row["groups"].append({"net": net, "devices": devices,
+                                  "x0": devices[0].x, "x1": devices[-1].x + devices[-1].width})
+            x += GROUP_GAP - GAP
+        devices = [d for group in row["groups"] for d in group["devices"]]
+        row["kind"] = devices[0].kind
+        row["top"] = max(d.finger for d in devices) + 0.7
+        row["bottom"] = 1.5
+        if name == RING_ROWS[0]:
+            row["top"] += RING_MARGIN
+        if name == RING_ROWS[-1]:
+            row["bottom"] += RING_MARGIN
+        row["gate_nets"] = list(dict.fromkeys(d.gate for d in devices))
+        sd = [net for d in devices for net in d.nets] + [g["net"] for g in row["groups"]]
+        row["sd_nets"] = list(dict.fromkeys(sd))
+        rows.append(row)
+    return rows
+
+
+def place_rows(rows):
+    channels = []
+    cursor = 0.0
+    for index in range(len(rows) + 1):
+        above = rows[index - 1]["sd_nets"] if index > 0 else []
+        below = rows[index]["gate_nets"] if index < len(rows) else []
+        tracks = {}
+        for k, net in enumerate(above + below):
+            tracks[(net, "sd" if k < len(above) else "gate")] = cursor - 0.5 - TRACK * k
+        channels.append(tracks)
+        cursor -= TRACK * len(above + below) + 0.6
+        if index < len(rows):
+            row = rows[index]
+            row["y"] = cursor - row["top"]
+            cursor = row["y"] - row["bottom"]
+    return channels
+
+
+def tie_points(x0, x1, stubs):
+    found = []
+    x = x0
+    while x <= x1:
+        if all(abs(x - centre) >= 0.34 + half for centre, half in stubs):
+            found.append(x)
+            x += 4.0
+        else:
+            x += 0.05
+    return found
+
+
+def tie_strip(top, x0, x1, y, stubs):
+    """Contacts along a tie, clear of the Metal1 stubs that cross it, joined on Metal2."""
+    xs = tie_points(x0, x1, stubs)
+    for x in xs:
+        box(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        square(top, METAL1, x, y, 0.32)
+        via(top, x, y, METAL1, METAL2)
+    box(top, METAL2, x0 - PAD / 2, y - PAD / 2, x1 + PAD / 2, y + PAD / 2)
+    return xs
+
+
+def draw_device(top, kit, device, y, channel_above, channel_below, points, stubs):
+    cell = kit.cell(device.kind, w=device.w, l=device.l, ng=device.ng)
+    top.add(gdstk.Reference(cell, (snap(device.x), snap(y))))
+    finger = device.finger
+
+    # gate bar and contacts above the channel
+    centres = device.gates(device.x)
+    left = min(centres[0] - device.l / 2, centres[0] - 0.15)
+    right = max(centres[-1] + device.l / 2, centres[-1] + 0.15)
+    box(top, GATPOLY, left, y + finger + 0.18, right, y + finger + 0.48)
+    for centre in centres:
+        box(top, CONT, centre - 0.08, y + finger + 0.25, centre + 0.08, y + finger + 0.41)
+    box(top, METAL1, centres[0] - 0.13, y + finger + 0.20, centres[-1] + 0.13, y + finger + 0.46)
+
+    # gate up to its track
+    x_gate = (centres[0] + centres[-1]) / 2
+    y_track = channel_above[(device.gate, "gate")]
+    box(top, METAL1, x_gate - 0.1, y + finger + 0.3, x_gate + 0.1, y_track)
+    via(top, x_gate, y_track, METAL1, METAL2)
+    points.setdefault(("track", device.gate, y_track), []).append(x_gate)
+    stubs["gate"].append((x_gate, 0.1))
+
+    # source and drain strips down to their tracks
+    for x_strip, net in zip(device.strips(device.x), device.nets):
+        y_track = channel_below[(net, "sd")]
+        box(top, METAL1, x_strip - 0.08, y + finger / 2, x_strip + 0.08, y_track)
+        via(top, x_strip, y_track, METAL1, METAL2)
+        points.setdefault(("track", net, y_track), []).append(x_strip)
+        stubs["sd"].append((x_strip, 0.08))
+
+
+def draw_group(top, row, group, y, channel_below, points, stubs):
+    x0, x1 = group["x0"], group["x1"]
+    finger = max(d.finger for d in group["devices"])
+    x_tap = x0 - 0.92
+
+    # tap strip under the devices
+    box(top, ACTIV, x0 - 1.2, y - 1.1, x1, y - 0.7)
+    box(top, CONT, x0 - 1.0, y - 0.98, x0 - 0.84, y - 0.82)
+    box(top, METAL1, x0 - 1.05, y - 1.03, x0 - 0.79, y - 0.77)
+    if row["kind"] == "nmos":
+        box(top, PSD, x0 - 1.38, y - 1.28, x1 + 0.18, y - 0.52)
+    else:
+        box(top, NWELL, x0 - 1.51, y - 1.41, x1 + 0.31, y + finger + 0.31)
+        box(top, PSD, x0 - 0.18, y - 0.3, x1 + 0.18, y + finger + 0.6)
+
+    # contacts along the tap, which the kit wants within 6 um of every part
+    via(top, x_tap, y - 0.9, METAL1, METAL2)
+    own = [s for s in stubs["sd"] if x0 <= s[0] <= x1]
+    tie_strip(top, x_tap + 0.6, x1 - 0.15, y - 0.9, own + [(x_tap, 0.13)])
+    box(top, METAL2, x_tap - PAD / 2, y - 0.9 - PAD / 2, x_tap + 0.6, y - 0.9 + PAD / 2)
+
+    # tap down to its track
+    y_track = channel_below[(group["net"], "sd")]
+    box(top, METAL1, x_tap - 0.13, y - 0.9, x_tap + 0.13, y_track)
+    via(top, x_tap, y_track, METAL1, METAL2)
+    points.setdefault(("track", group["net"], y_track), []).append(x_tap)
+    stubs["sd"].append((x_tap, 0.13))
+
+
+def draw_ring(top, rows, points):
+    ring = [row for row in rows if row["name"] in RING_ROWS]
+    first, last = ring[0], ring[-1]
+    left = min(g["x0"] for row in ring for g in row["groups"]) - 1.51 - 0.7 - 0.4
+    right = max(g["x1"] for row in ring for g in row["groups"]) + 0.31 + 0.7 + 0.4
+    finger = first["top"] - 0.7 - RING_MARGIN
+    upper = first["y"] + finger + 1.5
+    lower = last["y"] - 2.5
+
+    # p+ ring with contacts on its vertical sides
+    for x0, y0, x1, y1 in ((left, lower, right, lower + 0.4), (left, upper - 0.4, right, upper),
+                           (left, lower, left + 0.4, upper), (right - 0.4, lower, right, upper)):
+        box(top, ACTIV, x0, y0, x1, y1)
+        box(top, PSD, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    for x in (left + 0.2, right - 0.2):
+        box(top, METAL1, x - 0.13, lower + 0.055, x + 0.13, upper - 0.055)
+        y = lower + 0.5
+        while y < upper - 0.5:
+            box(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            y += 0.6
+
+    # contacts along the top and bottom, between the stubs that cross them
+    for y, crossing in ((upper - 0.2, first["stubs"]["gate"]), (lower + 0.2, last["stubs"]["sd"])):
+        tie_strip(top, left + 0.8, right - 0.8, y, crossing)
+        for x in (left + 0.2, right - 0.2):
+            via(top, x, y, METAL1, METAL2)
+        box(top, METAL2, left + 0.2, y - PAD / 2, right - 0.2, y + PAD / 2)
+
+    # left side to VSS through the pair row, which holds no Metal2
+    y_strap = first["y"] + finger / 2
+    via(top, left + 0.2, y_strap, METAL1, METAL2)
+    points.setdefault(("strap", "VSS", y_strap), []).append(left + 0.2)
+
+
+def draw_capacitor(top, kit, x, y, points):
+    cell = kit.cell("cmim", w=CC_SIDE, l=CC_SIDE)
+    top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+    # bottom plate tab for OUT
+    box(top, METAL5, x - 0.6, y - 3.6, x + 6, y - 0.6)
+    box(top, METAL4, x - 0.6, y - 3.6, x + 6, y - 2.0)
+    for vx in (x + 1.0, x + 1.6, x + 2.2):
+        for vy in (y - 3.1, y - 2.5):
+            square(top, VIA4, vx, vy, 0.19)
+    points.setdefault(("metal4", "OUT", y - 2.8), []).append(x + 2.5)
+
+    # top plate over to a Metal5 island for comp
+    yc = y + CC_SIDE / 2
+    box(top, TOPMETAL1, x - 5.0, yc - 1.25, x + 0.5, yc + 1.25)
+    box(top, METAL5, x - 5.0, yc - 1.25, x - 2.5, yc + 1.25)
+    box(top, METAL4, x - 5.0, yc - 1.25, x - 2.5, yc + 1.25)
+    square(top, TOPVIA1, x - 3.75, yc, 0.42)
+    for vx in (x - 4.4, x - 3.1):
+        for vy in (yc - 0.6, yc + 0.6):
+            square(top, VIA4, vx, vy, 0.19)
+    points.setdefault(("metal4", "comp", yc), []).append(x - 3.75)
+
+
+def draw_bus(top, points):
+    nets = PORTS + INNER
+    column = {net: 1.5 - TRACK * k for k, net in enumerate(nets)}
+    spans = {}
+    for (kind, net, y), xs in points.items():
+        xc = column[net]
+        spans.setdefault(net, []).append(y)
+        if kind == "metal4":
+            box(top, METAL4, xc - 0.3, y - 0.3, max(xs), y + 0.3)
+            via(top, xc, y, METAL3, METAL4)
+        else:
+            box(top, METAL2, xc - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
+            via(top, xc, y, METAL2, METAL3)
+
+    # columns and port labels
+    for net in nets:
+        ys = spans[net]
+        y_top, y_bottom = max(ys), min(min(ys), max(ys) - 1.2)
+        box(top, METAL3, column[net] - PAD / 2, y_bottom - PAD / 2, column[net] + PAD / 2, y_top + PAD / 2)
+        if net in PORTS:
+            square(top, METAL3_PIN, column[net], y_top, PAD)
+            top.add(gdstk.Label(net, (snap(column[net]), snap(y_top)), layer=METAL3_TEXT[0],
+                                texttype=METAL3_TEXT[1]))
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ia_ota.gds"
+    folder = os.path.join(os.path.dirname(out), "pcells")
+    os.makedirs(folder, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    kit = Kit(library, folder)
+    top = library.new_cell("ia_ota")
+
+    print("placing rows")
+    rows = build_rows()
+    channels = place_rows(rows)
+    points = {}
+
+    print("drawing devices")
+    for index, row in enumerate(rows):
+        for group in row["groups"]:
+            for device in group["devices"]:
+                draw_device(top, kit, device, row["y"], channels[index], channels[index + 1], points,
+                            row["stubs"])
+        for group in row["groups"]:
+            draw_group(top, row, group, row["y"], channels[index + 1], points, row["stubs"])
+    draw_ring(top, rows, points)
+
+    print("drawing Cc")
+    right = max(g["x1"] for row in rows for g in row["groups"])
+    draw_capacitor(top, kit, right + 8, -2 - CC_SIDE, points)
+
+    print("drawing bus")
+    draw_bus(top, points)
+
+    library.write_gds(out)
+    x0, y0 = top.bounding_box()[0]
+    x1, y1 = top.bounding_box()[1]
+    print(f"wrote {out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(top.references)} devices")
+
+
+if __name__ == "__main__":
+    main()
