@@ -78,3 +78,31 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# drawn OTA core
+# The kit's PCells need the klayout module of the EDA Python in PYTHON_EXE.
+LAYOUT_GDS := build/gds/ia_ota.gds
+
+.PHONY: gds png rules
+
+gds: $(LAYOUT_GDS) build/lvs/ia_ota.sp
+
+$(LAYOUT_GDS): layout/ia_ota.py layout/pcell.py $(PYENV)
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	@mkdir -p build/gds
+	$(PYTHON) layout/ia_ota.py $@
+
+# LVS schematic: the cell without its estimated wire loads, which extraction replaces
+build/lvs/ia_ota.sp: cells/ia_ota.sp
+	@mkdir -p build/lvs
+	grep -v cparasitic $< > $@
+
+# layout picture for the docs
+png: doc/plots/ia_ota_layout.png
+
+doc/plots/ia_ota_layout.png: $(LAYOUT_GDS) layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_GDS) -rd png=$@
+
+# latch-up reach and wide-line spacing, outside the kit's deck
+rules: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(LAYOUT_GDS) ia_ota

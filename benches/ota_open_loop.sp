@@ -38,7 +38,9 @@ meas ac dc_gain_db find gain_db at=10
 meas ac ugf when gain=1 fall=1
 meas ac phase_ugf find vp(out) when gain=1 fall=1
 let ugf_mhz = ugf / 1e6
+let phase_ugf_deg = phase_ugf * 57.29578
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
+echo "phase_ugf_deg = $&phase_ugf_deg"
 .endc
 .end
