@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-# unit sizes: kit device, w and l in um, fingers
+# size each unit: kit device, w and l in um, fingers
 # The tail is drawn as two units and each sink as seven, so that netgen's
 # parallel merge gives the schematic's 20u/4u ng=20 and 6.02u/40u ng=14.
 SIZES = {
@@ -27,7 +27,7 @@ SIZES = {
 }
 CC_SIDE = 73
 
-# floorplan rows, top to bottom: (name, [(well or tap net, [(unit, name, source, drain, gate)])])
+# order the rows, top to bottom: (name, [(well or tap net, [(unit, name, source, drain, gate)])])
 # Source and drain alternate along the fingers, starting with the source.
 PAIR_TOP = [("dummy", "dummy_1", "tail", "tail", "tail"),
             ("pair", "in_p1", "tail", "fold_p", "VGP"),
@@ -74,18 +74,19 @@ ROWS = [
 ] + [(f"sink{k}", [("VSS", [("sink", f"sink_{side}{k}", "VSS", "fold_" + side, "VBN")])])
      for k, side in enumerate(SINK_ORDER)]
 RING_ROWS = ("pair_top", "pair_bottom")
+BESIDE_CC = ("output",)
 
 PORTS = "VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS".split()
 INNER = "tail fold_p fold_n casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_n replica comp".split()
 
-# layers
+# name the layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
-# pitches in um
+# set the pitches in um
 GAP = 0.6
 TRACK = 0.6
 PAD = 0.29
@@ -184,6 +185,17 @@ def build_rows():
         sd = [net for d in devices for net in d.nets] + [g["net"] for g in row["groups"]]
         row["sd_nets"] = list(dict.fromkeys(sd))
         rows.append(row)
+
+    # shift the output row over to Cc
+    right = max(g["x1"] for row in rows for g in row["groups"])
+    for row in rows:
+        if row["name"] in BESIDE_CC:
+            shift = right - row["groups"][-1]["x1"]
+            for group in row["groups"]:
+                group["x0"] += shift
+                group["x1"] += shift
+                for device in group["devices"]:
+                    device.x += shift
     return rows
 
 
@@ -218,7 +230,6 @@ def tie_points(x0, x1, stubs):
 
 
 def tie_strip(top, x0, x1, y, stubs):
-    """Contacts along a tie, clear of the Metal1 stubs that cross it, joined on Metal2."""
     xs = tie_points(x0, x1, stubs)
     for x in xs:
         box(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
@@ -233,7 +244,7 @@ def draw_device(top, kit, device, y, channel_above, channel_below, points, stubs
     top.add(gdstk.Reference(cell, (snap(device.x), snap(y))))
     finger = device.finger
 
-    # gate bar and contacts above the channel
+    # join the gates above the active
     centres = device.gates(device.x)
     left = min(centres[0] - device.l / 2, centres[0] - 0.15)
     right = max(centres[-1] + device.l / 2, centres[-1] + 0.15)
@@ -242,7 +253,7 @@ def draw_device(top, kit, device, y, channel_above, channel_below, points, stubs
         box(top, CONT, centre - 0.08, y + finger + 0.25, centre + 0.08, y + finger + 0.41)
     box(top, METAL1, centres[0] - 0.13, y + finger + 0.20, centres[-1] + 0.13, y + finger + 0.46)
 
-    # gate up to its track
+    # take the gate up to its track
     x_gate = (centres[0] + centres[-1]) / 2
     y_track = channel_above[(device.gate, "gate")]
     box(top, METAL1, x_gate - 0.1, y + finger + 0.3, x_gate + 0.1, y_track)
@@ -250,7 +261,7 @@ def draw_device(top, kit, device, y, channel_above, channel_below, points, stubs
     points.setdefault(("track", device.gate, y_track), []).append(x_gate)
     stubs["gate"].append((x_gate, 0.1))
 
-    # source and drain strips down to their tracks
+    # take source and drain down to their tracks
     for x_strip, net in zip(device.strips(device.x), device.nets):
         y_track = channel_below[(net, "sd")]
         box(top, METAL1, x_strip - 0.08, y + finger / 2, x_strip + 0.08, y_track)
@@ -264,7 +275,7 @@ def draw_group(top, row, group, y, channel_below, points, stubs):
     finger = max(d.finger for d in group["devices"])
     x_tap = x0 - 0.92
 
-    # tap strip under the devices
+    # draw the tap under the devices
     box(top, ACTIV, x0 - 1.2, y - 1.1, x1, y - 0.7)
     box(top, CONT, x0 - 1.0, y - 0.98, x0 - 0.84, y - 0.82)
     box(top, METAL1, x0 - 1.05, y - 1.03, x0 - 0.79, y - 0.77)
@@ -274,13 +285,13 @@ def draw_group(top, row, group, y, channel_below, points, stubs):
         box(top, NWELL, x0 - 1.51, y - 1.41, x1 + 0.31, y + finger + 0.31)
         box(top, PSD, x0 - 0.18, y - 0.3, x1 + 0.18, y + finger + 0.6)
 
-    # contacts along the tap, which the kit wants within 6 um of every part
+    # contact the tap within 6 um of every part (LU.d)
     via(top, x_tap, y - 0.9, METAL1, METAL2)
     own = [s for s in stubs["sd"] if x0 <= s[0] <= x1]
     tie_strip(top, x_tap + 0.6, x1 - 0.15, y - 0.9, own + [(x_tap, 0.13)])
     box(top, METAL2, x_tap - PAD / 2, y - 0.9 - PAD / 2, x_tap + 0.6, y - 0.9 + PAD / 2)
 
-    # tap down to its track
+    # take the tap down to its track
     y_track = channel_below[(group["net"], "sd")]
     box(top, METAL1, x_tap - 0.13, y - 0.9, x_tap + 0.13, y_track)
     via(top, x_tap, y_track, METAL1, METAL2)
@@ -297,7 +308,7 @@ def draw_ring(top, rows, points):
     upper = first["y"] + finger + 1.5
     lower = last["y"] - 2.5
 
-    # p+ ring with contacts on its vertical sides
+    # draw the p+ ring, contacted on its sides
     for x0, y0, x1, y1 in ((left, lower, right, lower + 0.4), (left, upper - 0.4, right, upper),
                            (left, lower, left + 0.4, upper), (right - 0.4, lower, right, upper)):
         box(top, ACTIV, x0, y0, x1, y1)
@@ -309,14 +320,14 @@ def draw_ring(top, rows, points):
             box(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
             y += 0.6
 
-    # contacts along the top and bottom, between the stubs that cross them
+    # contact top and bottom between the crossing stubs
     for y, crossing in ((upper - 0.2, first["stubs"]["gate"]), (lower + 0.2, last["stubs"]["sd"])):
         tie_strip(top, left + 0.8, right - 0.8, y, crossing)
         for x in (left + 0.2, right - 0.2):
             via(top, x, y, METAL1, METAL2)
         box(top, METAL2, left + 0.2, y - PAD / 2, right - 0.2, y + PAD / 2)
 
-    # left side to VSS through the pair row, which holds no Metal2
+    # strap the ring to VSS through the pair row, which holds no Metal2
     y_strap = first["y"] + finger / 2
     via(top, left + 0.2, y_strap, METAL1, METAL2)
     points.setdefault(("strap", "VSS", y_strap), []).append(left + 0.2)
@@ -326,7 +337,7 @@ def draw_capacitor(top, kit, x, y, points):
     cell = kit.cell("cmim", w=CC_SIDE, l=CC_SIDE)
     top.add(gdstk.Reference(cell, (snap(x), snap(y))))
 
-    # bottom plate tab for OUT
+    # bring the bottom plate out for OUT
     box(top, METAL5, x - 0.6, y - 3.6, x + 6, y - 0.6)
     box(top, METAL4, x - 0.6, y - 3.6, x + 6, y - 2.0)
     for vx in (x + 1.0, x + 1.6, x + 2.2):
@@ -334,7 +345,7 @@ def draw_capacitor(top, kit, x, y, points):
             square(top, VIA4, vx, vy, 0.19)
     points.setdefault(("metal4", "OUT", y - 2.8), []).append(x + 2.5)
 
-    # top plate over to a Metal5 island for comp
+    # bring the top plate down to Metal5 for comp
     yc = y + CC_SIDE / 2
     box(top, TOPMETAL1, x - 5.0, yc - 1.25, x + 0.5, yc + 1.25)
     box(top, METAL5, x - 5.0, yc - 1.25, x - 2.5, yc + 1.25)
@@ -360,7 +371,7 @@ def draw_bus(top, points):
             box(top, METAL2, xc - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
             via(top, xc, y, METAL2, METAL3)
 
-    # columns and port labels
+    # draw the columns and label the ports
     for net in nets:
         ys = spans[net]
         y_top, y_bottom = max(ys), min(min(ys), max(ys) - 1.2)

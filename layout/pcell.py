@@ -28,7 +28,7 @@ if pcell is None:
 top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
 top.flatten(True)
 
-# drop the PCell's pins and texts, which would name nets in the block
+# drop the pins and texts, which would name nets in the block
 for index in layout.layer_indexes():
     info = layout.get_info(index)
     if info.datatype == 2 or info.layer == 63:
