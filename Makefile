@@ -36,11 +36,11 @@ gmid: $(PYENV)
 	$(PYTHON) sizing/gmid.py
 
 # main job: the whole circuit at typical
-typical: build
+typical: build gds
 	$(SIGNOFF) sim -j $(CORES) signoff/intcia.toml $(BENCHES) --corner tt
 
 # one bench at one corner
-sim: build
+sim: build gds
 	$(SIGNOFF) sim signoff/intcia.toml $(BENCH) --corner $(CORNER)
 
 # datasheet plots from the last sign-off run
@@ -83,7 +83,7 @@ review-gap: build
 unit: $(PYENV)
 	$(PYTHON) -m pytest -v tests
 
-signoff: build
+signoff: build gds
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run -j $(CORES) $$config || exit 1; \
@@ -91,7 +91,7 @@ signoff: build
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit signoff
+test: unit rules signoff
 
 clean:
 	rm -rf build
@@ -102,17 +102,12 @@ LAYOUT_GDS := build/gds/ia_ota.gds
 
 .PHONY: gds png rules
 
-gds: $(LAYOUT_GDS) build/lvs/ia_ota.sp
+gds: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/ia_ota.py layout/pcell.py $(PYENV)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	@mkdir -p build/gds
 	$(PYTHON) layout/ia_ota.py $@
-
-# LVS schematic: the cell without its estimated wire loads, which extraction replaces
-build/lvs/ia_ota.sp: cells/ia_ota.sp
-	@mkdir -p build/lvs
-	grep -v cparasitic $< > $@
 
 # layout picture for the docs
 png: doc/plots/ia_ota_layout.png

@@ -74,25 +74,4 @@ xmp_null3 comp IREP stage1 stage1 sg13_lv_pmos w=1.2u l=1u ng=1 ; unit
 * Miller capacitor, bottom plate on the output
 xc_comp comp OUT cap_cmim w=73u l=73u ; 8 pF for 5 kHz crossover with gm1 29 uS and beta 1/112
 
-* estimated wire loads, 2 to 5 fF on short nets and 10 to 20 fF where the wide pair sits
-xc_tail tail VSS cparasitic c=20f
-xc_fold_p fold_p VSS cparasitic c=15f
-xc_fold_n fold_n VSS cparasitic c=15f
-xc_casc_d casc_d VSS cparasitic c=3f
-xc_casc_o casc_o VSS cparasitic c=3f
-xc_diode diode VSS cparasitic c=5f
-xc_stage1 stage1 VSS cparasitic c=10f ; includes the nulling well
-xc_mirror_a mirror_a VSS cparasitic c=3f
-xc_mirror_b mirror_b VSS cparasitic c=3f
-xc_top_d top_d VSS cparasitic c=3f
-xc_top_o top_o VSS cparasitic c=3f
-xc_pi_n pi_n VSS cparasitic c=3f
-xc_pib_n pib_n VSS cparasitic c=3f
-xc_replica replica VSS cparasitic c=3f ; includes the replica well
-xc_comp_wire comp VSS cparasitic c=5f
-xc_irep IREP VSS cparasitic c=5f
-xc_out OUT VSS cparasitic c=60f ; Cc bottom plate and the output wire
-xc_vgp VGP VSS cparasitic c=10f
-xc_vgn VGN VSS cparasitic c=10f
-
 .ends ia_ota
