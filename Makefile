@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings clean
 
 all: build
 
@@ -50,7 +50,7 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup
+review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
@@ -72,6 +72,10 @@ review-soa: build
 
 review-startup: build
 	$(SIGNOFF) sim -j $(CORES) $(REVIEW) startup_long --corner slow,cold --samples 2 --out build/review/startup-long
+
+# cold is the slow and cold crossing, and runs in sign-off
+review-crossings: build
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) loop noise bandwidth supply --corner fast_hot,slow_passives_low,fast_passives_high --out build/review/crossings
 
 review-gap: build
 	rm -rf build/review/gap2 && mkdir -p build/review/gap2
