@@ -1,0 +1,10 @@
+# Operating point with EN low fails at cold
+
+## Symptom
+With the resized OTA (output units of 7.5/16 um, then of 2/4 um with nulling units of 2/4 um), the offset bench at cold stopped before its first step with 'Transient op failed, timestep too small'. The same benches ran at tt, slow and fast.
+
+## Cause
+With EN low every bias line sits at its off rail, so the tail, the pair, the folding nodes, the cascode nodes, the diode, stage1, comp and OUT have no DC path other than device leakage and the 500 Gohm shunt. Whether Newton, gmin stepping and source stepping reach that state depends on the sizes and even on the order of the devices in the netlist. A scratch copy of the offset deck at cold, with the device lines of ia_ota shuffled, converged in 4 of 4 orders for the landed OTA, 0 of 6 for output units of 8/16 um and 2 of 4 for the chosen sizes. Keepers from VCN to the folding nodes and from VCP to the diode and stage1 did not make it robust.
+
+## Fix
+Output units of 2/4 um and nulling units of 1.5/4 um converge in the netlist order of the cell at every corner. This is a workaround, not a cure. A defined power-down state needs an enable inside ia_ota that ties stage1 to VDD and OUT to a fixed level, which changes the port list of the cell.
