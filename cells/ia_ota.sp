@@ -7,7 +7,7 @@ xmp_tail tail VBP VDD VDD sg13_lv_pmos w=24u l=4u ng=24 ; 24 fingers of the 1 um
 
 * input pair, placed ABBA BAAB
 * Each side is four unit instances, so that every unit draws its own mismatch.
-xmp_in_p1 fold_p VGP tail tail sg13_lv_pmos w=30u l=3u ng=3 ; gm/ID near 29 for 29 uS, 360 um2 a side for offset
+xmp_in_p1 fold_p VGP tail tail sg13_lv_pmos w=30u l=3u ng=3 ; weak inversion at 1.2 uA for gm1, 360 um2 a side for 1/f noise
 xmp_in_n1 fold_n VGN tail tail sg13_lv_pmos w=30u l=3u ng=3 ; same unit
 xmp_in_n2 fold_n VGN tail tail sg13_lv_pmos w=30u l=3u ng=3 ; same unit
 xmp_in_p2 fold_p VGP tail tail sg13_lv_pmos w=30u l=3u ng=3 ; same unit
@@ -74,7 +74,7 @@ xmp_null2 comp IREP stage1 stage1 sg13_lv_pmos w=1.5u l=4u ng=1 ; X
 xmp_null3 comp IREP stage1 stage1 sg13_lv_pmos w=1.5u l=4u ng=1 ; X
 
 * Miller capacitor, bottom plate on the output
-xc_comp comp OUT cap_cmim w=73u l=73u ; 8 pF for 6 kHz crossover with gm1 35 uS and beta 1/112
+xc_comp comp OUT cap_cmim w=73u l=73u ; 8 pF sets the crossover with beta 1/112
 
 * estimated wire loads, 2 to 5 fF on short nets and 10 to 20 fF where the wide pair sits
 xc_tail tail VSS cparasitic c=20f
