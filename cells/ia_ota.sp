@@ -54,9 +54,9 @@ xmp_chop_bd top_d pib_n mirror_b VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; same
 * Units of 16 um, the mirror's length, left the power-down operating point at
 * cold failing, so they are 4 um long and sized for the diode level instead.
 xmp_out1 OUT stage1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; unit at the mirror's current density, so stage1 sits within 5 mV of the diode level at every corner
-xmp_out2 OUT stage1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; X
-xmp_out3 OUT stage1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; X
-xmp_out4 OUT stage1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; X
+xmp_out2 OUT stage1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; unit
+xmp_out3 OUT stage1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; unit
+xmp_out4 OUT stage1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ; unit
 xmn_load1 OUT VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; unit of the VB2 diode, gm/ID near 30 for swing, long L holds the DIBL excess near 30 %
 xmn_load2 OUT VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; unit
 xmn_load3 OUT VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; unit
@@ -70,8 +70,8 @@ xmp_rep_null IREP IREP replica replica sg13_lv_pmos w=1.5u l=4u ng=1 ; one nulli
 
 * nulling device, triode, three units in their own well
 xmp_null1 comp IREP stage1 stage1 sg13_lv_pmos w=1.5u l=4u ng=1 ; three units of 3/4 the output unit W/L against four output units give Rz near 1.3/gm2
-xmp_null2 comp IREP stage1 stage1 sg13_lv_pmos w=1.5u l=4u ng=1 ; X
-xmp_null3 comp IREP stage1 stage1 sg13_lv_pmos w=1.5u l=4u ng=1 ; X
+xmp_null2 comp IREP stage1 stage1 sg13_lv_pmos w=1.5u l=4u ng=1 ; unit
+xmp_null3 comp IREP stage1 stage1 sg13_lv_pmos w=1.5u l=4u ng=1 ; unit
 
 * Miller capacitor, bottom plate on the output
 xc_comp comp OUT cap_cmim w=73u l=73u ; 8 pF sets the crossover with beta 1/112

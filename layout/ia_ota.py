@@ -8,21 +8,21 @@ import gdstk
 
 # size each unit: kit device, w and l in um, fingers
 # The tail is drawn as two units and each sink as seven, so that netgen's
-# parallel merge gives the schematic's 20u/4u ng=20 and 6.02u/40u ng=14.
+# parallel merge gives the schematic's 24u/4u ng=24 and 6.02u/40u ng=14.
 SIZES = {
-    "tail": ("pmos", 10, 4, 10),
+    "tail": ("pmos", 12, 4, 12),
     "pair": ("pmos", 30, 3, 3),
     "dummy": ("pmos", 10, 3, 1),
     "sink": ("nmos", 0.86, 40, 2),
     "chop_n": ("nmos", 1, 0.13, 1),
-    "casc_n": ("nmos", 8, 2, 1),
+    "casc_n": ("nmos", 16, 12, 2),
     "inv_n": ("nmos", 0.3, 0.13, 1),
-    "casc_p": ("pmos", 8, 2, 1),
-    "mirror": ("pmos", 6, 4, 1),
+    "casc_p": ("pmos", 12, 6, 2),
+    "mirror": ("pmos", 12, 16, 2),
     "chop_p": ("pmos", 1, 0.13, 1),
     "inv_p": ("pmos", 0.6, 0.13, 1),
-    "out": ("pmos", 1.2, 1, 1),
-    "null": ("pmos", 1.2, 1, 1),
+    "out": ("pmos", 2, 4, 1),
+    "null": ("pmos", 1.5, 4, 1),
     "load": ("nmos", 8, 8, 1),
 }
 CC_SIDE = 73
