@@ -25,7 +25,7 @@ vgn vgn vci dc 0
 * sampling load
 cload out 0 2p
 
-xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep vdd 0 ia_ota
+xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep en vdd 0 ia_ota
 
 .control
 op

@@ -19,7 +19,7 @@ xbias iref vdd vbp vbn vcp vcn vb2 irep vci vdd 0 ia_bias
 xclock 0 vdd vdd 0 0 0 0 0 clkb pv pvb pi pib short settle park step stepb vdd 0 ia_clock
 xinput inp inn vref pv pvb short step stepb vgp vgn vdd 0 ia_input
 xfeedback out vref pv pvb park settle vci vgp vgn vdd 0 ia_feedback
-xota vgp vgn out pi pib vbp vbn vcp vcn vb2 irep vdd 0 ia_ota
+xota vgp vgn out pi pib vbp vbn vcp vcn vb2 irep vdd vdd 0 ia_ota
 cload out 0 2p
 
 .control

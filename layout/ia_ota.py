@@ -24,6 +24,9 @@ SIZES = {
     "out": ("pmos", 2, 4, 1),
     "null": ("pmos", 1.5, 4, 1),
     "load": ("nmos", 8, 8, 1),
+    "off_n": ("nmos", 0.3, 0.5, 1),
+    "off_p": ("pmos", 0.3, 0.5, 1),
+    "en_p": ("pmos", 0.6, 0.5, 1),
 }
 CC_SIDE = 73
 
@@ -44,7 +47,10 @@ PAIR_BOTTOM = [("dummy", "dummy_3", "tail", "tail", "tail"),
 SINK_ORDER = "pnnppnnppnnppn"
 
 ROWS = [
-    ("tail", [("VDD", [("tail", "tail_a", "VDD", "tail", "VBP"),
+    ("tail", [("VDD", [("en_p", "inv_p_en", "VDD", "en_n", "EN"),
+                       ("off_p", "off_tail", "VDD", "tail", "EN"),
+                       ("off_p", "off_stage1", "VDD", "stage1", "EN"),
+                       ("tail", "tail_a", "VDD", "tail", "VBP"),
                        ("tail", "tail_b", "VDD", "tail", "VBP")])]),
     ("mirror", [("VDD", [("inv_p", "inv_p_pi", "VDD", "pi_n", "PI"),
                          ("inv_p", "inv_p_pib", "VDD", "pib_n", "PIB"),
@@ -70,14 +76,17 @@ ROWS = [
                         ("casc_n", "casc_no", "casc_o", "stage1", "VCN"),
                         ("chop_n", "chop_nd", "fold_n", "casc_d", "PI"),
                         ("chop_n", "chop_no", "fold_n", "casc_o", "PIB")])]),
-    ("load", [("VSS", [("load", f"load{k}", "VSS", "OUT", "VB2") for k in range(1, 5)])]),
+    ("load", [("VSS", [("off_n", "inv_n_en", "VSS", "en_n", "EN"),
+                       ("off_n", "off_diode", "VSS", "diode", "en_n"),
+                       ("off_n", "off_out", "VSS", "OUT", "en_n")]
+               + [("load", f"load{k}", "VSS", "OUT", "VB2") for k in range(1, 5)])]),
 ] + [(f"sink{k}", [("VSS", [("sink", f"sink_{side}{k}", "VSS", "fold_" + side, "VBN")])])
      for k, side in enumerate(SINK_ORDER)]
 RING_ROWS = ("pair_top", "pair_bottom")
 BESIDE_CC = ("output",)
 
-PORTS = "VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS".split()
-INNER = "tail fold_p fold_n casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_n replica comp".split()
+PORTS = "VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN VDD VSS".split()
+INNER = "tail fold_p fold_n casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_n en_n replica comp".split()
 
 # name the layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
