@@ -9,13 +9,13 @@
 .subckt held_loop INP INN OTAOUT OUT VREF IREF VDD VSS
 
 * hold every chopper straight, enabled and released
-xbias IREF VDD VBP VBN VCP VCN VB2 IREP VCI VDD VSS ia_bias
+xbias IREF VDD VBP VBN VCP VCN VB2 IREP VCI VGP VGN VPR VCF VDD VSS ia_bias
 xclock VSS VDD VDD VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
 + SHORT SETTLE PARK STEP STEPB VDD VSS ia_clock
 
 * signal path, loop broken between OTAOUT and OUT by the bench
 xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
-xfeedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS ia_feedback
+xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VSS ia_ota
 
 * bench servo fixture

@@ -1,6 +1,6 @@
 * Intcia bias generator
 
-.subckt ia_bias IREF EN VBP VBN VCP VCN VB2 IREP VCI VDD VSS
+.subckt ia_bias IREF EN VBP VBN VCP VCN VB2 IREP VCI VGP VGN VPR VCF VDD VSS
 
 * buffer enable
 xmn_enb enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic inverter, no static current
@@ -36,7 +36,26 @@ xmn_rep IREP VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; copy of the VB2 diode, on
 
 * make the input common mode
 xmp_vci VCI VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; unit of the tail mirror, 100 nA
-xr_vci VCI VSS VSS rppd w=0.5u l=5900u ; 3 Mohm, 0.3 V at 100 nA
+xr_vci VCI VSS VSS rppd w=0.5u l=5360u ; 2.73 Mohm, 0.3 V at 100 nA plus the replica current
+
+* bias the pseudo-resistor gates
+* The replica diode sits on VCI in the isolated p-well of the chains, so that
+* their resistance follows a 10 nA copy over the corners instead of the
+* threshold.
+xmp_pr VPR VBP VDD VDD sg13_lv_pmos w=1u l=40u ng=1 ; near a tenth of the tail unit
+xmn_pr VPR VPR pr_src VCI sg13_lv_nmos w=48u l=20u ng=4 ; 192 times one chain, near 0.5 Gohm a side
+xmn_pr_on pr_src eni VCI VCI sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the replica while off, so that the VPR pull-up draws nothing
+
+* hold the mean of VGP and VGN at VCI
+* The error amplifier drives the far end VCF of both chains, which then carry
+* the pair's gate current while the mean of vg stays at VCI.
+xmp_cm_tail cm_tail VBP VDD VDD sg13_lv_pmos w=1u l=40u ng=1 ; near 10 nA
+xmp_cm_gp VCF VGP cm_tail cm_tail sg13_lv_pmos w=2u l=2u ng=1 ; small gate, under 1 pA of gate current at fast
+xmp_cm_gn VCF VGN cm_tail cm_tail sg13_lv_pmos w=2u l=2u ng=1 ; same as the VGP side
+xmp_cm_r1 cm_mirror VCI cm_tail cm_tail sg13_lv_pmos w=2u l=2u ng=1 ; reference side, two units to match
+xmp_cm_r2 cm_mirror VCI cm_tail cm_tail sg13_lv_pmos w=2u l=2u ng=1 ; same unit
+xmn_cm_mirror cm_mirror cm_mirror VSS VSS sg13_lv_nmos w=1u l=10u ng=1 ; diode on the reference side, so that vg rising pulls VCF down
+xmn_cm_out VCF cm_mirror VSS VSS sg13_lv_nmos w=1u l=10u ng=1 ; copy of the diode
 
 * pull every line to its off rail
 xmn_off_ref IREF enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; takes the bench current when off
@@ -46,6 +65,9 @@ xmp_off_vcp VCP eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum switch
 xmn_off_vcn VCN enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
 xmn_off_vb2 VB2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
 xmn_off_vci VCI enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
+xmn_off_vcf VCF enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
+xmn_off_cm cm_tail enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
+xmp_off_vpr VPR eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; turns the chains fully on, so that vg follows VCF to VSS
 
 * estimated wire loads, 5 fF local and 10 to 20 fF for lines that leave the block
 xc_iref IREF VSS cparasitic c=5f
@@ -56,6 +78,11 @@ xc_vcn VCN VSS cparasitic c=10f
 xc_vb2 VB2 VSS cparasitic c=10f
 xc_irep IREP VSS cparasitic c=10f
 xc_vci VCI VSS cparasitic c=20f
+xc_vpr VPR VSS cparasitic c=20f
+xc_vcf VCF VSS cparasitic c=20f
+xc_pr_src pr_src VSS cparasitic c=2f
+xc_cm_tail cm_tail VSS cparasitic c=5f
+xc_cm_mirror cm_mirror VSS cparasitic c=5f
 xc_enb enb VSS cparasitic c=3f
 xc_eni eni VSS cparasitic c=3f
 

@@ -1,6 +1,6 @@
 * Intcia feedback network
 
-.subckt ia_feedback OUT VREF PV PVB PARK SETTLE VCI VGP VGN VDD VSS
+.subckt ia_feedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS
 
 * park gating
 * PARK opens both OUT switches and closes both VREF switches, so that the
@@ -56,25 +56,18 @@ xmp_chop_rn plate_n ref_c_n VREF VREF sg13_lv_pmos w=1.2u l=0.13u ng=1 ; same
 xc_fb_p VGP plate_p cap_cmim w=8.115u l=8.115u ; one Cin unit, gain of 100
 xc_fb_n VGN plate_n cap_cmim w=8.115u l=8.115u ; same unit
 
-* pseudo-resistors from VCI
-* The gates sit at VSS and the shared n-well at VCI, so the well leakage is
-* drawn from VCI and not from the amplifier input.
-xmp_pseudo_p1 VCI VSS pseudo_p1 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; Vsg = VCI in weak inversion, eight 20 um units give near 0.5 Gohm at tt
-xmp_pseudo_p2 pseudo_p1 VSS pseudo_p2 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_p3 pseudo_p2 VSS pseudo_p3 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_p4 pseudo_p3 VSS pseudo_p4 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_p5 pseudo_p4 VSS pseudo_p5 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_p6 pseudo_p5 VSS pseudo_p6 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_p7 pseudo_p6 VSS pseudo_p7 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_p8 pseudo_p7 VSS VGP VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n1 VCI VSS pseudo_n1 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n2 pseudo_n1 VSS pseudo_n2 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n3 pseudo_n2 VSS pseudo_n3 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n4 pseudo_n3 VSS pseudo_n4 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n5 pseudo_n4 VSS pseudo_n5 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n6 pseudo_n5 VSS pseudo_n6 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n7 pseudo_n6 VSS pseudo_n7 VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
-xmp_pseudo_n8 pseudo_n7 VSS VGN VCI sg13_lv_pmos w=0.15u l=20u ng=1 ; same unit
+* pseudo-resistors from VCF
+* NMOS in an isolated p-well at VCI, gates on the replica line VPR. With the
+* far end driven below VCI the chains stay out of saturation while they carry
+* the gate current out of vg.
+xmn_pseudo_p1 VCF VPR pseudo_p1 VCI sg13_lv_nmos w=1u l=20u ng=1 ; four in series near 0.5 Gohm, 80 um2 a chain for the match
+xmn_pseudo_p2 pseudo_p1 VPR pseudo_p2 VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
+xmn_pseudo_p3 pseudo_p2 VPR pseudo_p3 VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
+xmn_pseudo_p4 pseudo_p3 VPR VGP VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
+xmn_pseudo_n1 VCF VPR pseudo_n1 VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
+xmn_pseudo_n2 pseudo_n1 VPR pseudo_n2 VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
+xmn_pseudo_n3 pseudo_n2 VPR pseudo_n3 VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
+xmn_pseudo_n4 pseudo_n3 VPR VGN VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
 
 * settle switches
 xmn_settle_p VGP SETTLE VCI VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; few kohm near 0.3 V, small and equal on both sides for matched injection
@@ -101,16 +94,8 @@ xc_nor_rc nor_rc VSS cparasitic c=1f
 xc_pseudo_p1 pseudo_p1 VSS cparasitic c=1f
 xc_pseudo_p2 pseudo_p2 VSS cparasitic c=1f
 xc_pseudo_p3 pseudo_p3 VSS cparasitic c=1f
-xc_pseudo_p4 pseudo_p4 VSS cparasitic c=1f
-xc_pseudo_p5 pseudo_p5 VSS cparasitic c=1f
-xc_pseudo_p6 pseudo_p6 VSS cparasitic c=1f
-xc_pseudo_p7 pseudo_p7 VSS cparasitic c=1f
 xc_pseudo_n1 pseudo_n1 VSS cparasitic c=1f
 xc_pseudo_n2 pseudo_n2 VSS cparasitic c=1f
 xc_pseudo_n3 pseudo_n3 VSS cparasitic c=1f
-xc_pseudo_n4 pseudo_n4 VSS cparasitic c=1f
-xc_pseudo_n5 pseudo_n5 VSS cparasitic c=1f
-xc_pseudo_n6 pseudo_n6 VSS cparasitic c=1f
-xc_pseudo_n7 pseudo_n7 VSS cparasitic c=1f
 
 .ends ia_feedback
