@@ -36,7 +36,7 @@ xmn_rep IREP VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; copy of the VB2 diode, on
 
 * make the input common mode
 xmp_vci VCI VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; unit of the tail mirror, 100 nA
-xr_vci VCI VSS VSS rppd w=0.5u l=5360u ; 2.73 Mohm, 0.3 V at 100 nA plus the replica current
+xr_vci VCI VSS VSS rppd w=0.5u l=5160u ; 2.7 Mohm, 0.3 V at 100 nA plus the replica current
 
 * bias the pseudo-resistor gates
 * The replica diode sits on VCI in the isolated p-well of the chains, so that
