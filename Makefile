@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-vg clean
 
 all: build
 
@@ -50,7 +50,7 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap
+review: review-holdstep review-gap review-vg
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
@@ -61,6 +61,11 @@ review-gap: build
 	cp cells/*.sp build/review/gap2/
 	patch -s -d build/review/gap2 < review/double-gap.patch
 	$(SIGNOFF) sim signoff/intcia.toml teststep --corner cold,slow -D cells=build/review/gap2 --out build/review/gap2-run
+
+review-vg: build
+	$(SIGNOFF) sim $(REVIEW) vg_level --corner tt,slow,fast,cold --out build/review/vg-level
+	$(SIGNOFF) sim -j 1 $(REVIEW) vg_match --corner cold,slow --samples 20 --at side=1,0 --out build/review/vg-match
+	$(PYTHON) benches/vg_difference.py build/review/vg-match/spec
 
 # project tests, then sign-off of every configuration
 unit: $(PYENV)

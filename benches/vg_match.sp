@@ -44,8 +44,8 @@ xdut inp inn out vref iref vdd 0 vg_hold
 * free side, read by the control section
 vside side_flag 0 {side}
 
-
 .control
+* solve and read the free side
 op
 let drop = v(xdut.vgp) - v(xdut.vcf)
 if v(side_flag) < 0.5

@@ -43,7 +43,7 @@ xr_vci VCI VSS VSS rppd w=0.5u l=5160u ; 2.7 Mohm, 0.3 V at 100 nA plus the repl
 * their resistance follows a 10 nA copy over the corners instead of the
 * threshold.
 xmp_pr VPR VBP VDD VDD sg13_lv_pmos w=1u l=40u ng=1 ; near a tenth of the tail unit
-xmn_pr VPR VPR pr_src VCI sg13_lv_nmos w=48u l=20u ng=4 ; 192 times one chain, near 0.5 Gohm a side
+xmn_pr VPR VPR pr_src VCI sg13_lv_nmos w=48u l=20u ng=4 ; 192 times one chain, 0.6 to 0.9 Gohm a side (1.8 at cold)
 xmn_pr_on pr_src eni VCI VCI sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the replica while off, so that the VPR pull-up draws nothing
 
 * hold the mean of VGP and VGN at VCI

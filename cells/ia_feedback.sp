@@ -60,7 +60,7 @@ xc_fb_n VGN plate_n cap_cmim w=8.115u l=8.115u ; same unit
 * NMOS in an isolated p-well at VCI, gates on the replica line VPR. With the
 * far end driven below VCI the chains stay out of saturation while they carry
 * the gate current out of vg.
-xmn_pseudo_p1 VCF VPR pseudo_p1 VCI sg13_lv_nmos w=1u l=20u ng=1 ; four in series near 0.5 Gohm, 80 um2 a chain for the match
+xmn_pseudo_p1 VCF VPR pseudo_p1 VCI sg13_lv_nmos w=1u l=20u ng=1 ; four in series, 0.6 to 0.9 Gohm (1.8 at cold), 80 um2 a chain keeps the gate load small
 xmn_pseudo_p2 pseudo_p1 VPR pseudo_p2 VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
 xmn_pseudo_p3 pseudo_p2 VPR pseudo_p3 VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit
 xmn_pseudo_p4 pseudo_p3 VPR VGP VCI sg13_lv_nmos w=1u l=20u ng=1 ; same unit

@@ -1,4 +1,4 @@
-# Common mode of vg and the pseudo-resistors
+# Common mode and difference of vg
 
 ## Design
 The amplifier inputs vgp and vgn are held at VCI by one chain of four NMOS pseudo-resistors a side (sg13_lv_nmos 1/20 um, isolated p-well at VCI). Their gates share the line VPR, which a replica diode (48/20 um, 192 times one chain) sets on VCI with a copy of about 10 nA from the PMOS bias rail, so that the chain resistance follows a current and not a threshold. The far end of both chains is the node VCF. A small error amplifier in the bias block (PMOS pair of 2/2 um units, about 10 nA of tail) compares the mean of vgp and vgn with VCI and drives VCF. The chains then carry the pair's gate current out of vg with VCF below VCI, while the mean of vg stays at VCI.
@@ -9,7 +9,7 @@ While EN is low, VPR is pulled to VDD and VCF to VSS, so vg follows VCF to VSS t
 
 | Device | Size | Purpose |
 |---|---|---|
-| xmn_pseudo_p1..p4, n1..n4 | NMOS 1/20 um, p-well at VCI | chains, near 0.5 Gohm a side at 1 mV |
+| xmn_pseudo_p1..p4, n1..n4 | NMOS 1/20 um, p-well at VCI | chains, 0.6 to 0.9 Gohm a side, 1.8 Gohm at cold |
 | xmn_pr | NMOS 48/20 um, ng=4, p-well at VCI | replica diode for VPR |
 | xmp_pr | PMOS 1/40 um on VBP | replica current, about 10 nA |
 | xmn_pr_on | NMOS 1/0.13 um | opens the replica while off |
@@ -17,13 +17,45 @@ While EN is low, VPR is pulled to VDD and VCF to VSS, so vg follows VCF to VSS t
 | xmp_cm_gp, gn, r1, r2 | PMOS 2/2 um | sense pair, under 1 pA of gate current each |
 | xmn_cm_mirror, xmn_cm_out | NMOS 1/10 um | mirror, diode on the VCI side |
 | xmn_off_vcf, xmn_off_cm, xmp_off_vpr | 0.3/0.13 um | off state |
-| xr_vci | rppd 0.5/5160 um | VCI of 0.3 V with the replica current added |
+| xr_vci | rppd 0.5/5160 um | VCI of 0.3 V at tt with the replica current added |
 
 ## Limits
 The mean of vg must stay within 50 mV of VCI at every corner. The difference vgp minus vgn adds to the amplifier's own offset, and both together must stay under 0.5 mV for the worst of 20 samples at cold and at slow. The pseudo-resistor share of the input-referred noise at 4 kHz must stay near 40 nV/rtHz or less, so that the noise row keeps 10 % margin once the amplifier alone gives 60 to 65 nV/rtHz.
 
 ## Results
-RESULTS
+Every figure below is from the schematic, with the options `method=gear reltol=1e-4 gmin=1e-15` and no node shunt.
+
+The common shift and the difference come from the vg_level deck (normal mode, inputs at rest, 3.8 ms from EN), averaged over the four chopping periods after 2.75 ms, with nominal models (`signoff sim review/intcia_review.toml vg_level --corner tt,slow,fast,cold`). The noise is the noise row (`signoff sim signoff/intcia.toml noise`), and the chain share is the root sum of squares of the eight chain devices' output noise from the same `.noise` run, referred to the input.
+
+| Corner | VCI (V) | Mean vg minus VCI (mV) | VCF minus VCI (mV) | vgp minus vgn (mV) | Noise (nV/rtHz) | Chain share (nV/rtHz) | Amplifier share (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.300 | -2.5 | -20.3 | 0.010 | 77.4 | 29.8 | 70.5 |
+| slow | 0.327 | -4.1 | -11.0 | 0.008 | 86.2 | 29.5 | 78.4 |
+| fast | 0.274 | -1.4 | -29.7 | 0.014 | 79.9 | 39.6 | 68.9 |
+| cold | 0.322 | -1.9 | -15.1 | 0.003 | 70.9 | 17.3 | 64.5 |
+
+The error amplifier and the replica add under 3 nV/rtHz at every corner. With the amplifier alone at 65 nV/rtHz, the same chain and switch shares give 72 to 77 nV/rtHz. Note that the difference in the table is not yet settled, because it moves with the chain resistance times the 10 pF at vg (several ms). It read -0.15 to -0.24 mV over the period before.
+
+The mismatch of the difference comes from the vg_match deck, a held operating point whose servo holds OUT at VREF through one input while the other input is balanced by its chain alone. It is run once with each side free for the same sample, and the difference of the two chain drops is vgp minus vgn (`make review-vg`, 20 samples at cold and at slow). The held amplifier offset (OUT minus VREF, choppers static) is printed beside it.
+
+| Corner | Mean chain drop (mV) | Worst vg difference (mV) | Worst total with the amplifier (mV) | Samples over 0.5 mV |
+|---|---|---|---|---|
+| cold | 12.8 | 0.71 | 0.96 | 4 of 19 |
+| slow | 6.1 | 0.35 | 0.65 | 3 of 19 |
+
+The limit of 0.5 mV is not met, and at cold the vg difference alone passes it in 3 of 19 samples. At cold the chains read about 1.8 Gohm at the vg end, twice their value at tt, and the difference spreads by about 2.4 % of the chain drop a side. Lowering the resistance to meet the match at cold and slow would raise the chain share at fast above 40 nV/rtHz, because the fast gate current of 65 pA adds shot noise there. A gate-current source matched to the pair on each side, which would leave the chains with almost no drop, is the next step. The amplifier's own held offset reaches 0.69 mV at slow on its own. Two of the 80 runs gave no figure, one operating point failed (cold sample 11) and one settled at a rail (slow sample 17), and both are left out of the table.
+
+## Node shunt
+The shunt `rshunt=5e11` is gone. The gain and offset benches at tt with nominal models (`signoff sim signoff/intcia.toml gain offset --corner tt --samples 0`) read:
+
+| Options | Gain at 100 Hz (dB) | Offset (uV) |
+|---|---|---|
+| without the shunt | 39.9501 | 15.105 |
+| with `rshunt=5e11` | 39.9392 | 15.549 |
+
+The offsets agree within 1 uV. The gains differ by 0.011 dB, just over 0.01 dB, and the figure without the shunt is the one that stands, because the shunt loads every high-impedance node of the circuit.
+
+The Ctest tee nodes in the input network sit between capacitors only. A minimum NMOS (0.15/0.13 um, gate, source and bulk at VSS, drain on the tee) gives each tee a DC path through its drain junction at the tee's rest level of 0 V. With it the noise row at tt read 77.4024 against 77.4009 nV/rtHz, and the operating point needed the same gmin stepping as without it. A chopping run with it was not made.
 
 ## Earlier attempts
 Every figure below is from the schematic with nominal models.
