@@ -6,7 +6,7 @@ vddref vddref 0 {vdd}
 iref vddref iref 100n
 cpin_iref iref 0 1p
 ven en 0 {vdd}
-xbias iref en vbp vbn vcp vcn vb2 irep vci vdd 0 ia_bias
+xbias iref en vbp vbn vcp vcn vb2 irep vci vgp vgn vpr vcf vdd 0 ia_bias
 
 * choppers held straight
 vpi pi 0 {vdd}
