@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= 2
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset clean
 
 all: build
 
@@ -76,6 +76,11 @@ review-startup: build
 # cold is the slow and cold crossing, and runs in sign-off
 review-crossings: build
 	$(SIGNOFF) sim -j $(CORES) $(REVIEW) loop noise bandwidth supply --corner fast_hot,slow_passives_low,fast_passives_high --out build/review/crossings
+
+# nodeset of the held testbenches, from schematic operating points
+held-nodeset: build
+	$(SIGNOFF) sim -j 2 $(REVIEW) held_opdump --schematic --corner slow,fast --out build/review/held-opdump
+	$(PYTHON) benches/held_nodeset.py
 
 review-gap: build
 	rm -rf build/review/gap2 && mkdir -p build/review/gap2
