@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain band offset teststep supply startup loop bandwidth noise
 BENCH ?= gain
 CORNER ?= tt
-CORES ?= 2
+CORES ?= $(shell nproc)
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-r18 clean
 
 all: build
 
@@ -50,7 +50,7 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap
+review: review-holdstep review-gap review-r18
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
@@ -61,6 +61,9 @@ review-gap: build
 	cp cells/*.sp build/review/gap2/
 	patch -s -d build/review/gap2 < review/double-gap.patch
 	$(SIGNOFF) sim signoff/intcia.toml teststep --corner cold,slow -D cells=build/review/gap2 --out build/review/gap2-run
+
+review-r18: build
+	$(SIGNOFF) sim $(REVIEW) r18_slow_edges --corner slow --out build/review/r18-slow-edges
 
 # project tests, then sign-off of every configuration
 unit: $(PYENV)

@@ -77,34 +77,41 @@ def period_means(time, value, period, start, count):
     return numpy.array([mean(time, value, start + k * period, start + (k + 1) * period) for k in range(count)])
 
 
-def tones(time, value, frequencies, start, count):
+def tones(time, value, frequencies, start, count, drift=True):
     """Complex peak amplitudes of known tones, fitted to per-period means.
 
-    The means over whole chopping periods remove the ripple, and a least-squares
-    fit with an offset and a linear drift takes each tone over a window that
-    need not hold whole periods of it. Averaging scales every tone by the same
-    factor in the source and in the output, so their ratio is exact."""
+    The means over whole chopping periods remove the ripple. The window must
+    hold whole periods of every tone, so that each tone is orthogonal to the
+    offset and to the other tones, and the linear drift term then moves a tone
+    only by what the output really drifts. Averaging scales every tone by the
+    same factor in the source and in the output, so their ratio is exact."""
     if count < 2 * len(frequencies) + 3 or int(count) != count:
         raise MeasureError(f"{count} chopping periods are too few to fit {len(frequencies)} tones")
     period = 1 / CHOP_HZ
+    for frequency in frequencies:
+        cycles = frequency * period * count
+        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+            raise MeasureError(f"{count} chopping periods hold {cycles:g} periods of {frequency:g} Hz, not a whole number")
     means = period_means(time, value, period, start, int(count))
     centres = start + period * (numpy.arange(int(count)) + 0.5)
-    drift = (centres - centres.mean()) / (centres[-1] - centres[0])
-    columns = [numpy.ones(int(count)), drift]
+    columns = [numpy.ones(int(count))]
+    if drift:
+        columns.append((centres - centres.mean()) / (centres[-1] - centres[0]))
     for frequency in frequencies:
         columns += [numpy.cos(2 * math.pi * frequency * centres), numpy.sin(2 * math.pi * frequency * centres)]
     basis = numpy.column_stack(columns)
     if numpy.linalg.cond(basis) > 1e4:
         raise MeasureError("the window is too short to tell the tones from the offset and drift")
     fit, *_ = numpy.linalg.lstsq(basis, means, rcond=None)
-    return [complex(fit[2 + 2 * k], -fit[3 + 2 * k]) for k in range(len(frequencies))]
+    first = len(columns) - 2 * len(frequencies)
+    return [complex(fit[first + 2 * k], -fit[first + 2 * k + 1]) for k in range(len(frequencies))]
 
 
-def closed_loop_gains(time, output, source, frequencies, start, count):
+def closed_loop_gains(time, output, source, frequencies, start, count, drift=True):
     """Gain in dB and phase from source to output per tone, refused unless in phase."""
     results = []
-    for frequency, response, stimulus in zip(frequencies, tones(time, output, frequencies, start, count),
-                                             tones(time, source, frequencies, start, count)):
+    for frequency, response, stimulus in zip(frequencies, tones(time, output, frequencies, start, count, drift),
+                                             tones(time, source, frequencies, start, count, drift)):
         if abs(stimulus) == 0:
             raise MeasureError(f"no stimulus at {frequency:g} Hz")
         ratio = response / stimulus
@@ -141,10 +148,13 @@ def worst(values):
 def bench_gain(waves, args):
     source = waves["v(inp_src)"] - waves["v(inn_src)"]
     output = waves["v(out)"] - waves["v(vref)"]
-    results = closed_loop_gains(waves["time"], output, source, args.freq, args.start, round(args.periods))
-    for frequency, (gain, phase) in zip(args.freq, results):
+    count = round(args.periods)
+    results = closed_loop_gains(waves["time"], output, source, args.freq, args.start, count)
+    steady = closed_loop_gains(waves["time"], output, source, args.freq, args.start, count, drift=False)
+    for frequency, (gain, phase), (gain_steady, _) in zip(args.freq, results, steady):
         label = f"gain_{frequency:g}hz" if len(args.freq) > 1 else "gain"
         print(f"{label}_db = {gain:.4f}")
+        print(f"{label}_nodrift_db = {gain_steady:.4f}")
         print(f"{label}_phase_deg = {phase:.3f}")
 
 
@@ -205,7 +215,10 @@ def bench_teststep(waves, args):
     output = waves["v(out)"] - waves["v(vref)"]
     source = waves["v(inp_src)"] - waves["v(inn_src)"]
     period = 1 / CHOP_HZ
-    [(gain_db, _)] = closed_loop_gains(time, output, source, [100.0], args.start, round(args.periods))
+    count = round(args.periods)
+    if count < 2 or count % 2:
+        raise MeasureError(f"{count} chopping periods do not split into two equal plateaus")
+    [(gain_db, _)] = closed_loop_gains(time, output, source, [100.0], args.start, count)
     normal = 10 ** (gain_db / 20)
 
     # find the first falling edge of STEP after it rose
@@ -221,8 +234,12 @@ def bench_teststep(waves, args):
     edge = time[falling[0] + 1]
     print(f"step_fall_ms = {edge * 1e3:.3f}")
 
-    # compare the plateaus just before and after the edge
-    plateau = round(args.plateau) * period
+    # compare the plateaus before and after the edge
+    # Both plateaus together span as many chopping periods as the normal-mode
+    # fit, so that both gains see the same drift of the output.
+    plateau = count // 2 * period
+    if edge - plateau < time[rising[0] + 1]:
+        raise MeasureError("the high plateau starts before STEP rises")
     level_high = mean(time, output, edge - plateau, edge)
     level_low = mean(time, output, edge + period, edge + period + plateau)
     expected = 2 * args.vdd * STEP_RATIO
@@ -250,7 +267,6 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=5e-3, help="first sample of the measuring window, s")
     parser.add_argument("--periods", type=float, default=8, help="chopping periods measured")
     parser.add_argument("--tail", type=float, default=16, help="chopping periods in the steady-state fit")
-    parser.add_argument("--plateau", type=float, default=4, help="chopping periods in each test-step plateau")
     parser.add_argument("--freq", type=float, nargs="+", default=[100.0])
     parser.add_argument("--enable", type=float, default=0.0, help="time of EN rising, s")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))

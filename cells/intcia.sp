@@ -28,7 +28,10 @@ actrl_out [hold_d short_d settle_d park_d step_d stepb_d] [HOLDD SHORTD SETTLED 
 * A bridge input between its two thresholds reads as unknown, and Icarus
 * takes 0 to x and x to 1 as two rising edges. Both thresholds therefore sit
 * at mid-supply, so that every CLKB edge is exactly one clock edge.
-.model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+* The input delays are 1 ps in place of the 1 ns default. With 1 ns, a slow
+* transient stopped 30 ns into a falling CLK edge, because d_cosim cannot
+* take back a time step once Icarus has run.
+.model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ia_ctrl.vvp"]
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 .ends ia_logic

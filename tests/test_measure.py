@@ -30,29 +30,29 @@ def uneven_time(stop, points):
 # Tones
 
 def test_tone_amplitude_and_phase():
-    time = uneven_time(0.01, 40001)
+    time = uneven_time(0.015, 60001)
     value = 0.25 * numpy.cos(2 * math.pi * 100 * time - 0.3) + 0.01
-    [amplitude] = measure.tones(time, value, [100.0], 0.002, 20)
+    [amplitude] = measure.tones(time, value, [100.0], 0.002, 40)
     assert abs(abs(amplitude) - 0.25 * numpy.sinc(100 / 4000)) < 1e-4
     assert abs(numpy.angle(amplitude) + 0.3) < 1e-3
 
 
-def test_two_tones_over_part_of_a_period():
-    time = uneven_time(0.025, 100001)
+def test_two_tones_over_a_whole_period():
+    time = uneven_time(0.105, 400001)
     value = 0.1 * numpy.sin(2 * math.pi * 10 * time) + 0.05 * numpy.sin(2 * math.pi * 150 * time + 1.0) - 0.02
-    low, high = measure.tones(time, value, [10.0, 150.0], 0.003, 80)
+    low, high = measure.tones(time, value, [10.0, 150.0], 0.003, 400)
     assert abs(abs(low) - 0.1) < 1e-3
     assert abs(abs(high) / numpy.sinc(150 / 4000) - 0.05) < 1e-4
 
 
 @pytest.mark.parametrize("frequency, stop, start, count, disturbance", [
     # chopper ripple and an offset at 100 Hz
-    (100.0, 0.01, 0.0025, 20, lambda t: 0.02 * numpy.sign(numpy.sin(2 * math.pi * 4000 * t)) + 0.05),
-    # a drifting output over part of a 10 Hz period
-    (10.0, 0.025, 0.003, 80, lambda t: 0.02 + 1.5 * t),
+    (100.0, 0.015, 0.0025, 40, lambda t: 0.02 * numpy.sign(numpy.sin(2 * math.pi * 4000 * t)) + 0.05),
+    # a drifting output over a whole 10 Hz period
+    (10.0, 0.105, 0.003, 400, lambda t: 0.02 + 1.5 * t),
 ])
 def test_gain_of_100_reads_40_db(frequency, stop, start, count, disturbance):
-    time = uneven_time(stop, 40001)
+    time = uneven_time(stop, 400001)
     source = 2.5e-3 * numpy.sin(2 * math.pi * frequency * time)
     output = 100 * source + disturbance(time)
     [(gain, phase)] = measure.closed_loop_gains(time, output, source, [frequency], start, count)
@@ -61,31 +61,59 @@ def test_gain_of_100_reads_40_db(frequency, stop, start, count, disturbance):
 
 
 def test_gain_catches_factor_of_two():
-    time = uneven_time(0.01, 40001)
+    time = uneven_time(0.015, 60001)
     source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
-    [(gain, _)] = measure.closed_loop_gains(time, 200 * source, source, [100.0], 0.0025, 20)
+    [(gain, _)] = measure.closed_loop_gains(time, 200 * source, source, [100.0], 0.0025, 40)
     assert abs(gain - 46.02) < 0.01
 
 
 def test_gain_refuses_inverted_output():
-    time = uneven_time(0.01, 40001)
+    time = uneven_time(0.015, 60001)
     source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
     with pytest.raises(measure.MeasureError, match="deg from the input"):
-        measure.closed_loop_gains(time, -100 * source, source, [100.0], 0.0025, 20)
+        measure.closed_loop_gains(time, -100 * source, source, [100.0], 0.0025, 40)
 
 
 def test_gain_refuses_quadrature_output():
-    time = uneven_time(0.01, 40001)
+    time = uneven_time(0.015, 60001)
     source = numpy.sin(2 * math.pi * 100 * time)
     output = 100 * numpy.cos(2 * math.pi * 100 * time)
     with pytest.raises(measure.MeasureError):
-        measure.closed_loop_gains(time, output, source, [100.0], 0.0025, 20)
+        measure.closed_loop_gains(time, output, source, [100.0], 0.0025, 40)
 
 
-def test_tones_refuse_a_window_too_short():
-    time = uneven_time(0.01, 40001)
-    with pytest.raises(measure.MeasureError, match="too short"):
-        measure.tones(time, numpy.sin(2 * math.pi * time), [1.0], 0.0, 8)
+@pytest.mark.parametrize("frequencies, count", [([100.0], 20), ([10.0, 150.0], 80), ([150.0, 10.0], 80), ([10.0], 399)])
+def test_tones_refuse_part_of_a_period(frequencies, count):
+    time = uneven_time(0.11, 40001)
+    with pytest.raises(measure.MeasureError, match="not a whole number"):
+        measure.tones(time, numpy.sin(2 * math.pi * 10 * time), frequencies, 0.0, count)
+
+
+def test_drift_term_against_a_known_ramp():
+    # one 10 Hz period with a 2 mV ramp at the output
+    time = uneven_time(0.105, 400001)
+    source = 1e-3 * numpy.sin(2 * math.pi * 10 * time)
+    output = 100 * source + 0.02 * (time - 0.003)
+    [(with_drift, _)] = measure.closed_loop_gains(time, output, source, [10.0], 0.003, 400)
+    [(without, _)] = measure.closed_loop_gains(time, output, source, [10.0], 0.003, 400, drift=False)
+    assert abs(with_drift - 40.0) < 1e-3
+    # Over one whole period a ramp of slope a projects 2a/w onto the tone at
+    # the window centre, which lowers this gain by about 0.054 dB.
+    omega = 2 * math.pi * 10
+    centre = omega * 0.053
+    tone = complex(0.1 + 2 * 0.02 / omega * math.cos(centre), -2 * 0.02 / omega * math.sin(centre))
+    assert abs(without - 20 * math.log10(abs(tone) / 1e-3)) < 0.003
+    assert without < 39.95
+
+
+def test_drift_term_leaves_a_steady_tone():
+    time = uneven_time(0.105, 400001)
+    source = 1e-3 * numpy.sin(2 * math.pi * 10 * time)
+    output = 100 * source + 0.03
+    [(with_drift, _)] = measure.closed_loop_gains(time, output, source, [10.0], 0.003, 400)
+    [(without, _)] = measure.closed_loop_gains(time, output, source, [10.0], 0.003, 400, drift=False)
+    assert abs(with_drift - 40.0) < 1e-4
+    assert abs(without - 40.0) < 1e-4
 
 
 def test_tones_refuse_too_few_periods():
@@ -229,7 +257,7 @@ def test_teststep_bench_known_error(tmp_path, capsys):
     time, source, out, step = step_record(1.2, 98.0, 100.0)
     write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
                                   "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--vdd", "1.2"]) == 0
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 0
     printed = capsys.readouterr().out
     assert "error_pct = 2.0" in printed
 
@@ -238,11 +266,71 @@ def test_teststep_bench_refuses_inverted_step(tmp_path):
     time, source, out, step = step_record(1.2, -100.0, 100.0)
     write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
                                   "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--vdd", "1.2"]) == 1
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 1
 
 
 def test_teststep_bench_fails_without_step(tmp_path):
     time, source, out, step = step_record(1.2, 100.0, 100.0)
     write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
                                   "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": 0 * step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--vdd", "1.2"]) == 1
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 1
+
+
+def test_teststep_bench_refuses_odd_window(tmp_path):
+    time, source, out, step = step_record(1.2, 100.0, 100.0)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "39", "--vdd", "1.2"]) == 1
+
+
+def test_teststep_bench_refuses_plateau_before_the_step(tmp_path):
+    # 80 periods leave a 40-period high plateau, longer than the 32-period half step
+    time, source, out, step = step_record(1.2, 100.0, 100.0)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
+    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "80", "--vdd", "1.2"]) == 1
+
+
+def test_teststep_error_in_both_directions(tmp_path, capsys):
+    # a step gain 2 % above and 2 % below the normal gain read the same error
+    for gain_step in (102.0, 98.0):
+        time, source, out, step = step_record(1.2, gain_step, 100.0)
+        write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                                      "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
+        assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert abs(float(printed["error_pct"]) - 2.0) < 0.02
+
+
+def test_gain_bench_prints_both_fits(tmp_path, capsys):
+    time = uneven_time(0.015, 60001)
+    source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": 0.6 + 100 * source, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2})
+    assert measure.main(["gain", "--file", str(tmp_path / "wave.dat"), "--start", "0.0025", "--periods", "40"]) == 0
+    printed = capsys.readouterr().out
+    assert "gain_db = 40.000" in printed
+    assert "gain_nodrift_db = 40.000" in printed
+
+
+def test_band_bench_names_each_tone(tmp_path, capsys):
+    time = uneven_time(0.105, 400001)
+    source = 1e-3 * numpy.sin(2 * math.pi * 10 * time) + 1e-3 * numpy.sin(2 * math.pi * 150 * time)
+    output = 100 * 1e-3 * numpy.sin(2 * math.pi * 10 * time) + 50 * 1e-3 * numpy.sin(2 * math.pi * 150 * time)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": 0.6 + output, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2})
+    assert measure.main(["gain", "--file", str(tmp_path / "wave.dat"), "--start", "0.003", "--periods", "400",
+                         "--freq", "10", "150"]) == 0
+    printed = capsys.readouterr().out
+    assert "gain_10hz_db = 40.000" in printed
+    assert "gain_150hz_db = 33.97" in printed
+    assert "gain_10hz_nodrift_db = 40.000" in printed
+
+
+def test_band_bench_fails_on_short_record(tmp_path):
+    time = uneven_time(0.05, 40001)
+    source = 1e-3 * numpy.sin(2 * math.pi * 10 * time)
+    write(tmp_path / "wave.dat", {"time": time, "v(out)": 0.6 + 100 * source, "v(vref)": numpy.full_like(time, 0.6),
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2})
+    assert measure.main(["gain", "--file", str(tmp_path / "wave.dat"), "--start", "0.003", "--periods", "400",
+                         "--freq", "10", "150"]) == 1

@@ -8,3 +8,6 @@ Between chopping edges the transient ran at the maximum step of 2 us, and at the
 
 ## Fix
 Every chopping bench limits the step to 1 us and keeps gear integration. The gain bench at slow then ran to its end, at about 15 % more CPU time.
+
+## Later
+The review deck for design review finding R18 stopped the same way, 30 ns into a falling CLK edge at slow, with the 1 us limit in place. The stop went away with 1 ps delays on the input bridge of the co-simulated logic, and the chopping benches now take 10 us steps (see the notes on the slow transient that stopped at a CLK edge and on chopping transients with looser step settings).
