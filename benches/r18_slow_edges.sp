@@ -36,6 +36,8 @@ vtm0 tm0_src 0 pwl(0 0 4.04m 0 4.041m {vdd})
 rtm1 tm1_src tm1 1k
 rtm0 tm0_src tm0 1k
 
+* The instance follows the sources on purpose. In this order the circuit of
+* 4a6a9d9 stopped at slow 30 ns into the falling CLK edge at 3.895 ms.
 xdut inp inn out vref iref clk en tm1 tm0 vdd 0 intcia
 
 .control

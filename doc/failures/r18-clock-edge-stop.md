@@ -15,11 +15,13 @@ The review deck `benches/r18_slow_edges.sp` (`make review-r18`) differs from the
 | input bridge delays 1 ps | runs to 4.4 ms in all three orders that stopped |
 
 ## Cause
-IREF is not the node that failed. It is the third node of the list, after vdd and vddref, and with `set ngdebug` ngspice already reports "non-convergence, node iref is nan" at the operating point, where the 100 nA source drives a node on which every device is off. When a Newton iterate turns into NaN, ngspice leaves the trouble node of an earlier failure in the message. IREF sat at 0.4497 V across the edge in runs that got through.
+IREF is not the node that failed. It is the third node of the list, after vdd and vddref, and with `set ngdebug` ngspice already reports "non-convergence, node iref is nan" at the operating point, where the 100 nA source drives a node on which every device is off. When a Newton iterate turns into NaN, ngspice leaves the trouble node of an earlier failure in the message. Design review finding R18 reports IREF steady within 10 uV across that edge in a run that got through.
 
-The stop needs the co-simulated logic. The input bridge queues an event at every Newton iterate that crosses its threshold, also in iterations that fail, and `d_cosim` cannot abandon a time step once Icarus has run. With the 1 ns default delay, the logic's clock event lands 1 ns after a time point inside the switching burst of the clock cell, and a rejected step there could not be recovered. The time-reversal stops above show the same limit directly.
+The stop involves the co-simulated logic. With the logic outputs replaced by DC sources the deck runs through. The input bridge queues an event at every Newton iterate that crosses its threshold, also in iterations that fail, and `d_cosim` cannot take back a time step once Icarus has run, which the two time-reversal stops in the table show directly. Which state the failed step leaves behind was not found.
 
 ## Fix
-The input bridge `ctrl_in` in `cells/intcia.sp` has rise and fall delays of 1 ps. The logic sees CLKB, EN and TM 1 ps after the crossing instead of 1 ns, which no bench can resolve, and the gain bench took the same number of iterations as before. The review deck then runs to its end at slow. A timing shift of the sources alone also lets this deck through, so the deck shows that this stop is gone, not that the hazard is. Looser step settings brought back stops of the same kind, as the note on chopping transients with looser step settings shows.
+The input bridge `ctrl_in` in `cells/intcia.sp` has rise and fall delays of 1 ps. The logic sees CLKB, EN and TM 1 ps after the crossing instead of 1 ns, which no bench can resolve, and the gain bench took the same number of iterations as before (49,458 against 49,474 with the same step settings). With it, `make review-r18` runs to 4.4 ms at slow (64 s of CPU), and the 12.8 ms gain bench ran through at slow.
+
+This deck shows that this stop is gone, not that the hazard is. A timing shift of the sources alone also lets it through, and with looser step settings the same kind of stop came back 30 ns into a CLK edge at slow despite the 1 ps bridge (see the note on chopping transients with looser step settings). The step that fails crosses the trip of the clock input after the step has doubled twice along the linear CLK ramp, and ngspice then cannot recover. Until that is cured, every chopping bench keeps the 1 us step limit.
 
 The `d_cosim` warning "output scheduled with impossible delay" at 10 ns remains. It comes from the logic's reset outputs at time zero, which reach the analog side at the first time point while EN is still low, so no bench sees it.
