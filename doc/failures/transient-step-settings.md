@@ -4,7 +4,7 @@
 While the step settings of the chopping benches were loosened for speed, several runs stopped with "Timestep too small" at tt: in the start-up of the bias and OTA 25 us after EN, at EN rising, and at CLK edges. Every stop named IREF or no node at all, and each came from a single failed Newton step that no retry recovered.
 
 ## Profile
-The gain bench at tt with the settings of commit 4a6a9d9 (5.8 ms, `tran 1u 5.8m 0 1u`, `method=gear reltol=1e-4`) took 79,539 Newton iterations over 19,702 accepted and 5,877 rejected time points, or 77.5 s of analysis. Loading the devices took 68.1 s of it, and factoring and solving the 1053 equations 3.9 s, so the matrix solver and the 212 internal nodes of the `cap_cmim` units cost little. `perf` attached to that run put 61 % of the time in the PSP103 model, 15 % in the maths library and 12 % in ngspice itself. The co-simulated logic did not appear among the functions above 0.2 %.
+The gain bench at tt with the settings of commit 4a6a9d9 (5.8 ms, `tran 1u 5.8m 0 1u`, `method=gear reltol=1e-4`) took 79,539 Newton iterations over 19,702 accepted and 5,877 rejected time points, or 77.5 s of analysis. Loading the devices took 68.1 s of it, and factoring and solving the 1053 equations 3.9 s, so the matrix solver and the 212 internal nodes of the `cap_cmim` units cost little. `perf`, attached for 15 s to a run of the same bench with 2 us steps, put 61 % of the time in the PSP103 model, 15 % in the maths library and 12 % in ngspice itself. The co-simulated logic did not appear among the functions above 0.2 %.
 
 Each CLK edge took about 425 accepted time points: about 120 at the trip of the clock input, 150 at the end of the non-overlap gap 0.3 us later, and 115 at the 1 us limit between edges. At the steps under 20 ns, half of the largest second differences fell on nodes of the clock cell (clock_n, the two delayed ramps, the cores, the stack nodes and the internal nodes of the two MIM capacitors), and most of the rest on the chopper drivers of the OTA and the feedback block.
 
