@@ -106,19 +106,25 @@ After EN rises and after every change of TM, the logic holds SETTLE for 8 clock 
 
 ## Simulation time
 
-Each chopping transient starts from EN rising and runs at about 17 to 20 s of CPU per simulated millisecond at tt, because every chopping edge takes a few hundred picosecond steps. The benches are therefore as short as their measurements allow.
+Each chopping transient starts from EN rising and costs about 12 to 17 s of CPU per simulated millisecond. Every CLK edge takes about 425 time points: some 120 at the trip of the clock input, 150 at the end of the non-overlap gap, and 115 at the 1 us step limit until the next edge. Nearly all of that time goes into evaluating the PSP transistor models, and the co-simulated logic and the matrix solver cost little. Looser step settings cut the cost by up to three times at tt, but every one of them stopped at slow, so the benches keep 1 us steps (see the failure note on chopping transients with looser step settings).
 
-The sign-off run took 37 to 42 min on two cores (73 to 76 min of CPU). Each chopping run below is a single ngspice process at tt, timed during that run while a second run shared the machine.
+The tone gains are fitted over whole periods of every tone, which made the gain, band and teststep benches longer. The CPU times below are those of the ngspice process of one `signoff sim` run at a time on this 8-core machine, while runs of other work trees shared it, for example:
 
-| Bench | Simulated time | CPU time at tt | Runs in CI |
-|---|---|---|---|
-| gain | 5.8 ms | 80 s | 4 corners |
-| band | 22.8 ms | 327 s | tt |
-| offset | 3.8 ms | 55 s a sample | 20 samples at tt and 20 at slow |
-| teststep | 17.9 ms | 262 s | 4 corners |
-| supply | 3.8 ms | 54 s | tt |
-| startup | 8 ms | 112 s | 4 corners |
-| loop, bandwidth, noise | AC and `.noise` | 7 s each | 4 corners (bandwidth at slow) |
+```
+time signoff sim signoff/intcia.toml gain --corner tt --out build/speed-runs/after-gain-tt
+```
+
+| Bench | Simulated time, before and now | CPU time before | CPU time now | Runs in CI |
+|---|---|---|---|---|
+| gain | 5.8 ms, 12.8 ms | 76 s at tt | 203 s at tt, 214 s at slow | 4 corners |
+| band | 22.8 ms, 102.8 ms | 327 s at tt | 1283 s (22 min of wall time) at tt | tt |
+| teststep | 17.9 ms, 29.6 ms | 262 s at tt | 462 s at tt | 4 corners |
+| offset | 3.8 ms | 55 s a sample | unchanged | 20 samples at tt and 20 at slow |
+| supply | 3.8 ms | 54 s | unchanged | tt |
+| startup | 8 ms | 112 s | unchanged | 4 corners |
+| loop, bandwidth, noise | AC and `.noise` | 7 s each | unchanged | 4 corners (bandwidth at slow) |
+
+The gain times at tt (76 s and 203 s) are the analysis times that `.options acct` printed in copies of the gain bench of 4a6a9d9, the second already 12.8 ms long, and the other before times come from the sign-off run of that commit on two cores. The band time is that of the run listed in the table, which must stay within the bench's 30 minutes. The make targets now run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
 
 ## Simulation settings
 
