@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain band offset teststep supply startup loop bandwidth noise
 BENCH ?= gain
 CORNER ?= tt
-CORES ?= 2
+CORES ?= $(shell nproc)
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 clean
 
 all: build
 
@@ -50,7 +50,7 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg
+review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg review-r18
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
@@ -92,6 +92,9 @@ review-vg: build
 	$(SIGNOFF) sim $(REVIEW) vg_level --corner tt,slow,fast,cold --out build/review/vg-level
 	$(SIGNOFF) sim -j 1 $(REVIEW) vg_match --corner cold,slow --samples 20 --at side=1,0 --out build/review/vg-match
 	$(PYTHON) benches/vg_difference.py build/review/vg-match/spec
+
+review-r18: build
+	$(SIGNOFF) sim $(REVIEW) r18_slow_edges --corner slow --out build/review/r18-slow-edges
 
 # project tests, then sign-off of every configuration
 unit: $(PYENV)
