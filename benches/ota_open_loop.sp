@@ -25,6 +25,10 @@ vgn vgn vci dc 0
 * sampling load
 cload out 0 2p
 
+* Start Newton with the servo at rest, because the unbounded servo also has
+* solutions with OUT at a rail and the pair's gate volts away.
+.nodeset v(out)={vdd/2} v(servo)=0 v(error)=0
+
 xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep en vdd 0 ia_ota
 
 .control

@@ -5,15 +5,14 @@
 * power-down state
 * With EN low every bias line sits at its off rail and most nodes of the OTA
 * have no DC path, which left the operating point to chance at cold. These
-* switches give each group of nodes a rail: the tail and stage1 at VDD, the
-* diode at VSS so that the mirror devices hold their drains at VDD, and OUT at
-* VSS.
+* switches give each group of nodes a rail: the tail and stage1 at VDD, and
+* the diode at VSS so that the mirror devices hold their drains at VDD. OUT is
+* held at VREF by the feedback block while PARK is high, as it is with EN low.
 xmn_inv_en en_n EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; logic inverter, long channel against crowbar on a slow EN
 xmp_inv_en en_n EN VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ; logic inverter
 xmp_off_tail tail EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ; off leakage far below the 2.4 uA tail
 xmp_off_stage1 stage1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ; off leakage far below the 0.2 uA branch
 xmn_off_diode diode en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; same
-xmn_off_out OUT en_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; same
 
 * tail
 xmp_tail tail VBP VDD VDD sg13_lv_pmos w=24u l=4u ng=24 ; 24 fingers of the 1 um bias diode, 2.4 uA

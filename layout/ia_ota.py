@@ -77,8 +77,7 @@ ROWS = [
                         ("chop_n", "chop_nd", "fold_n", "casc_d", "PI"),
                         ("chop_n", "chop_no", "fold_n", "casc_o", "PIB")])]),
     ("load", [("VSS", [("off_n", "inv_n_en", "VSS", "en_n", "EN"),
-                       ("off_n", "off_diode", "VSS", "diode", "en_n"),
-                       ("off_n", "off_out", "VSS", "OUT", "en_n")]
+                       ("off_n", "off_diode", "VSS", "diode", "en_n")]
                + [("load", f"load{k}", "VSS", "OUT", "VB2") for k in range(1, 5)])]),
 ] + [(f"sink{k}", [("VSS", [("sink", f"sink_{side}{k}", "VSS", "fold_" + side, "VBN")])])
      for k, side in enumerate(SINK_ORDER)]

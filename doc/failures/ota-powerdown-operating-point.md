@@ -10,4 +10,4 @@ With EN low every bias line sits at its off rail, so the tail, the pair, the fol
 Output units of 2/4 um and nulling units of 1.5/4 um converge in the netlist order of the cell at every corner. This is a workaround, not a cure. A defined power-down state needs an enable inside ia_ota that ties stage1 to VDD and OUT to a fixed level, which changes the port list of the cell.
 
 ## Fix on the drawn core
-With the extracted core in the benches, the operating point with EN low failed at cold again, and so did the held operating point of the loop and bandwidth benches. ia_ota now has an EN pin and a defined power-down state: small switches put the tail and stage1 at VDD, the diode at VSS (so the mirror devices hold their drains at VDD) and OUT at VSS. A 20 us scratch copy of the offset bench then reached its operating point at tt, slow, fast and cold, and the loop bench ran at all four corners.
+With the extracted core in the benches, the operating point with EN low failed at cold again, and so did the held operating point of the loop and bandwidth benches. ia_ota now has an EN pin and a defined power-down state: small switches put the tail and stage1 at VDD and the diode at VSS (so the mirror devices hold their drains at VDD). OUT is held at VREF by the reset switch of the feedback block, which PARK keeps closed while EN is low. A first version also pulled OUT to VSS, which fought that switch while EN was low, and the step of OUT when the logic's outputs first reached the circuit kicked the comp node through Cc to 1.79 V at fast (safe-operating-area review run). A 20 us scratch copy of the offset bench then reached its operating point at tt, slow, fast and cold, and the loop bench ran at all four corners.
