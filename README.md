@@ -1,6 +1,6 @@
 # Intcia
 
-Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change.
+Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change. The OTA core is drawn, and every bench simulates its extracted netlist.
 
 ```
  INP ──┬─────────┐ ┌─────────┐ Cin  vgp  ┌─────────────────────────┐
@@ -9,31 +9,36 @@ Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (
  INN ──┴─────────┘ └─────────┘ Cin  │ │  │  cascode, demodulating  │  │
         ia_input               vgn  │ │  │  and mirror choppers,   │  │
         Ctest tee ─ step drive ─────┤ │  │  Miller stage, nulling  │  │
-        pseudo-resistors, settle ───┤ │  │  device and replica     │  │
-        to VCI (ia_feedback)        │ │  └─────────────────────────┘  │
+        pseudo-resistors to VCF, ───┤ │  │  device and replica     │  │
+        settle to VCI (ia_feedback) │ │  └─────────────────────────┘  │
                                     └─┴── Cfb ── feedback chopper ────┴── VREF
- IREF ── ia_bias ── bias lines, VCI      CLK, EN, TM ── ia_ctrl ── ia_clock ── phases
+ IREF ── ia_bias ── bias lines, VCI, VPR, VCF (vg common-mode loop)
+                                         CLK, EN, TM ── ia_ctrl ── ia_clock ── phases
 ```
 
 ## Results
 
-The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run signoff/intcia.toml`) on a clean clone of commit 6920726, with the corners and the source of each figure. That run ended with SIGNOFF OPEN and gave the same figures as the runs on d7dd78e and e106ef3.
+The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run` on `signoff/ia_ota.toml` and `signoff/intcia.toml`) on a clean clone of commit 0fbccb0 with an empty HOME, on 8 cores. That run ended with SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, where every open item stands in `signoff/pending`. It took 33 min of wall time and 148 min of CPU.
 
 | Row | Limit | Worst | Corners run | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 100 Hz, choppers running | 39.6 to 40.4 dB | 39.86 dB at slow (39.94 at tt) | tt, slow, fast, cold | schematic | met |
-| Gain at 10 Hz, choppers running | 39.6 to 40.4 dB | 40.13 dB | tt | schematic | met |
-| Gain at 150 Hz, choppers running | 39.6 to 40.4 dB | 39.97 dB | tt | schematic | met |
-| Phase margin, choppers held, 2 pF | at least 55 deg | 90.1 deg at tt | tt, slow, fast, cold | schematic | met |
-| -3 dB bandwidth, choppers held | at least 2 kHz at slow, extracted | 3.85 kHz | slow | schematic, not extracted | met on the schematic, extracted figure pending |
-| Residual input offset, 20 mismatch samples | at most 25 uV | 50.3 uV at slow (41.5 at tt), 10 of 40 samples over | tt, slow | schematic | missed, pending |
-| Input noise at 4 kHz, choppers held | at most 100 nV/rtHz | 95.6 nV/rtHz at fast (77.6 at tt) | tt, slow, fast, cold | schematic, estimate from `.noise` | met |
-| Test step against normal-mode gain | at most 2 % | 1.73 % at slow (0.17 at tt) | tt, slow, fast, cold | schematic | met |
-| Supply current | at most 9 uA | 4.20 uA | tt | schematic | met |
-| Start-up from EN to within 10 mV | at most 10 ms | 3.0 ms | tt, slow, fast, cold | schematic | met |
+| Gain at 100 Hz, choppers running | 39.6 to 40.4 dB | 39.954 dB at cold (39.974 at tt) | tt, slow, fast, cold | schematic with extracted OTA | met |
+| Gain at 10 Hz, choppers running | 39.6 to 40.4 dB | 39.922 dB (39.924 without the drift term) | tt | schematic with extracted OTA | met |
+| Gain at 150 Hz, choppers running | 39.6 to 40.4 dB | 39.978 dB | tt | schematic with extracted OTA | met |
+| Phase margin, choppers held, 2 pF | at least 55 deg | 90.6 deg at fast | tt, slow, fast, cold | schematic with extracted OTA | met |
+| -3 dB bandwidth, choppers held | at least 2 kHz at slow, extracted | 4.55 kHz | slow | schematic with extracted OTA | met |
+| Residual input offset, 20 mismatch samples | at most 25 uV | 12.9 uV at slow (12.1 at tt) | tt, slow | schematic with extracted OTA | met |
+| Same bench without mismatch (stretch row) | printed only | 1.33 uV at tt, 0.63 at slow | tt, slow | schematic with extracted OTA | printed |
+| Input noise at 4 kHz, choppers held | at most 100 nV/rtHz | 73.0 nV/rtHz at slow (66.0 at tt) | tt, slow, fast, cold | schematic with extracted OTA, estimate from `.noise` | met |
+| Test step against normal-mode gain | at most 2 % | 0.44 % at fast | tt, slow, fast, cold | schematic with extracted OTA | met |
+| Supply current | at most 9 uA | 4.22 uA | tt | schematic with extracted OTA | met |
+| Start-up from EN to within 10 mV | at most 10 ms | 3.0 ms | tt, slow, fast, cold | schematic with extracted OTA | met |
+| OTA unity-gain frequency into Cc (ia_ota alone) | at least 0.3 MHz | 0.41 MHz at slow | tt, slow, fast, cold | extracted | met |
 | Model rows, logic bench, reset test, flow | see the specification | not built | none | none | pending |
 
-Every figure above comes from transistor-level schematics of the leaf blocks, with estimated wire loads and the junction areas that the kit computes, simulated in ngspice 45 by `signoff`. No block is drawn yet, so no figure comes from an extracted layout and none from a model. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis.
+ia_ota is drawn by `layout/ia_ota.py` and passes the kit's DRC with zero errors and LVS with a match, and its capacitance extraction is simulated in every bench. The other blocks (bias, clock, input network, feedback network) are transistor-level schematics with estimated wire loads and the junction areas that the kit computes. No figure comes from a model yet. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis. Both planted faults are caught: the Miller capacitor drawn at half its area fails LVS, and a bias diode drawn ten times too wide fails the bandwidth row (334.5 Hz at slow).
+
+The review runs that are kept out of CI, and what they found, are in `doc/design_review.rst`. Among them, the noise at 4 kHz misses its row at one crossing of the ranges, fast process at 1.08 V and 70 C (109.8 nV/rtHz), which stands in `signoff/pending`.
 
 ## Quick start
 
@@ -44,7 +49,9 @@ You need the tools below on the PATH and the IHP SG13G2 kit under `PDK_ROOT`.
 | `signoff` | the project's sign-off command, which runs every bench at its corners and judges each row of the specification |
 | ngspice 45 with XSPICE and OSDI | circuit simulation |
 | Icarus Verilog (`iverilog`, `vvp`) | the control logic, co-simulated inside ngspice through `d_cosim` |
-| Python 3 with `venv` | waveform measurements, plots and their tests, with the packages of `requirements.txt` |
+| Python 3 with `venv` | waveform measurements, plots, the layout script and their tests, with the packages of `requirements.txt` |
+| KLayout's Python module in `PYTHON_EXE` | the kit's PCells for the drawn core, and the project's own rule script |
+| KLayout, Magic and netgen | DRC, LVS and extraction of the drawn core, run by `signoff` |
 
 To run the whole circuit at the typical corner and print its figures (the main job):
 
@@ -58,17 +65,21 @@ To run the tests, which are the project's own short tests followed by `signoff r
 make test
 ```
 
-On first use, make creates a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs the system packages and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end. The project is at SIGNOFF OPEN, with the open items listed there.
+On first use, make creates a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs the system packages and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end. The whole circuit is at SIGNOFF OPEN, with the open items listed there.
 
 | Target | Action |
 |---|---|
 | `make build` | compiles `rtl/ia_ctrl.sv` into `build/ia_ctrl.vvp` for the co-simulation |
+| `make gds` | draws the OTA core into `build/gds/ia_ota.gds` (`layout/ia_ota.py`) |
+| `make rules` | measures the latch-up reach of substrate ties and the wide-line spacing in the drawn core (`layout/check_rules.py`) |
+| `make png` | the layout picture `doc/plots/ia_ota_layout.png` |
 | `make typical` | every bench of `signoff/intcia.toml` at tt |
 | `make sim BENCH=gain CORNER=slow` | one bench at one corner |
-| `make test` | unit tests, then `signoff run` on each configuration |
+| `make test` | unit tests, the rule script, then `signoff run` on each configuration |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, slow and cold (`sizing/gmid.py`) |
 | `make plots` | the datasheet plots in `doc/plots/`, from the last sign-off run |
-| `make review` | the design-review runs that are kept out of CI (`review/`) |
+| `make review` | the design-review runs that are kept out of CI (`review/`), one target each (`review-walk`, `review-hold`, `review-soa`, `review-startup`, `review-crossings`, `review-vg`, `review-r18`, `review-devices`, `review-holdstep`, `review-gap`) |
+| `make held-nodeset` | rewrites the nodeset of the held testbenches from schematic operating points (`benches/held_nodeset.py`) |
 
 ## Pins
 
@@ -90,16 +101,20 @@ On first use, make creates a Python environment in `build/venv` from `requiremen
 | 10 | input-short | running | both sides at VREF | off |
 | 11 | test-step | running | both sides at VREF | 62.5 Hz, 4 mV peak to peak at the input |
 
-After EN rises and after every change of TM, the logic holds SETTLE for 8 clock periods, with vgp and vgn at VCI, the input at VREF and both Cfb plates at VREF. SETTLE falls first, and one clock period later PARK and SHORT release the feedback chopper and the input, so the output is valid about 2.5 ms after EN.
+After EN rises and after every change of TM, the logic holds SETTLE for 8 clock periods, with vgp and vgn at VCI, the input at VREF, both Cfb plates and OUT at VREF. SETTLE falls first, and one clock period later PARK and SHORT release the feedback chopper, OUT and the input, so the output is valid about 2.5 ms after EN. While EN is low, PARK holds OUT at VREF.
+
+In chop-stopped mode the output leaves VREF with the pseudo-resistor time constant (at fast process, 70 C and 1.08 V it reached the rail about 60 ms after the release in `make review-hold`), so read the raw offset within a millisecond of the release.
 
 ## Design files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`) and the top level `intcia` |
+| `layout/` | the gdstk script that draws ia_ota from the kit's PCells, the PCell helper, the layout picture and the rule script |
 | `rtl/ia_ctrl.sv` | the control logic |
 | `benches/` | one ngspice testbench per row, the shared bench environment, and `measure.py` for the transient figures |
-| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configuration of the drawn core (`ia_ota.toml`) and the pending list |
+| `tests/` | unit tests of the measurements, and the planted faults in `tests/faults/` |
 | `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
 | `review/` | the design-review runs |
 | `doc/` | the design review, the datasheet, its plots and the notes on design failures |
@@ -124,8 +139,10 @@ time signoff sim signoff/intcia.toml gain --corner tt --out build/speed-runs/aft
 | startup | 8 ms | 112 s | unchanged | 4 corners |
 | loop, bandwidth, noise | AC and `.noise` | 7 s each | unchanged | 4 corners (bandwidth at slow) |
 
-The gain times at tt (76 s and 203 s) are the analysis times that `.options acct` printed in copies of the gain bench of 4a6a9d9, the second already 12.8 ms long, and the other before times come from the sign-off run of that commit on two cores. The band time is that of the run listed in the table, which must stay within the bench's 30 minutes. The make targets now run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
+The gain times at tt (76 s and 203 s) are the analysis times that `.options acct` printed in copies of the gain bench of 4a6a9d9, the second already 12.8 ms long, and the other before times come from the sign-off run of that commit on two cores. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
+
+With the drawn core in every bench (123 extracted transistors in place of 66) and the common-mode loop at vg, each run costs more. In the `.ci/run` of the Results, each bench ran on its own core, and the wall time of each run at tt, from its deck to the end of its log, was 266 s for gain, 1934 s for band, 549 s for teststep, 84 s for one offset sample, 68 s for supply, 149 s for startup and 2 s for loop. The band run is the longest, so `.ci/run` takes about 33 min on 8 cores, above the 30 min aimed at.
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 rshunt=5e11`. The 500 Gohm shunt gives the capacitive nodes (vg, the pseudo-resistor taps and the Ctest tees) a DC path while EN is low, and draws about 2 % of the input pair's gate current, equally on both sides. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP has a DC path: vg through the pseudo-resistors to VCF, and the OTA through its own power-down switches while EN is low. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench takes 20 to 30 minutes, so `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.

@@ -40,4 +40,6 @@ Output units of 16 um, the length of the mirror, gave the lowest residual (attem
 
 Each run is `signoff sim signoff/intcia.toml offset --corner C --samples 0 --out build/ota-runs/RUN`, on the schematic. The systematic part is still above the 3 uV aim at tt, slow and fast. The extra residual between attempts 2 and 3 is not explained by stage1, which moved by less than 8 mV, so a further path through the output stage remains to be found with the 1 mV probe.
 
-The decomposition of the worst mismatch sample has not been measured yet. The row stays in `signoff/pending` until it is met.
+| 5 | as 4, drawn and extracted core with its power-down switches, pseudo-resistors held by the common-mode loop, no node shunt | 1.33 uV (sign-off run of the README) | 0.63 uV at slow | 12.1 uV of 20 at tt, 12.9 uV of 20 at slow |
+
+With attempt 5 the offset row is met with 49 % margin at slow, and the systematic part is under the 3 uV aim at tt and slow. The sign-off run does not take the systematic part at fast and cold. The decomposition of the worst mismatch sample has not been measured.
