@@ -36,10 +36,9 @@ Output units of 16 um, the length of the mirror, gave the lowest residual (attem
 | 1 | OTA cascodes from 4/1 um to 8/2 um | 18.4 uV to 15.1 uV (15.5 uV in run `base`) | not run | 41.5 uV of 20 at tt, 50.3 uV of 20 at slow |
 | 2 | cascode branches at 0.2 uA, tail at 2.4 uA, NMOS cascodes 16/12 um, PMOS cascodes 12/6 um, mirror 12/16 um, output units 7.5/16 um at the mirror's current density and length | 1.4 uV (run `b1`) | 0.3 uV at slow, 2.5 uV at fast, cold stopped in the operating point | not run |
 | 3 | as 2 with output and nulling units of 2/4 um | 4.6 uV (run `e1`) | 4.3 uV at slow, 6.4 uV at fast, cold stopped in the operating point | not run |
-| 4 | as 3 with nulling units of 1.5/4 um | 4.6 uV (run `e2`) | 2.9 uV at cold, slow and fast not rerun | see below |
-
-Each run is `signoff sim signoff/intcia.toml offset --corner C --samples 0 --out build/ota-runs/RUN`, on the schematic. The systematic part is still above the 3 uV aim at tt, slow and fast. The extra residual between attempts 2 and 3 is not explained by stage1, which moved by less than 8 mV, so a further path through the output stage remains to be found with the 1 mV probe.
-
+| 4 | as 3 with nulling units of 1.5/4 um | 4.6 uV (run `e2`) | 2.9 uV at cold, slow and fast not rerun | 0.39 to 6.19 uV over 5 samples at tt |
 | 5 | as 4, drawn and extracted core with its power-down switches, pseudo-resistors held by the common-mode loop, no node shunt | 1.33 uV (sign-off run of the README) | 0.63 uV at slow | 12.1 uV of 20 at tt, 12.9 uV of 20 at slow |
+
+Each run of attempts 1 to 4 is `signoff sim signoff/intcia.toml offset --corner C --samples 0 --out build/ota-runs/RUN`, on the schematic. In attempts 3 and 4 the systematic part was still above the 3 uV aim at tt, slow and fast. The extra residual between attempts 2 and 3 is not explained by stage1, which moved by less than 8 mV, so a further path through the output stage remains to be found with the 1 mV probe.
 
 With attempt 5 the offset row is met with 49 % margin at slow, and the systematic part is under the 3 uV aim at tt and slow. The sign-off run does not take the systematic part at fast and cold. The decomposition of the worst mismatch sample has not been measured.
