@@ -36,7 +36,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - Leakage at vg was budgeted as common mode only, but pseudo-resistor mismatch turns it into a vg difference that acts as offset.
      - serious
      - A vg difference under 0.1 mV for the worst seed at 70 C and a common shift under 5 mV.
-     - ``make review-vg`` (``benches/vg_match.sp``, 20 samples at cold and at slow, held operating point, each side free in turn) reads the vg difference: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. The common shift is within 5 mV of VCI at every corner (``benches/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
+     - ``make review-vg`` (``benches/vg_match.sp``, 20 samples at cold and at slow, held operating point, each side free in turn) read the vg difference on the schematic with the OTA before its resizing: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. On the final circuit with the extracted core 53 of its 80 held operating points failed, so those figures are not renewed. The common shift on the final circuit is within 4.1 mV of VCI at every corner (``benches/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
    * - R6
      - SETTLE releases vg with charge left on Cfb from a railed output.
      - serious
@@ -61,7 +61,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The long-term ripple state, in which the pseudo-resistors have removed the correcting charge from vg, is never simulated, and nothing checks the 0.5 mV offset budget.
      - serious
      - A row on the worst-seed equivalent OTA offset, including the vg leakage difference, at cold and at 70 C, and one mismatched gain run from the long-term vg state.
-     - Not met (listed as ``offset_budget``). ``make review-vg`` adds the held amplifier offset to the vg difference of each sample: the worst total is 0.96 mV at cold and 0.65 mV at slow over 19 samples each, against 0.5 mV, with 4 and 3 samples over. The mismatched gain run from the long-term vg state is not yet run. ``doc/failures/vg-common-mode.md`` gives the figures and the next step, a gate-current source matched to the pair.
+     - Not met (listed as ``offset_budget``). ``make review-vg`` adds the held amplifier offset to the vg difference of each sample. On the schematic with the OTA before its resizing the worst total was 0.96 mV at cold and 0.65 mV at slow over 19 samples each, against 0.5 mV, with 4 and 3 samples over. On the final circuit with the extracted core 53 of the 80 held operating points failed, so the figure is not renewed. The mismatched gain run from the long-term vg state is not yet run. ``doc/failures/vg-common-mode.md`` gives the figures and the next step, a gate-current source matched to the pair.
    * - C2
      - A single SETTLE signal both opens the vg switches and returns Cfb to OUT, so charge from a railed output can be trapped on vg.
      - serious

@@ -73,3 +73,6 @@ Every figure below is from the schematic with nominal models.
 With the shunt removed, the held benches at cold found no operating point with the default gmin of 1e-12 S, although a DC sweep of temperature from 27 C down to 0 C reached the same circuit's solution. The same failure appeared with the earlier PMOS chains. With `gmin=1e-15` the operating point converges at every corner to the solution of the sweep (vgp 0.3327 V at cold in both), so the sign-off options are now `method=gear reltol=1e-4 gmin=1e-15`. Raising itl1 and the gmin and source stepping counts, skipping the first iterations or a 1000 Tohm shunt did not help.
 
 A held operating point with the amplifier output tied to VREF through a 0 V source settles with vg about 0.25 V above VCI. The second stage then has no feedback, the first stage saturates, the pair's drains rise to its tail and its gate current grows to nanoamperes, more than the error amplifier can sink at VCF. The vg difference deck therefore keeps the held loop's servo on one input and reads the chain drop of the other.
+
+## Rerun on the final circuit
+`make review-vg` on the final circuit, with the resized and extracted OTA core, found no held operating point for 21 of the 40 runs at cold and 32 of the 40 at slow, so the match figures above are not renewed. The vg_level deck ran at every corner and put the mean of vg within 4.1 mV of VCI. The sign-off held benches reach their operating point from a nodeset (`benches/held_nodeset.inc`), which the vg_match deck does not use yet.
