@@ -5,6 +5,7 @@
 * 100 Hz and 1 kHz. Only nets are read here, so that the decks also run on the
 * extracted core, whose devices are renumbered. The deck must drive inp_src
 * against inn_src with an AC magnitude of 1 in total.
+
 * Start Newton near the held state, because from its own start it found no
 * operating point at slow and cold on the extracted core.
 .include $ROOT/benches/held_nodeset.inc

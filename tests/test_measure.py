@@ -253,51 +253,41 @@ def step_record(vdd, gain_step, gain_normal):
     return time, source, out, step
 
 
-def test_teststep_bench_known_error(tmp_path, capsys):
-    time, source, out, step = step_record(1.2, 98.0, 100.0)
+def run_teststep(tmp_path, gain_step, periods=40, with_step=True):
+    time, source, out, step = step_record(1.2, gain_step, 100.0)
     write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
-                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 0
-    printed = capsys.readouterr().out
-    assert "error_pct = 2.0" in printed
+                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2,
+                                  "v(xdut.step)": step if with_step else 0 * step})
+    return measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002",
+                         "--periods", str(periods), "--vdd", "1.2"])
+
+
+def test_teststep_bench_known_error(tmp_path, capsys):
+    assert run_teststep(tmp_path, 98.0) == 0
+    assert "error_pct = 2.0" in capsys.readouterr().out
 
 
 def test_teststep_bench_refuses_inverted_step(tmp_path):
-    time, source, out, step = step_record(1.2, -100.0, 100.0)
-    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
-                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 1
+    assert run_teststep(tmp_path, -100.0) == 1
 
 
 def test_teststep_bench_fails_without_step(tmp_path):
-    time, source, out, step = step_record(1.2, 100.0, 100.0)
-    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
-                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": 0 * step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 1
+    assert run_teststep(tmp_path, 100.0, with_step=False) == 1
 
 
 def test_teststep_bench_refuses_odd_window(tmp_path):
-    time, source, out, step = step_record(1.2, 100.0, 100.0)
-    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
-                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "39", "--vdd", "1.2"]) == 1
+    assert run_teststep(tmp_path, 100.0, periods=39) == 1
 
 
 def test_teststep_bench_refuses_plateau_before_the_step(tmp_path):
     # 80 periods leave a 40-period high plateau, longer than the 32-period half step
-    time, source, out, step = step_record(1.2, 100.0, 100.0)
-    write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
-                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
-    assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "80", "--vdd", "1.2"]) == 1
+    assert run_teststep(tmp_path, 100.0, periods=80) == 1
 
 
 def test_teststep_error_in_both_directions(tmp_path, capsys):
     # a step gain 2 % above and 2 % below the normal gain read the same error
     for gain_step in (102.0, 98.0):
-        time, source, out, step = step_record(1.2, gain_step, 100.0)
-        write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
-                                      "v(inp_src)": source / 2, "v(inn_src)": -source / 2, "v(xdut.step)": step})
-        assert measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002", "--periods", "40", "--vdd", "1.2"]) == 0
+        assert run_teststep(tmp_path, gain_step) == 0
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert abs(float(printed["error_pct"]) - 2.0) < 0.02
 
