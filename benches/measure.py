@@ -251,11 +251,67 @@ def bench_teststep(waves, args):
     print(f"error_pct = {abs(step_gain / normal - 1) * 100:.4f}")
 
 
+def rejection(waves, args, disturbance, leak_label, ratio_label):
+    """Gain at the signal tone against the leak of a disturbance tone.
+
+    Both tones are fitted together in every record, so that neither leaks
+    into the other through the drift term."""
+    if len(args.freq) != 2 or args.freq[0] == args.freq[1]:
+        raise MeasureError("give the signal tone and the disturbance tone, two different frequencies")
+    time = waves["time"]
+    count = round(args.periods)
+    output = tones(time, waves["v(out)"] - waves["v(vref)"], args.freq, args.start, count)
+    source = tones(time, waves["v(inp_src)"] - waves["v(inn_src)"], args.freq, args.start, count)
+    applied = tones(time, disturbance, args.freq, args.start, count)
+    if abs(source[0]) == 0:
+        raise MeasureError(f"no signal at {args.freq[0]:g} Hz")
+    if abs(applied[1]) == 0:
+        raise MeasureError(f"no disturbance at {args.freq[1]:g} Hz")
+    ratio = output[0] / source[0]
+    if abs(math.atan2(ratio.imag, ratio.real)) > math.pi / 4:
+        raise MeasureError("the output is out of phase with the input (swapped chopper or inverted loop)")
+    leak = output[1] / applied[1]
+    if abs(leak) == 0:
+        raise MeasureError(f"no output at {args.freq[1]:g} Hz")
+    gain_db = 20 * math.log10(abs(ratio))
+    leak_db = 20 * math.log10(abs(leak))
+    print(f"gain_db = {gain_db:.4f}")
+    print(f"{leak_label}_db = {leak_db:.3f}")
+    print(f"{ratio_label}_db = {gain_db - leak_db:.2f}")
+
+
+def bench_cmrr(waves, args):
+    """Common-mode rejection, with the input impedance from the same tone."""
+    rejection(waves, args, waves["v(inp_mid)"] - waves["v(cm)"], "cm_gain", "cmrr")
+
+    # input impedance from the differential tone
+    # The per-period means drop the charge pulses of the chopped Cin, so the
+    # current is the mean that the electrodes carry.
+    time = waves["time"]
+    count = round(args.periods)
+    voltage = tones(time, waves["v(inp)"] - waves["v(inn)"], args.freq, args.start, count)[0]
+    flow = tones(time, -waves["i(vinp1)"], args.freq, args.start, count)[0]
+    if abs(flow) == 0:
+        raise MeasureError("no input current at the signal tone")
+    impedance = voltage / flow
+    if impedance.real <= 0:
+        raise MeasureError("the input draws current against the signal (swapped current sign)")
+    print(f"zin_mohm = {abs(impedance) / 1e6:.3f}")
+    print(f"zin_phase_deg = {math.degrees(math.atan2(impedance.imag, impedance.real)):.2f}")
+
+
+def bench_psrr(waves, args):
+    """Supply rejection against the ripple on the VDD pin."""
+    rejection(waves, args, waves["v(vdd)"], "supply_gain", "psrr")
+
+
 BENCHES = {
     "gain": (bench_gain, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)"]),
     "offset": (bench_offset, ["v(out)", "v(vref)"]),
     "supply": (bench_supply, ["i(vdd)"]),
     "startup": (bench_startup, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)"]),
+    "cmrr": (bench_cmrr, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(inp_mid)", "v(cm)", "v(inp)", "v(inn)", "i(vinp1)"]),
+    "psrr": (bench_psrr, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(vdd)"]),
     "teststep": (bench_teststep, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(xdut.step)"]),
 }
 

@@ -324,3 +324,75 @@ def test_band_bench_fails_on_short_record(tmp_path):
                                   "v(inp_src)": source / 2, "v(inn_src)": -source / 2})
     assert measure.main(["gain", "--file", str(tmp_path / "wave.dat"), "--start", "0.003", "--periods", "400",
                          "--freq", "10", "150"]) == 1
+
+
+# Rejection and input impedance
+
+def rejection_record(cm_leak, supply_leak=0.0, impedance=5e6, sign=1.0):
+    # 100 Hz differential tone, 50 Hz on both electrodes, 100 Hz on VDD
+    time = uneven_time(0.0228, 180001)
+    source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
+    common = 0.1 * numpy.sin(2 * math.pi * 50 * time + 0.4)
+    supply = 10e-3 * numpy.sin(2 * math.pi * 100 * time)
+    output = 100 * source + cm_leak * common + 0.03 * numpy.sign(numpy.sin(2 * math.pi * 4000 * time))
+    pins = 0.98 * source
+    return {"time": time, "v(out)": 0.6 + output, "v(vref)": numpy.full_like(time, 0.6),
+            "v(inp_src)": source / 2, "v(inn_src)": -source / 2,
+            "v(inp_mid)": 0.6 + common, "v(cm)": numpy.full_like(time, 0.6),
+            "v(inp)": 0.6 + pins / 2 + common, "v(inn)": 0.6 - pins / 2 + common,
+            "i(vinp1)": -sign * pins / impedance, "v(vdd)": 1.2 + supply}
+
+
+def run_cmrr(tmp_path, record):
+    write(tmp_path / "wave.dat", record)
+    return measure.main(["cmrr", "--file", str(tmp_path / "wave.dat"), "--start", "0.00275",
+                         "--periods", "80", "--freq", "100", "50"])
+
+
+def test_cmrr_known_answer(tmp_path, capsys):
+    # a common-mode gain of 0.01 against 100 is 80 dB of rejection
+    assert run_cmrr(tmp_path, rejection_record(0.01)) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(printed["cmrr_db"]) - 80.0) < 0.05
+    assert abs(float(printed["cm_gain_db"]) + 40.0) < 0.05
+    assert abs(float(printed["zin_mohm"]) - 5.0) < 0.01
+    assert abs(float(printed["zin_phase_deg"])) < 0.5
+
+
+def test_cmrr_leak_in_either_phase(tmp_path, capsys):
+    # an inverted common-mode leak reads the same rejection
+    for leak in (0.01, -0.01):
+        assert run_cmrr(tmp_path, rejection_record(leak)) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert abs(float(printed["cmrr_db"]) - 80.0) < 0.05
+
+
+def test_cmrr_refuses_reversed_input_current(tmp_path):
+    assert run_cmrr(tmp_path, rejection_record(0.01, sign=-1.0)) == 1
+
+
+def test_cmrr_fails_without_common_mode_tone(tmp_path):
+    record = rejection_record(0.01)
+    record["v(inp_mid)"] = record["v(cm)"]
+    assert run_cmrr(tmp_path, record) == 1
+
+
+def test_cmrr_needs_two_tones(tmp_path):
+    write(tmp_path / "wave.dat", rejection_record(0.01))
+    assert measure.main(["cmrr", "--file", str(tmp_path / "wave.dat"), "--start", "0.00275",
+                         "--periods", "80", "--freq", "100"]) == 1
+
+
+def test_psrr_known_answer(tmp_path, capsys):
+    # 0.5 V/V from the supply against 100 from the input is 46 dB
+    record = rejection_record(0.0)
+    time = record["time"]
+    source = 2.5e-3 * numpy.sin(2 * math.pi * 50 * time)
+    supply = record["v(vdd)"] - 1.2
+    record["v(inp_src)"], record["v(inn_src)"] = source / 2, -source / 2
+    record["v(out)"] = 0.6 + 100 * source + 0.5 * supply
+    write(tmp_path / "wave.dat", record)
+    assert measure.main(["psrr", "--file", str(tmp_path / "wave.dat"), "--start", "0.00275",
+                         "--periods", "80", "--freq", "50", "100"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(printed["psrr_db"]) - 20 * math.log10(200)) < 0.05
