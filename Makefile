@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= $(shell nproc)
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 clean
+.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 review-rejection review-ripple clean
 
 all: build
 
@@ -92,6 +92,16 @@ review-vg: build
 	$(SIGNOFF) sim $(REVIEW) vg_level --corner tt,slow,fast,cold --out build/review/vg-level
 	$(SIGNOFF) sim -j 1 $(REVIEW) vg_match --corner cold,slow --samples 20 --at side=1,0 --out build/review/vg-match
 	$(PYTHON) benches/vg_difference.py build/review/vg-match/spec
+
+# datasheet rejection and input impedance at tt
+review-rejection: build gds
+	$(SIGNOFF) sim -j 2 $(REVIEW) cmrr psrr --corner tt --out build/review/rejection
+	$(SIGNOFF) sim -j 3 $(REVIEW) cmrr --corner tt --samples 3 --out build/review/rejection-mismatch
+
+# OTA offset over the mismatch run, then the steady ripple with the worst one
+review-ripple: build gds
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) ota_offset --corner cold,slow --samples 20 --out build/review/ota-offset
+	$(SIGNOFF) sim $(REVIEW) ripple_long --corner cold --at vos=0.42m,-0.42m --out build/review/ripple-long
 
 review-r18: build
 	$(SIGNOFF) sim $(REVIEW) r18_slow_edges --corner slow --out build/review/r18-slow-edges

@@ -35,6 +35,12 @@ xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep en vdd 0 ia_ota
 op
 let out_dc = v(out)
 echo "out_v = $&out_dc"
+
+* input offset that the servo holds at vgp
+let offset_mv = 1e3 * (v(vgp_dc) - v(vci))
+let offset_abs_mv = abs(offset_mv)
+echo "offset_signed_mv = $&offset_mv"
+echo "offset_mv = $&offset_abs_mv"
 ac dec 20 1 100meg
 let gain = mag(v(out))
 let gain_db = db(v(out))
