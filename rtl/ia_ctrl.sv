@@ -55,8 +55,9 @@ module ia_ctrl (
 `endif
 
   // Release the reset on a clock edge
-  // The clock cell gates CLKB with EN, so EN rising in the high half of CLK
-  // gives a clock edge together with the reset release.
+  // The clock cell holds CLKB high while EN is low, so EN rising gives no
+  // rising edge, and EN falling in the low half of CLK gives one together
+  // with the reset.
   always_ff @(posedge clk or negedge enable_reset_n)
     if (!enable_reset_n) enable_sync <= 2'b00;
     else enable_sync <= {enable_sync[0], 1'b1};
