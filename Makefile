@@ -135,3 +135,21 @@ doc/plots/ia_ota_layout.png: $(LAYOUT_GDS) layout/png.py
 # latch-up reach and wide-line spacing, outside the kit's deck
 rules: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/check_rules.py $(LAYOUT_GDS) ia_ota
+
+# control logic through the stock OpenROAD flow
+FLOW_GDS := build/flow/results/ihp-sg13g2/ia_ctrl/base/6_final.gds
+FLOW_SOURCES := rtl/ia_ctrl.sv flow/config.mk flow/ia_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/report.tcl flow/flow.py
+
+.PHONY: flow flow-png
+
+flow: $(PYENV)
+	$(SIGNOFF) sim signoff/intcia.toml flow --out build/flow-run
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	python3 flow/flow.py
+
+# routed layout picture
+flow-png: doc/plots/ia_ctrl_layout.png
+
+doc/plots/ia_ctrl_layout.png: $(FLOW_GDS) flow/layout_png.py
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_GDS) -rd png=$@
