@@ -104,7 +104,7 @@ def run_flow(work, cores):
     with open(log_path, "w") as log:
         for stage in STAGES:
             start = time.monotonic()
-            print(f"flow: {stage} on {cores} cores", flush=True)
+            print(f"flow: {stage}, NUM_CORES {cores}", flush=True)
             result = subprocess.run(command + [stage], cwd=work, env=environment,
                                     stdout=log, stderr=subprocess.STDOUT)
             if result.returncode != 0:
