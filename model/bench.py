@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Intcia model bench."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import extract, intcia  # noqa: E402
+from model.extract import ROOT, ExtractError  # noqa: E402
+
+TONE_HZ = 100.0
+MEASURE = ["gain", "--start", "2.75e-3", "--periods", "40", "--freq", "100"]
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ExtractError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def parameters(header, netlist, folder, temp_c):
+    """Model parameters from the block runs at this corner."""
+    values = extract.network_parameters(header, netlist, folder)
+    values.update(extract.ota_parameters(header, netlist, folder))
+
+    # everything at vg: both networks and the OTA input
+    return intcia.Parameters(
+        cin=values["cin"], cfb=values["cfb"], cvg=values["cvg_network"] + values["ota_input_c"],
+        cin_bottom=values["cin_bottom"], cc=values["cc"], r_pseudo=values["r_pseudo"],
+        r_switch_in=values["r_switch_in"], r_switch_fb=values["r_switch_fb"],
+        fold_c=values["fold_c"], cascode_step=values["cascode_step"],
+        ota_frequency=values["ota_frequency"], ota_gain=values["ota_gain"],
+        noise_frequency=values["noise_frequency"], ota_noise=values["ota_noise"],
+        ctest=values["ctest"], temp_c=temp_c,
+        extra={name: values[name] for name in ("cin_p", "cin_n", "cfb_p", "cfb_n", "ota_input_c")})
+
+
+def gain_deck(header, netlist, folder):
+    """benches/gain.sp with the corner's models and cells, and the logic linked into the run folder."""
+    link = os.path.join(folder, "ia_ctrl.vvp")
+    target = os.path.join(ROOT, "build", "ia_ctrl.vvp")
+    if not os.path.exists(target):
+        raise ExtractError(f"{target}: the logic is not built (make build)")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(target, link)
+
+    # d_cosim reads its path relative to the run folder
+    with open(os.path.join(ROOT, "cells", "intcia.sp")) as handle:
+        top = handle.read().replace("$ROOT/build/ia_ctrl.vvp", "./ia_ctrl.vvp").replace("$ROOT", ROOT)
+    with open(os.path.join(folder, "intcia.sp"), "w") as handle:
+        handle.write(top)
+
+    with open(os.path.join(ROOT, "benches", "gain.sp")) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\s*\.include\s+\$ROOT/cells/intcia\.sp\s*$", line, re.IGNORECASE):
+            line = ".include intcia.sp"
+        body.append(line.replace("$ROOT", ROOT))
+    if ".include intcia.sp" not in body:
+        raise ExtractError("benches/gain.sp no longer includes the top level")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def transistor_gain(header, netlist, folder, minutes):
+    extract.run_ngspice(gain_deck(header, netlist, folder), "gain", folder, minutes)
+    print("measuring the transistor gain", file=sys.stderr, flush=True)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py")] + MEASURE,
+                            cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=folder))
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise ExtractError(f"benches/measure.py gain exited with {result.returncode}")
+    return extract.echoed(result.stdout, "gain_db")
+
+
+def report(params, transistor_db):
+    """Figures of the model against the transistors, as 'name = number' lines."""
+    model_db = float(intcia.gain_db(TONE_HZ, params))
+    low, high = intcia.band(params)
+    figures = [
+        ("cin_ff", params.cin * 1e15),
+        ("cin_p_ff", params.extra["cin_p"] * 1e15),
+        ("cin_n_ff", params.extra["cin_n"] * 1e15),
+        ("cfb_ff", params.cfb * 1e15),
+        ("ctest_ff", params.ctest * 1e15),
+        ("cvg_ff", params.cvg * 1e15),
+        ("ota_input_ff", params.extra["ota_input_c"] * 1e15),
+        ("cc_pf", params.cc * 1e12),
+        ("r_pseudo_gohm", params.r_pseudo * 1e-9),
+        ("r_switch_in_kohm", params.r_switch_in * 1e-3),
+        ("r_switch_fb_kohm", params.r_switch_fb * 1e-3),
+        ("gm1_us", intcia.transconductance(params) * 1e6),
+        ("ota_ugf_mhz", intcia.unity_frequency(params) * 1e-6),
+        ("open_loop_100hz_db", 20 * math.log10(abs(complex(intcia.ota_gain(TONE_HZ, params))))),
+        ("fold_ff", params.fold_c * 1e15),
+        ("cascode_step_uv", params.cascode_step * 1e6),
+        ("loading_100hz_db", 20 * math.log10(abs(complex(intcia.electrode_loading(TONE_HZ, params))))),
+        ("settling_db", 20 * math.log10(intcia.edge_settling(params))),
+        ("model_gain_db", model_db),
+        ("transistor_gain_db", transistor_db),
+        ("agreement_db", abs(model_db - transistor_db)),
+        ("band_min_db", low),
+        ("band_max_db", high),
+        ("noise_100hz_nv", float(intcia.input_noise_density(TONE_HZ, params)) * 1e9),
+        ("noise_uvrms", intcia.integrated_noise(params) * 1e6),
+        ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3) * 1e3),
+        ("residual_offset_uv", abs(intcia.residual_offset(params)) * 1e6),
+    ]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Intcia model against the transistors at one corner")
+    parser.add_argument("--minutes", type=float, default=40, help="time-out of the chopping transient")
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        folder = env["SIGNOFF_DIR"]
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        params = parameters(header, netlist, folder, float(env["SIGNOFF_TEMP"]))
+        print("running the chopping transient at 100 Hz", file=sys.stderr, flush=True)
+        transistor_db = transistor_gain(header, netlist, folder, args.minutes)
+        figures = report(params, transistor_db)
+    except (ExtractError, ValueError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model bench: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    print("note: the model's noise is an estimate from .noise of the held OTA, folded by the chopper; "
+          "ngspice has no periodic noise analysis")
+    print("note: model figures from block runs at this corner, transistor gain from the whole circuit "
+          "with the extracted OTA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
