@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= $(shell nproc)
 
-.PHONY: all build gmid typical sim unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 clean
+.PHONY: all build gmid typical sim model unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 clean
 
 all: build
 
@@ -42,6 +42,10 @@ typical: build gds
 # one bench at one corner
 sim: build gds
 	$(SIGNOFF) sim signoff/intcia.toml $(BENCH) --corner $(CORNER)
+
+# model against the transistors at one corner
+model: build gds
+	$(SIGNOFF) sim signoff/intcia.toml model --corner $(CORNER) --out build/model-run
 
 # datasheet plots from the last sign-off run
 plots: $(PYENV)

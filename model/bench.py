@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+import numpy
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import extract, intcia  # noqa: E402
@@ -29,6 +31,7 @@ def parameters(header, netlist, folder, temp_c):
     """Model parameters from the block runs at this corner."""
     values = extract.network_parameters(header, netlist, folder)
     values.update(extract.ota_parameters(header, netlist, folder))
+    values.update(extract.pseudo_parameters(header, netlist, folder))
 
     # everything at vg: both networks and the OTA input
     return intcia.Parameters(
@@ -39,6 +42,7 @@ def parameters(header, netlist, folder, temp_c):
         ota_frequency=values["ota_frequency"], ota_gain=values["ota_gain"],
         noise_frequency=values["noise_frequency"], ota_noise=values["ota_noise"],
         ctest=values["ctest"], temp_c=temp_c,
+        pseudo_frequency=values["pseudo_frequency"], pseudo_noise=values["pseudo_noise"],
         extra={name: values[name] for name in ("cin_p", "cin_n", "cfb_p", "cfb_n", "ota_input_c")})
 
 
@@ -109,6 +113,8 @@ def report(params, transistor_db):
         ("agreement_db", abs(model_db - transistor_db)),
         ("band_min_db", low),
         ("band_max_db", high),
+        ("pseudo_noise_4khz_fa", float(numpy.sqrt(intcia.pseudo_current_squared(4000.0, params))) * 1e15),
+        ("pseudo_thermal_4khz_fa", math.sqrt(2 * params.thermal / params.r_pseudo) * 1e15),
         ("noise_100hz_nv", float(intcia.input_noise_density(TONE_HZ, params)) * 1e9),
         ("noise_uvrms", intcia.integrated_noise(params) * 1e6),
         ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3) * 1e3),

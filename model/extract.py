@@ -144,6 +144,12 @@ def ota_parameters(header, netlist, folder):
     }
 
 
+def pseudo_parameters(header, netlist, folder):
+    run_ngspice(compose(os.path.join(DECKS, "pseudo.sp"), header, netlist), "pseudo", folder)
+    frequency, current = table(os.path.join(folder, "pseudo_noise.dat"), ["frequency", "pseudo_current"])
+    return {"pseudo_frequency": frequency, "pseudo_noise": current}
+
+
 def network_parameters(header, netlist, folder):
     width, length = miller_size(netlist)
     deck = compose(os.path.join(DECKS, "network.sp"), header, netlist,

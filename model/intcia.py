@@ -30,6 +30,8 @@ class Parameters:
     noise_frequency: numpy.ndarray
     ota_noise: numpy.ndarray
     ctest: float = 0.0
+    pseudo_frequency: numpy.ndarray = None
+    pseudo_noise: numpy.ndarray = None
     temp_c: float = 27.0
     chop_hz: float = CHOP_HZ
     electrode_r: float = ELECTRODE_R
@@ -53,6 +55,10 @@ class Parameters:
                 raise ValueError(f"{name} is not a rising grid of positive frequencies")
         if len(self.ota_gain) != len(self.ota_frequency) or len(self.ota_noise) != len(self.noise_frequency):
             raise ValueError("a response table does not match its frequency grid")
+        if (self.pseudo_frequency is None) != (self.pseudo_noise is None):
+            raise ValueError("the pseudo-resistor noise needs both its grid and its densities")
+        if self.pseudo_frequency is not None and len(self.pseudo_frequency) != len(self.pseudo_noise):
+            raise ValueError("the pseudo-resistor noise table does not match its frequency grid")
 
     @property
     def thermal(self):
@@ -180,6 +186,15 @@ def ota_noise_density(f, params):
     return numpy.exp(numpy.interp(where, numpy.log(params.noise_frequency), numpy.log(params.ota_noise)))
 
 
+def pseudo_current_squared(f, params):
+    """Difference of the two chains' noise currents in A^2/Hz."""
+    if params.pseudo_frequency is None:
+        # thermal noise of each chain's conductance, both sides
+        return 2 * params.thermal / params.r_pseudo * numpy.ones(numpy.shape(f))
+    where = numpy.log(numpy.clip(f, params.pseudo_frequency[0], params.pseudo_frequency[-1]))
+    return numpy.exp(2 * numpy.interp(where, numpy.log(params.pseudo_frequency), numpy.log(params.pseudo_noise)))
+
+
 def folded(f, density_squared, chop_hz, harmonics=HARMONICS):
     """Baseband density after square-wave chopping of a density S(f) in V^2/Hz."""
     f = numpy.asarray(f, dtype=float)
@@ -206,7 +221,7 @@ def noise_terms(f, params):
     ota = folded(f, lambda x: (noise_gain * ota_noise_density(x, params)) ** 2, params.chop_hz)
 
     # pseudo-resistor current into Cin on each side, folded the same way
-    pseudo = folded(f, lambda x: 2 * kt4 / params.r_pseudo / (2 * math.pi * numpy.maximum(x, 1e-3) * params.cin) ** 2,
+    pseudo = folded(f, lambda x: pseudo_current_squared(x, params) / (2 * math.pi * numpy.maximum(x, 1e-3) * params.cin) ** 2,
                     params.chop_hz)
     return {"electrode": electrode, "switches": switches, "ota": ota, "pseudo": pseudo}
 

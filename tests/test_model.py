@@ -134,6 +134,21 @@ def test_switch_noise():
     assert abs(density / math.sqrt(2 * KT4_300K * 10e3) - 1) < 1e-3
 
 
+def test_pseudo_resistor_noise_from_its_table():
+    # 12 fA/rtHz into 10 pF at 4 kHz is 47.7 nV/rtHz before folding
+    grid = numpy.geomspace(10, 1e7, 7)
+    params = parameters(ota_noise=numpy.full(61, 1e-15), pseudo_frequency=grid, pseudo_noise=numpy.full(7, 12e-15))
+    density = intcia.input_noise_density(10.0, params, electrode=False)
+    single = 12e-15 / (2 * math.pi * 4000 * 10e-12)
+    weights = sum(4 / (math.pi * k) ** 2 * (1 / (k - 10 / 4000) ** 2 + 1 / (k + 10 / 4000) ** 2) for k in range(1, 1000, 2))
+    assert abs(density / (single * math.sqrt(weights)) - 1) < 1e-3
+
+
+def test_pseudo_resistor_table_needs_both_halves():
+    with pytest.raises(ValueError):
+        parameters(pseudo_frequency=numpy.geomspace(10, 1e7, 7))
+
+
 def test_white_noise_survives_folding():
     density = intcia.folded(numpy.array([1.0, 100.0]), lambda f: numpy.full_like(f, 4.0), 4000.0)
     assert numpy.all(numpy.abs(density / 4.0 - 1) < 1e-3)
