@@ -1,0 +1,80 @@
+# Intcia model
+
+The model describes the amplifier as seen by its baseband signal. The input chopper moves the electrode signal to 4 kHz ahead of Cin, and the demodulating chopper in the OTA brings it back before the Miller stage, so the loop works on baseband signals through the OTA's held open-loop gain A(f). Everything between the two choppers (vg, the input pair, the pseudo-resistors) sees the signal at the chopping frequency and its odd harmonics.
+
+You can call `model/intcia.py` from any script. Its parameters are a `Parameters` dataclass with the capacitances of one side in farads, resistances in ohms and the OTA's gain and noise as tables over frequency. `model/bench.py` fills it from block runs at one corner.
+
+## Equations
+
+| Effect | Equation |
+|---|---|
+| ideal gain | Cin / Cfb, each the mean of the two sides |
+| finite loop gain | T / (1 + T), with T = beta A(f) |
+| feedback factor | beta = j w_c Cfb / (j w_c Cvg + 1 / Rpr), w_c = 2 pi 4 kHz, Cvg = Cin + Cfb + Ctest tee + wires + OTA input |
+| electrode loading | 1 / (1 + 2 Ze(f) 2 fchop (Cin + Cbottom)), Ze = 51 kohm in parallel with 47 nF |
+| settling at each edge | s(tau_in) / s(tau_fb), s(tau) = 1 - 4 fchop tau (1 - exp(-1 / (2 fchop tau))) |
+| chopper ripple | gm1 Vos / (4 fchop Cc) peak |
+| residual offset | 4 fchop Cfold (Vcasc_o - Vcasc_d) / gm1, times Cvg / Cin |
+| noise | electrode 2 4kT Re(Ze), switches 2 4kT (Rin + Rfb (Cfb/Cin)^2), and the OTA and pseudo-resistor densities folded by sum over odd k of 4 / (pi k)^2 [S(k fchop - f) + S(k fchop + f)] |
+
+The pseudo-resistors run from vg to VCF, where the signal is chopped, so their corner of a few tens of mHz acts at 4 kHz. They add 1/(j w_c Rpr) to the noise-gain admittance and leave the baseband gain flat down to DC, which is why the electrode offset passes and a DC servo is later work. In chop-stopped mode, by contrast, they set the seconds-long drift of the output.
+
+The settling time constants are the switch resistances against Cin or Cfb in series with the rest of the vg node. gm1 is read from the integrator region of A(f) at the chopping frequency, where |A| = gm1 / (2 pi f Cc). Above the frequency of its lowest density the held OTA's input-referred noise rises only because A(f) falls, so the folding holds it at that floor.
+
+| Function | Returns |
+|---|---|
+| `gain(f, params)`, `gain_db(f, params)` | complex closed-loop gain from the electrode sources, and its magnitude in dB |
+| `band(params, low, high)` | lowest and highest gain in dB over the band |
+| `input_noise_density(f, params, electrode)` | input noise in V/rtHz, with or without the electrode model |
+| `integrated_noise(params, low, high)` | input noise in Vrms over the band |
+| `ripple_peak(params, vos)` | peak of the steady ripple at OUT for an OTA offset vos |
+| `residual_offset(params)` | signed input-referred residual offset |
+| `response(time, source, params, vos)` | OUT minus VREF for a sampled differential input on an even grid, ripple included |
+
+## Parameter runs
+
+The `model` bench of `signoff/intcia.toml` lists ia_ota, ia_input, ia_feedback, ia_bias and ia_clock, so the drawn core enters as its extracted netlist. Each deck in `model/decks/` is run with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+| Deck | Analysis | Parameters |
+|---|---|---|
+| `network.sp` | AC of ia_input and ia_feedback with the choppers held and vg held at VCI | Cin and Cfb of each side, Cin bottom plate, Ctest, switch resistances, pseudo-resistance at 1 Hz, capacitance at vg, Cc from a lone cap_cmim of the size drawn in the core |
+| `ota.sp` | operating point, AC and `.noise` of ia_ota with ia_bias, choppers held, OUT servoed to mid-supply | A(f), OTA input capacitance, folding-node capacitance, cascode level step, differential input noise |
+| `pseudo.sp` | `.noise` of ia_feedback with vg held at VCI | difference of the two chains' noise currents |
+
+The bench then runs `benches/gain.sp` with the same header and netlist and measures it with `benches/measure.py gain` over 40 chopping periods from 2.75 ms. It prints `agreement_db`, the magnitude of the model's gain at 100 Hz minus the transistor gain, together with `band_min_db`, `band_max_db` and `noise_uvrms` (0.5 to 150 Hz with the electrode model), and the parameters behind them. A parameter run that fails, or prints a line that does not parse, makes the bench exit with 1.
+
+To run it at one corner:
+
+```
+make model CORNER=slow
+```
+
+## Results
+
+| Figure | tt | slow | fast | cold | Limit |
+|---|---|---|---|---|---|
+| Transistor gain at 100 Hz (dB) | 39.974 | 39.959 | 39.980 | 39.954 |  |
+| Model gain at 100 Hz (dB) | 39.973 | 39.967 | 39.977 | 39.968 |  |
+| Agreement at 100 Hz (dB) | 0.0003 | 0.0078 | 0.0033 | 0.0142 | at most 0.2 |
+| Lowest model gain, 10 to 150 Hz (dB) | 39.927 | 39.918 | 39.935 | 39.917 | at least 39.6 |
+| Highest model gain, 10 to 150 Hz (dB) | 39.981 | 39.975 | 39.984 | 39.977 | at most 40.4 |
+| Input noise, 0.5 to 150 Hz, electrodes included (uVrms) | 0.944 | 1.046 | 0.924 | 0.845 | at most 1.0 (stretch) |
+| Input noise at 100 Hz (nV/rtHz) | 74.9 | 83.2 | 73.5 | 66.8 |  |
+| Ripple peak per mV of OTA offset (mV) | 258 | 201 | 320 | 251 |  |
+| Residual offset from the folding-node charge (uV) | 0.0088 | 0.0302 | 0.0012 | 0.0180 |  |
+| Cin, one side (pF) | 10.008 | 10.997 | 9.019 | 10.994 |  |
+| Cfb, one side (fF) | 100.08 | 109.97 | 90.19 | 109.95 |  |
+| Capacitance at vg (pF) | 11.79 | 12.74 | 10.85 | 12.78 |  |
+| Cc (pF) | 8.005 | 8.806 | 7.205 | 8.804 |  |
+| gm1 (uS) | 33.1 | 28.4 | 36.9 | 35.4 |  |
+| Pseudo-resistance, one side (Gohm) | 0.93 | 0.72 | 0.81 | 1.94 |  |
+| Input switch path (kohm) | 2.9 | 7.9 | 1.4 | 13.7 |  |
+| Electrode loading at 100 Hz (dB) | -0.022 | -0.024 | -0.020 | -0.024 |  |
+
+The model figures come from block runs on the schematic with the extracted OTA, and the transistor gain from the whole circuit with the extracted OTA. Noise is an estimate from `.noise` of the held blocks, folded by the chopper, because ngspice has no periodic noise analysis.
+
+Each corner was run with `signoff sim -j 1 signoff/intcia.toml model --corner C` and took about 4 minutes on one core, most of it in the chopping transient. The stretch noise row is missed at slow (1.046 uVrms against 1.0), where the pseudo-resistors and the input pair give the most noise. The kit's pseudo-resistor chains make about twice the thermal noise current of their conductance (13.9 against 7.2 fA/rtHz at slow), and the model takes the simulated current.
+
+The planted fault `tests/faults/cin_row_missing.patch` leaves ten units out of the Cin array on the VGN side. With it the model reads 39.485 dB as its lowest band gain at tt, against the transistors' 39.511 dB at 100 Hz, so the model's band row fails while the agreement still holds.
+
+The residual offset from the folding-node charge alone is far below the 1.33 uV that the offset bench reads at tt without mismatch, so that charge is not the main path of the residual at the present sizing.
