@@ -33,7 +33,7 @@ def parameters(header, netlist, folder, temp_c):
     values.update(extract.ota_parameters(header, netlist, folder))
     values.update(extract.pseudo_parameters(header, netlist, folder))
 
-    # everything at vg: both networks and the OTA input
+    # sum the capacitance at vg over both networks and the OTA input
     return intcia.Parameters(
         cin=values["cin"], cfb=values["cfb"], cvg=values["cvg_network"] + values["ota_input_c"],
         cin_bottom=values["cin_bottom"], cc=values["cc"], r_pseudo=values["r_pseudo"],
