@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= $(shell nproc)
 
-.PHONY: all build gmid typical sim logic unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 review-rejection review-ripple clean
+.PHONY: all build gmid typical sim logic model unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 review-rejection review-ripple clean
 
 all: build
 
@@ -46,6 +46,10 @@ sim: build gds
 # control logic bench and reset test, on one core
 logic:
 	$(SIGNOFF) sim -j 1 signoff/intcia.toml logic --out build/logic-run
+
+# model against the transistors at one corner
+model: build gds
+	$(SIGNOFF) sim signoff/intcia.toml model --corner $(CORNER) --out build/model-run
 
 # datasheet plots from the last sign-off run
 plots: $(PYENV)
