@@ -75,4 +75,15 @@ With the shunt removed, the held benches at cold found no operating point with t
 A held operating point with the amplifier output tied to VREF through a 0 V source settles with vg about 0.25 V above VCI. The second stage then has no feedback, the first stage saturates, the pair's drains rise to its tail and its gate current grows to nanoamperes, more than the error amplifier can sink at VCF. The vg difference deck therefore keeps the held loop's servo on one input and reads the chain drop of the other.
 
 ## Rerun on the final circuit
-`make review-vg` on the final circuit, with the resized and extracted OTA core, found no held operating point for 21 of the 40 runs at cold and 32 of the 40 at slow, so the match figures above are not renewed. The vg_level deck ran at every corner and put the mean of vg within 4.1 mV of VCI. The sign-off held benches reach their operating point from a nodeset (`benches/held_nodeset.inc`), which the vg_match deck does not use yet.
+`make review-vg` on the final circuit, with the resized and extracted OTA core, found no held operating point for 21 of the 40 runs at cold and 32 of the 40 at slow, so the vg_match deck was run again on the schematic of every block (`signoff sim review/intcia_review.toml vg_match --schematic --samples 20 --at side=1,0`, runs `build/review/vg-match-schematic` and `build/review/vg-match-schematic-ttfast`). Every one of the 160 operating points was found there.
+
+| Corner | Worst vg difference (mV) | Worst held OTA offset (mV) | Worst total (mV) | Samples over 0.5 mV |
+|---|---|---|---|---|
+| tt | 0.83 | 0.51 | 0.77 | 5 of 20 |
+| slow | 0.28 | 0.50 | 0.60 | 2 of 20 |
+| fast | 1.20 | 0.53 | 1.14 | 8 of 20 |
+| cold | 0.65 | 0.51 | 0.82 | 7 of 20 |
+
+The budget of 0.5 mV is still missed, now at every corner, and the vg difference alone exceeds it at tt, fast and cold. The chain drop grows with the gate current (27 to 32 mV at fast, 13 to 17 mV at cold, 6 to 8 mV at slow), and the difference follows the chains' mismatch times that drop. The gate-current source matched to the pair remains the next step. The vg_level deck ran at every corner and put the mean of vg within 4.1 mV of VCI.
+
+The OTA alone with its bias block (`make review-ripple`, first step) gave a worst held input offset of 0.42 mV at cold and 0.46 mV at slow over 20 samples, on the extracted core. One slow sample settled at the rail solution of the open-loop servo and gave no figure. A second draw of two samples at cold (`--seed 10`) read 0.53 and 0.76 mV, so the worst of 20 samples does not bound the amplifier's offset at 0.5 mV either.
