@@ -2,6 +2,7 @@
 """Intcia model bench."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -16,6 +17,7 @@ from model import extract, intcia  # noqa: E402
 from model.extract import ROOT, ExtractError  # noqa: E402
 
 TONE_HZ = 100.0
+PARAMETER_FILE = "parameters.json"
 MEASURE = ["gain", "--start", "2.75e-3", "--periods", "40", "--freq", "100"]
 
 
@@ -123,10 +125,51 @@ def report(params, transistor_db):
     return figures
 
 
+def parameter_figures(params):
+    """A few figures of the filled parameters, as 'name = number' pairs."""
+    return [
+        ("cin_ff", params.cin * 1e15),
+        ("cfb_ff", params.cfb * 1e15),
+        ("cin_bottom_ff", params.cin_bottom * 1e15),
+        ("cc_pf", params.cc * 1e12),
+        ("gm1_us", intcia.transconductance(params) * 1e6),
+        ("model_gain_db", float(intcia.gain_db(TONE_HZ, params))),
+        ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3) * 1e3),
+        ("noise_100hz_nv", float(intcia.input_noise_density(TONE_HZ, params)) * 1e9),
+    ]
+
+
+def parameters_only():
+    """Block runs alone, with the filled parameters written to parameters.json."""
+    try:
+        env = environment()
+        folder = env["SIGNOFF_DIR"]
+        params = parameters(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, float(env["SIGNOFF_TEMP"]))
+        figures = parameter_figures(params)
+        path = os.path.join(folder, PARAMETER_FILE)
+        with open(path, "w") as handle:
+            json.dump(params.to_dict(), handle, allow_nan=False)
+    except (ExtractError, ValueError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model bench: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    print(f"note: model parameters from block runs at this corner, written to {PARAMETER_FILE}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Intcia model against the transistors at one corner")
     parser.add_argument("--minutes", type=float, default=40, help="time-out of the chopping transient")
+    parser.add_argument("--parameters-only", action="store_true",
+                        help="run the block runs alone and write the parameters, without the chopping transient")
     args = parser.parse_args(argv)
+    if args.parameters_only:
+        return parameters_only()
     try:
         env = environment()
         folder = env["SIGNOFF_DIR"]

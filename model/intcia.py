@@ -64,6 +64,63 @@ class Parameters:
     def thermal(self):
         return 4 * BOLTZMANN * (self.temp_c + 273.15)
 
+    def to_dict(self):
+        """Plain JSON types, with each complex table split into real and imaginary lists."""
+        values = {}
+        for name in self.__dataclass_fields__:
+            value = getattr(self, name)
+            if isinstance(value, numpy.ndarray):
+                if numpy.iscomplexobj(value):
+                    value = {"real": value.real.tolist(), "imag": value.imag.tolist()}
+                else:
+                    value = value.tolist()
+            elif isinstance(value, dict):
+                value = {key: float(item) for key, item in value.items()}
+            elif value is not None:
+                value = float(value)
+            values[name] = value
+        return values
+
+    @classmethod
+    def from_dict(cls, values):
+        """Parameters from to_dict's output, checked as on construction."""
+        if not isinstance(values, dict):
+            raise ValueError("the parameters are not a mapping")
+        known = set(cls.__dataclass_fields__)
+        unknown = sorted(set(values) - known)
+        if unknown:
+            raise ValueError(f"unknown parameters: {', '.join(unknown)}")
+        arguments = {}
+        for name, value in values.items():
+            if isinstance(value, dict) and set(value) == {"real", "imag"}:
+                value = _numbers(value["real"], name) + 1j * _numbers(value["imag"], name)
+            elif isinstance(value, list):
+                value = _numbers(value, name)
+            elif name == "extra":
+                if not isinstance(value, dict):
+                    raise ValueError("extra is not a mapping")
+                if not all(_finite(item) for item in value.values()):
+                    raise ValueError("extra holds a value that is not a finite number")
+                value = {key: float(item) for key, item in value.items()}
+            elif value is not None and not _finite(value):
+                raise ValueError(f"parameter {name} = {value!r} is not a finite number")
+            arguments[name] = value
+        try:
+            return cls(**arguments)
+        except TypeError as error:
+            raise ValueError(str(error))
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _numbers(values, name):
+    # refuse strings, nesting and non-finite entries in a table
+    if not isinstance(values, list) or not all(_finite(item) for item in values):
+        raise ValueError(f"table {name} is not a list of numbers")
+    return numpy.array(values, dtype=float)
+
 
 # Open-loop response
 
