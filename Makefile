@@ -114,6 +114,21 @@ review-ripple: build gds
 review-r18: build
 	$(SIGNOFF) sim $(REVIEW) r18_slow_edges --corner slow --out build/review/r18-slow-edges
 
+# ten-second ECG records on the model, with each corner's parameters and worst offset
+# vg_match runs on the schematic, because its held operating points fail on the
+# extracted core. vg_difference.py exits with 1 when an offset misses its 0.5 mV
+# budget, which must not stop the records, so only a higher status does.
+.PHONY: ecg
+
+ecg: build gds
+	rm -rf build/ecg
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) model_parameters --corner tt,slow,fast,cold --out build/ecg/parameters
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) vg_match --schematic --corner tt,slow,fast,cold --samples 20 --at side=1,0 --out build/ecg/offsets
+	$(PYTHON) benches/vg_difference.py build/ecg/offsets/spec > build/ecg/offsets.txt; \
+		status=$$?; cat build/ecg/offsets.txt; test $$status -le 1
+	$(PYTHON) model/ecg.py --parameters build/ecg/parameters/spec --offsets build/ecg/offsets.txt \
+		--plot doc/plots/ecg_record.png --run build/ecg
+
 # project tests, then sign-off of every configuration
 unit: $(PYENV)
 	$(PYTHON) -m pytest -v tests
