@@ -167,6 +167,9 @@ def plot(path, corner, run, vos, sample, time, source, clean, output):
     whole.plot(time, IDEAL_GAIN * source * 1e3, color="tab:orange", linewidth=0.6, label="100 x input")
     for level in (SWING_BUDGET_V, -SWING_BUDGET_V):
         whole.axhline(level * 1e3, color="tab:red", linestyle="--", linewidth=0.8)
+    # leave room above the trace for the legend
+    top = 1e3 * max(SWING_BUDGET_V, float(numpy.max(numpy.abs(output))))
+    whole.set_ylim(-1.15 * top, 1.6 * top)
     whole.set_xlabel("time (s)")
     whole.set_ylabel("mV")
     whole.set_xlim(0, time[-1])
@@ -185,6 +188,7 @@ def plot(path, corner, run, vos, sample, time, source, clean, output):
     zoom.plot(time[span], clean[span] * 1e3, color="tab:green", linewidth=1.0, label="OUT - VREF, ripple-free")
     zoom.plot(time[span], IDEAL_GAIN * source[span] * 1e3, color="tab:orange", linewidth=1.0, linestyle="--",
               label="100 x input")
+    zoom.set_ylim(-1.15 * top, 1.6 * top)
     zoom.set_xlabel("time (s)")
     zoom.set_ylabel("mV")
     zoom.legend(loc="upper right", fontsize=7, framealpha=0.9)
@@ -218,7 +222,8 @@ def main(argv=None):
 
     print("generating the ECG", file=sys.stderr, flush=True)
     ecg = electrode_signal()
-    print(f"note: swing taken as the budget, VREF +/- {SWING_BUDGET_V:g} V at 1.08 V, not from a transistor run")
+    print(f"note: swing taken as the budget, VREF +/- {SWING_BUDGET_V:g} V at 1.08 V, at every corner; "
+          "it is not from a transistor run")
     print(f"note: the {MAINS_HZ:g} Hz common-mode tone of {MAINS_PEAK_V:g} V peak reaches the model only through "
           "one lead's electrode model against the Cin bottom plate; transistor rejection figures come from "
           "separate runs")

@@ -78,3 +78,48 @@ Each corner was run with `signoff sim -j 1 signoff/intcia.toml model --corner C`
 The planted fault `tests/faults/cin_row_missing.patch` leaves ten units out of the Cin array on the VGN side. With it the model reads 39.485 dB as its lowest band gain at tt, against the transistors' 39.511 dB at 100 Hz, so the model's band row fails while the agreement still holds.
 
 The residual offset from the folding-node charge alone is far below the 1.33 uV that the offset bench reads at tt without mismatch, so that charge is not the main path of the residual at the present sizing.
+
+## ECG records
+
+`model/ecg.py` runs the model over ten seconds of synthetic ECG at each corner (tt, slow, fast, cold). The electrode signal comes from neurokit2's `ecg_simulate` (ECGSYN, 72 beats a minute, fixed seed, 1 kHz), with its median removed and scaled so that the largest R wave is 1 mV. It is interpolated onto a grid of 16 points a chopping period and passed through `response` with that corner's parameters. The ripple is driven by the worst equivalent OTA offset of that corner's mismatch run, which is the vg difference plus the held OTA offset over 20 samples on the schematic (`benches/vg_difference.py`).
+
+A 50 Hz common-mode tone of 0.1 V peak sits on both leads. The model has no common-mode path of its own, so the tone enters only as the differential voltage that one lead's electrode model (51 kohm in parallel with 47 nF, the other lead having none) leaves across the Cin bottom plate. The rejection of the transistors comes from the `cmrr` review bench, not from this record.
+
+The output swing is taken as the design's budget, VREF +/- 0.4 V at 1.08 V, at every corner. It is not measured on transistors. Stepping the servoed output level of the OTA, with an operating point and an AC point at each step, took about 150 s a corner, which is too long for this target.
+
+To run the records, with the parameter runs and the mismatch run that they need:
+
+```
+make ecg CORES=3
+```
+
+The target runs the `model_parameters` review bench (`model/bench.py --parameters-only`, the block runs of the `model` bench without its chopping transient) into `build/ecg/parameters`, and the `vg_match` mismatch run into `build/ecg/offsets`. The mismatch run is on the schematic, because its held operating points fail on the extracted core. `vg_difference.py` exits with 1 when an offset misses its 0.5 mV budget, and the records still run. A missing or unparsed worst line, or a missing or malformed parameter file, stops them with exit status 1. The record with the least margin is plotted to `doc/plots/ecg_record.png`.
+
+Each corner prints these figures, with the corner as prefix (for example `fast_margin_mv`):
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | worst equivalent OTA offset of the mismatch run, which drives the ripple |
+| `output_peak_mv` | largest OUT minus VREF over the record, ripple included |
+| `ripple_peak_mv` | peak of the steady chopper ripple |
+| `margin_mv` | swing budget minus the output peak |
+| `error_pct` | rms of the ripple-free output minus 100 times the ECG input, over the rms of 100 times the input |
+| `electrode_offset_mv` | electrode offset difference that the swing still tolerates, (swing - ripple-free peak - ripple peak) / DC gain |
+| `mains_out_uv` | 50 Hz tone at OUT through the electrode imbalance |
+
+## ECG record results
+
+These figures come from the model in run `build/ecg`, with parameters from block runs on the schematic with the extracted OTA and offsets from the schematic mismatch run of `vg_match`.
+
+| Figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| Worst OTA offset (mV) | 0.772 | 0.602 | 1.136 | 0.816 |
+| Sample | tt_sample_9 | slow_sample_4 | fast_sample_9 | cold_sample_17 |
+| Output peak, ripple included (mV) | 298.5 | 220.2 | 462.5 | 304.1 |
+| Ripple peak (mV) | 199.3 | 121.1 | 363.3 | 205.1 |
+| Margin to 400 mV (mV) | 101.5 | 179.8 | -62.5 | 95.9 |
+| In-band error (%) | 0.99 | 1.11 | 0.89 | 1.08 |
+| Tolerated electrode offset difference (mV) | 1.02 | 1.82 | -0.63 | 0.97 |
+| 50 Hz tone at OUT (uV) | 12.2 | 12.9 | 11.5 | 12.8 |
+
+The fast corner misses the swing budget by 62.5 mV, because its worst sample (1.14 mV) meets the largest ripple per offset (320 mV per mV). No electrode offset is tolerated there, and at the other corners only about 1 to 1.8 mV, far below the offsets of real electrodes, so the DC servo for electrode offset is needed. Note that the budget is the one at 1.08 V, while fast runs at 1.32 V. The in-band error is mostly the electrode loading of the chopped input (51 kohm against 2 fchop Cin gives a gain about 0.8 % low), together with the phase of the gain at the QRS frequencies. `make ecg CORES=3` took about 2 minutes, most of it in the mismatch run.
