@@ -64,7 +64,7 @@ def read_offsets(text, corners):
         if " worst:" not in line:
             continue
         match = WORST.match(line)
-        if not match or not NUMBER.fullmatch(match.group(2)):
+        if not match or not (NUMBER.fullmatch(match.group(2)) and NUMBER.fullmatch(match.group(3))):
             raise RecordError(f"unparsed offset line: '{line.strip()}'")
         corner = match.group(1)
         if corner in worst:
