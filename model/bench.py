@@ -139,6 +139,16 @@ def parameter_figures(params):
     ]
 
 
+def write_parameters(params, folder):
+    with open(os.path.join(folder, PARAMETER_FILE), "w") as handle:
+        json.dump(params.to_dict(), handle, allow_nan=False)
+
+
+def load_parameters(path):
+    with open(path) as handle:
+        return intcia.Parameters.from_dict(json.load(handle))
+
+
 def parameters_only():
     """Block runs alone, with the filled parameters written to parameters.json."""
     try:
@@ -146,9 +156,7 @@ def parameters_only():
         folder = env["SIGNOFF_DIR"]
         params = parameters(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, float(env["SIGNOFF_TEMP"]))
         figures = parameter_figures(params)
-        path = os.path.join(folder, PARAMETER_FILE)
-        with open(path, "w") as handle:
-            json.dump(params.to_dict(), handle, allow_nan=False)
+        write_parameters(params, folder)
     except (ExtractError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -175,6 +183,7 @@ def main(argv=None):
         folder = env["SIGNOFF_DIR"]
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         params = parameters(header, netlist, folder, float(env["SIGNOFF_TEMP"]))
+        write_parameters(params, folder)
         print("running the chopping transient at 100 Hz", file=sys.stderr, flush=True)
         transistor_db = transistor_gain(header, netlist, folder, args.minutes)
         figures = report(params, transistor_db)
