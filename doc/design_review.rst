@@ -31,12 +31,12 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The steady chopper ripple is gm1 Vos/(4 fchop Cc), twice the first estimate, and can clip the output with ECG present.
      - serious
      - The swing budget takes the larger ripple, and the equivalent OTA offset must stay under 0.5 mV for the worst seed at cold.
-     - Not yet run (the model's ten-second record and a long transistor run at cold).
+     - ``make review-ripple`` runs ia_ota with its bias block over 20 samples at cold and slow (worst held input offset 0.42 mV at cold and 0.46 mV at slow, extracted core), then the whole circuit for 100 ms at cold, past five pseudo-resistor time constants, with 0.42 mV of each sign in series with the OTA input (``benches/ripple_long.sp``). The ripple grows from about 20 mV peak to peak in the first milliseconds to 150 to 170 mV, about 85 mV peak, where the model gives 105 mV (251 mV per mV at cold). ``make ecg`` runs the model's ten-second records with the worst equivalent offset of each corner (vg difference included, C1): the ripple peak is 199, 121, 363 and 205 mV at tt, slow, fast and cold, and with 1 mV R waves the fast record exceeds the 0.4 V swing budget by 62.5 mV (datasheet, ECG records). The swing budget is therefore not held while C1 is open (``offset_budget`` in ``signoff/pending``).
    * - R5
      - Leakage at vg was budgeted as common mode only, but pseudo-resistor mismatch turns it into a vg difference that acts as offset.
      - serious
      - A vg difference under 0.1 mV for the worst seed at 70 C and a common shift under 5 mV.
-     - ``make review-vg`` (``benches/vg_match.sp``, 20 samples at cold and at slow, held operating point, each side free in turn) read the vg difference on the schematic with the OTA before its resizing: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. On the final circuit with the extracted core 53 of its 80 held operating points failed, so those figures are not renewed. The common shift on the final circuit is within 4.1 mV of VCI at every corner (``benches/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
+     - ``make review-vg`` (``benches/vg_match.sp``, 20 samples, held operating point, each side free in turn) read the vg difference on the schematic with the OTA before its resizing: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. On the final circuit with the extracted core most held operating points failed, so the deck was run with ``--schematic`` at every corner (runs ``build/review/vg-match-schematic`` and ``-ttfast``), where all 160 were found: 0.28 mV worst at slow, 0.65 mV at cold, 0.83 mV at tt and 1.20 mV at fast. The common shift on the final circuit is within 4.1 mV of VCI at every corner (``benches/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
    * - R6
      - SETTLE releases vg with charge left on Cfb from a railed output.
      - serious
@@ -61,7 +61,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The long-term ripple state, in which the pseudo-resistors have removed the correcting charge from vg, is never simulated, and nothing checks the 0.5 mV offset budget.
      - serious
      - A row on the worst-seed equivalent OTA offset, including the vg leakage difference, at cold and at 70 C, and one mismatched gain run from the long-term vg state.
-     - Not met (listed as ``offset_budget``). ``make review-vg`` adds the held amplifier offset to the vg difference of each sample. On the schematic with the OTA before its resizing the worst total was 0.96 mV at cold and 0.65 mV at slow over 19 samples each, against 0.5 mV, with 4 and 3 samples over. On the final circuit with the extracted core 53 of the 80 held operating points failed, so the figure is not renewed. The mismatched gain run from the long-term vg state is not yet run. ``doc/failures/vg-common-mode.md`` gives the figures and the next step, a gate-current source matched to the pair.
+     - Not met (listed as ``offset_budget``). ``make review-vg`` adds the held amplifier offset to the vg difference of each sample. On the schematic with the OTA before its resizing the worst total was 0.96 mV at cold and 0.65 mV at slow over 19 samples each, against 0.5 mV, with 4 and 3 samples over. On the final circuit, run on the schematic because the held operating points fail with the extracted core, the worst totals are 0.77 mV at tt, 0.60 mV at slow, 1.14 mV at fast and 0.82 mV at cold, with 5, 2, 8 and 7 of 20 samples over. The mismatched gain run from the long-term vg state is not yet run. ``doc/failures/vg-common-mode.md`` gives the figures and the next step, a gate-current source matched to the pair.
    * - C2
      - A single SETTLE signal both opens the vg switches and returns Cfb to OUT, so charge from a railed output can be trapped on vg.
      - serious
@@ -101,7 +101,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - Model and logic figures must carry the locked names.
      - serious
      - One bench each, named model, logic and flow.
-     - Not yet built (the model, the logic bench and the flow are listed in ``signoff/pending``).
+     - The ``model`` command bench runs the parameter decks of ``model/decks/`` and the whole circuit's 100 Hz chopping transient at each corner, and prints ``agreement_db`` (0.0003 dB at tt, 0.0142 dB worst at cold), ``band_min_db``, ``band_max_db`` and ``noise_uvrms``. The ``logic`` bench prints ``failures`` and ``unknowns`` (0 and 0 over 32,646 and 1,939 checks), and the ``flow`` bench ``setup_slack_ns``, ``hold_slack_ns`` and ``violations`` (224999.1 ns, 0.083 ns and 0). ``signoff run`` prints every one of these rows with a figure (README, Results). A planted Cin fault (ten units left out of one side) fails ``model_band_low`` at 39.485 dB, and a release count that a TM change no longer restarts fails ``logic_bench`` with 772 failures.
    * - R17
      - A cascode on the pair's drains has no headroom at slow with VCI of 0.3 V.
      - serious if chosen
