@@ -19,7 +19,9 @@ CORNERS = ("tt", "slow", "fast", "cold")
 
 
 def find(root, bench, corner, name):
-    matches = sorted(glob.glob(os.path.join(root, "**", bench, corner, name), recursive=True))
+    # Skip the planted faults' copies, which rerun some benches under faults/.
+    matches = sorted(path for path in glob.glob(os.path.join(root, "**", bench, corner, name), recursive=True)
+                     if f"{os.sep}faults{os.sep}" not in os.path.relpath(path, root).join([os.sep, os.sep]))
     if not matches:
         sys.exit(f"plots: no {bench}/{corner}/{name} under {root}")
     return matches[0]

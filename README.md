@@ -1,6 +1,6 @@
 # Intcia
 
-Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change. The OTA core is drawn, and every bench simulates its extracted netlist.
+Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change. The OTA core is drawn, and every bench simulates its extracted netlist. A Python model with parameters from block runs at each corner carries the ten-second ECG records, and the control logic has its own self-checking testbench and goes through the stock OpenROAD flow.
 
 ```
  INP ──┬─────────┐ ┌─────────┐ Cin  vgp  ┌─────────────────────────┐
@@ -18,27 +18,37 @@ Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (
 
 ## Results
 
-The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run` on `signoff/ia_ota.toml` and `signoff/intcia.toml`) on a clean clone of commit 0fbccb0 with an empty HOME, on 8 cores. That run ended with SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, where every open item stands in `signoff/pending`. It took 33 min of wall time and 148 min of CPU.
+The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run` on `signoff/ia_ota.toml` and `signoff/intcia.toml`) on a clean clone of commit 7b26958 with an empty HOME, on 8 cores. It took 41.6 min of wall time and 188 min of CPU. The datasheet (`doc/datasheet.md`) gives every corner.
 
 | Row | Limit | Worst | Corners run | Source | Status |
 |---|---|---|---|---|---|
-| Gain at 100 Hz, choppers running | 39.6 to 40.4 dB | 39.954 dB at cold (39.974 at tt) | tt, slow, fast, cold | schematic with extracted OTA | met |
-| Gain at 10 Hz, choppers running | 39.6 to 40.4 dB | 39.922 dB (39.924 without the drift term) | tt | schematic with extracted OTA | met |
-| Gain at 150 Hz, choppers running | 39.6 to 40.4 dB | 39.978 dB | tt | schematic with extracted OTA | met |
-| Phase margin, choppers held, 2 pF | at least 55 deg | 90.6 deg at fast | tt, slow, fast, cold | schematic with extracted OTA | met |
-| -3 dB bandwidth, choppers held | at least 2 kHz at slow, extracted | 4.55 kHz | slow | schematic with extracted OTA | met |
-| Residual input offset, 20 mismatch samples | at most 25 uV | 12.9 uV at slow (12.1 at tt) | tt, slow | schematic with extracted OTA | met |
-| Same bench without mismatch (stretch row) | printed only | 1.33 uV at tt, 0.63 at slow | tt, slow | schematic with extracted OTA | printed |
-| Input noise at 4 kHz, choppers held | at most 100 nV/rtHz | 73.0 nV/rtHz at slow (66.0 at tt) | tt, slow, fast, cold | schematic with extracted OTA, estimate from `.noise` | met |
-| Test step against normal-mode gain | at most 2 % | 0.44 % at fast | tt, slow, fast, cold | schematic with extracted OTA | met |
-| Supply current | at most 9 uA | 4.22 uA | tt | schematic with extracted OTA | met |
-| Start-up from EN to within 10 mV | at most 10 ms | 3.0 ms | tt, slow, fast, cold | schematic with extracted OTA | met |
+| Gain at 100 Hz, choppers running | 39.6 to 40.4 dB | 39.954 dB at cold (39.974 at tt) | tt, slow, fast, cold | extracted OTA, other blocks schematic | met |
+| Gain at 10 Hz, choppers running | 39.6 to 40.4 dB | 39.922 dB | tt | extracted OTA, other blocks schematic | met |
+| Gain at 150 Hz, choppers running | 39.6 to 40.4 dB | 39.978 dB | tt | extracted OTA, other blocks schematic | met |
+| Phase margin, choppers held, 2 pF | at least 55 deg | 90.6 deg at fast | tt, slow, fast, cold | extracted OTA, other blocks schematic | met |
+| -3 dB bandwidth, choppers held | at least 2 kHz at slow, extracted | 4.55 kHz | slow | extracted OTA, other blocks schematic | met |
+| Residual input offset, 20 mismatch samples, untrimmed | at most 25 uV | 12.9 uV at slow (12.1 at tt) | tt, slow | extracted OTA, other blocks schematic | met |
+| Same bench without mismatch (stretch row) | at most 25 uV | 1.33 uV at tt, 0.63 at slow | tt, slow | extracted OTA, other blocks schematic | met |
+| Input noise at 4 kHz, choppers held | at most 100 nV/rtHz | 73.0 nV/rtHz at slow (66.0 at tt) | tt, slow, fast, cold | extracted OTA, estimate from `.noise` | met |
+| Test step against normal-mode gain | at most 2 % | 0.44 % at fast | tt, slow, fast, cold | extracted OTA, other blocks schematic | met |
+| Supply current | at most 9 uA | 4.22 uA | tt | extracted OTA, other blocks schematic | met |
+| Start-up from EN to within 10 mV | at most 10 ms | 3.0 ms | tt, slow, fast, cold | extracted OTA, other blocks schematic | met |
+| Model against transistors at 100 Hz | at most 0.2 dB | 0.014 dB at cold | tt, slow, fast, cold | model and extracted OTA | met |
+| Lowest model gain, 10 to 150 Hz | at least 39.6 dB | 39.917 dB at cold | tt, slow, fast, cold | model | met |
+| Highest model gain, 10 to 150 Hz | at most 40.4 dB | 39.984 dB at fast | tt, slow, fast, cold | model | met |
+| Model input noise, 0.5 to 150 Hz, electrodes included (stretch row) | at most 1.0 uVrms | 1.046 uVrms at slow (0.944 at tt) | tt, slow, fast, cold | model, estimate from `.noise` | missed at slow |
+| Logic testbench failures | 0 | 0 | tt | RTL in Icarus | met |
+| Unknown outputs after reset | 0 | 0 | tt | RTL in Icarus | met |
+| Setup slack, slow library, 5 % derate | at least 0 ns | 224999.1 ns | tt | routed logic | met |
+| Hold slack, fast library, 5 % derate | at least 0 ns | 0.083 ns | tt | routed logic | met |
+| Routing and antenna violations | 0 | 0 | tt | routed logic | met |
 | OTA unity-gain frequency into Cc (ia_ota alone) | at least 0.3 MHz | 0.41 MHz at slow | tt, slow, fast, cold | extracted | met |
-| Model rows, logic bench, reset test, flow | see the specification | not built | none | none | pending |
 
-ia_ota is drawn by `layout/ia_ota.py` and passes the kit's DRC with zero errors and LVS with a match, and its capacitance extraction is simulated in every bench. The other blocks (bias, clock, input network, feedback network) are transistor-level schematics with estimated wire loads and the junction areas that the kit computes. No figure comes from a model yet. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis. Both planted faults are caught: the Miller capacitor drawn at half its area fails LVS, and a bias diode drawn ten times too wide fails the bandwidth row (334.5 Hz at slow).
+ia_ota is drawn by `layout/ia_ota.py` and passes the kit's DRC with zero errors and LVS with a match, and its capacitance extraction is simulated in every bench. The other blocks (bias, clock, input network, feedback network) are transistor-level schematics with estimated wire loads and the junction areas that the kit computes. The model rows come from `model/intcia.py` with its parameters from block runs at the same corner, with the extracted OTA. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis. The four planted faults are caught: the Miller capacitor drawn at half its area fails LVS, a bias diode drawn ten times too wide fails the bandwidth row (334.5 Hz at slow), ten Cin units left out of one side fail the model's band row (39.475 dB at cold), and a release count that a TM change no longer restarts fails the logic testbench (772 failures).
 
-The review runs that are kept out of CI, and what they found, are in `doc/design_review.rst`. Among them, the noise at 4 kHz misses its row at one crossing of the ranges, fast process at 1.08 V and 70 C (109.8 nV/rtHz), which stands in `signoff/pending`.
+The last line of `signoff run` was `SIGNOFF PASS ia_ota: 6 passed; not applicable: lef, rebuilt, goals` for the drawn core and `SIGNOFF PASS intcia: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` for the whole circuit. Only a run whose last line reads SIGNOFF PASS is signed off. The stretch row of model noise is printed as missed and gates nothing.
+
+The items that the sign-off rows do not hold stand in `signoff/pending`, which `make test` prints at its end, with their figures: the offset budget of the output swing (C1), with which the ten-second ECG record at fast exceeds the swing budget, the vg difference (R5), the long start-up with mismatch at slow (R6), the comp node in the first microsecond of the co-simulation (R2), the noise at one crossing of the ranges (fast process, 1.08 V, 70 C: 109.8 nV/rtHz), the stretch noise row, and CI's time (R14, 41.6 min against the 30 aimed at). The review runs that are kept out of CI, and what they found, are in `doc/design_review.rst`.
 
 ## Quick start
 
@@ -49,9 +59,10 @@ You need the tools below on the PATH and the IHP SG13G2 kit under `PDK_ROOT`.
 | `signoff` | the project's sign-off command, which runs every bench at its corners and judges each row of the specification |
 | ngspice 45 with XSPICE and OSDI | circuit simulation |
 | Icarus Verilog (`iverilog`, `vvp`) | the control logic, co-simulated inside ngspice through `d_cosim` |
-| Python 3 with `venv` | waveform measurements, plots, the layout script and their tests, with the packages of `requirements.txt` |
+| Python 3 with `venv` | waveform measurements, the model, plots, the layout script and their tests, with the packages of `requirements.txt` (neurokit2 for the synthetic ECG) |
 | KLayout's Python module in `PYTHON_EXE` | the kit's PCells for the drawn core, and the project's own rule script |
 | KLayout, Magic and netgen | DRC, LVS and extraction of the drawn core, run by `signoff` |
+| OpenROAD and Yosys, with OpenROAD-flow-scripts in `FLOW_HOME` | the stock flow of the control logic on sg13g2_stdcell (`flow/flow.py`) |
 
 To run the whole circuit at the typical corner and print its figures (the main job):
 
@@ -65,7 +76,7 @@ To run the tests, which are the project's own short tests followed by `signoff r
 make test
 ```
 
-On first use, make creates a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs the system packages and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end. The whole circuit is at SIGNOFF OPEN, with the open items listed there.
+On first use, make creates a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs the system packages and then calls `make test`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which the test target prints at its end.
 
 | Target | Action |
 |---|---|
@@ -79,6 +90,13 @@ On first use, make creates a Python environment in `build/venv` from `requiremen
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, slow and cold (`sizing/gmid.py`) |
 | `make plots` | the datasheet plots in `doc/plots/`, from the last sign-off run |
 | `make review` | the design-review runs that are kept out of CI (`review/`), one target each (`review-walk`, `review-hold`, `review-soa`, `review-startup`, `review-crossings`, `review-vg`, `review-r18`, `review-devices`, `review-holdstep`, `review-gap`) |
+| `make logic` | the logic testbench and reset test in Icarus (`benches/logic.py`) |
+| `make flow` | the stock OpenROAD flow of ia_ctrl with its routed slack and violations (`flow/flow.py`) |
+| `make flow-png` | the picture of the routed logic, `doc/plots/ia_ctrl_layout.png` |
+| `make model CORNER=slow` | the model bench at one corner: block runs, the model, and the 100 Hz chopping transient it is compared with |
+| `make ecg` | ten-second ECG records on the model at every corner, with the worst offset of the mismatch run (`model/ecg.py`) |
+| `make review-rejection` | CMRR at 50 Hz, PSRR at 100 Hz and the input impedance at tt, for the datasheet |
+| `make review-ripple` | the OTA offset over the mismatch run, then 100 ms of steady ripple at cold with the worst one |
 | `make held-nodeset` | rewrites the nodeset of the held testbenches from schematic operating points (`benches/held_nodeset.py`) |
 
 ## Pins
@@ -112,9 +130,12 @@ In chop-stopped mode the output leaves VREF with the pseudo-resistor time consta
 | `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`) and the top level `intcia` |
 | `layout/` | the gdstk script that draws ia_ota from the kit's PCells, the PCell helper, the layout picture and the rule script |
 | `rtl/ia_ctrl.sv` | the control logic |
+| `rtl/bench/` | the logic testbench, its reference model and the reset test |
+| `flow/` | the stock OpenROAD flow of the logic: settings, constraints, the flow script and its report script |
+| `model/` | the Python model (`intcia.py`), its parameter runs and bench (`extract.py`, `bench.py`, `decks/`), the ECG records (`ecg.py`) and the model guide |
 | `benches/` | one ngspice testbench per row, the shared bench environment, and `measure.py` for the transient figures |
 | `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configuration of the drawn core (`ia_ota.toml`) and the pending list |
-| `tests/` | unit tests of the measurements, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests of the measurements, the model, the logic and flow scripts and the ECG records, and the planted faults in `tests/faults/` |
 | `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
 | `review/` | the design-review runs |
 | `doc/` | the design review, the datasheet, its plots and the notes on design failures |
@@ -141,7 +162,7 @@ time signoff sim signoff/intcia.toml gain --corner tt --out build/speed-runs/aft
 
 The gain times at tt (76 s and 203 s) are the analysis times that `.options acct` printed in copies of the gain bench of 4a6a9d9, the second already 12.8 ms long, and the other before times come from the sign-off run of that commit on two cores. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
 
-With the drawn core in every bench (123 extracted transistors in place of 66) and the common-mode loop at vg, each run costs more. In the `.ci/run` of the Results, each bench ran on its own core, and the wall time of each run at tt, from its deck to the end of its log, was 266 s for gain, 1934 s for band, 549 s for teststep, 84 s for one offset sample, 68 s for supply, 149 s for startup and 2 s for loop. The band run is the longest, so `.ci/run` takes about 33 min on 8 cores, above the 30 min aimed at.
+With the drawn core in every bench (123 extracted transistors in place of 66) and the common-mode loop at vg, each run costs more. In the `.ci/run` of the Results, the wall time of each run at tt, from its deck to its last file, was 231 s for gain, 1937 s for band, 598 s for teststep, 82 s for supply, 165 s for startup, 2 s for loop, 256 s for the model bench (its chopping transient included, 287 s at cold) and 114 s for the flow. The band run is the longest, and the three planted faults of the whole circuit rerun their rows after the clean runs (490 s, most of it the model bench at four corners), so `.ci/run` takes about 42 min on 8 cores, above the 30 min aimed at.
 
 ## Simulation settings
 

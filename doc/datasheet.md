@@ -1,36 +1,103 @@
 # Intcia datasheet
 
-Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier for ECG electrodes, in IHP SG13G2 at 1.2 V. Its gain is set by the ratio of 100 unit MIM capacitors in Cin to one unit in Cfb, and chopping at 4 kHz moves the offset and 1/f noise of the input pair out of the 0.5 to 150 Hz band.
+Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier for ECG electrodes, in IHP SG13G2 at 1.2 V. Its gain is set by the ratio of 100 unit MIM capacitors in Cin to one unit in Cfb, and chopping at 4 kHz moves the offset and 1/f noise of the input pair out of the 0.5 to 150 Hz band. It draws about 4.2 uA (5 uW at 1.2 V).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | supply and ground |
+| INP, INN | input | VDD/2 common mode | electrode leads |
+| OUT | output | VREF + 100 (INP - INN) | single-ended output into a 2 pF sampling load |
+| VREF | input | VDD/2 | mid-supply reference |
+| IREF | input | 100 nA into the pin | bias reference |
+| CLK | input | 4 kHz, 50 % duty | chopping clock |
+| EN | input | CMOS | low powers the amplifier down and resets the logic |
+| TM1, TM0 | input | CMOS | test mode |
+
+## Conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 0 to 70 C |
+| Electrode model, each lead | 51 kohm in parallel with 47 nF |
+| Input common mode | VDD/2 |
+| Chopping clock | 4 kHz with real edges (100 ns) |
+| Reference current | 100 nA |
+| Load | 2 pF |
+
+The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 70 C, resistors and capacitors at wcs), fast (ff, 1.32 V, 0 C, bcs) and cold (ss, 1.08 V, 0 C, wcs).
 
 ## Characteristics
 
-The figures below come from the run of `.ci/run` on commit 0fbccb0 named in the README. The OTA core is simulated from its extracted layout (capacitance only), and the other blocks from their transistor-level schematics with estimated wire loads. Noise is an estimate from `.noise` with the choppers held. Offsets are untrimmed.
+Every row of the specification is listed below with its limit and its figure at each corner that the row names. The figures come from the run of `.ci/run` named in the README (commit 7b26958, clean clone, empty HOME, 8 cores). The source column says what was simulated. "Extracted" means the drawn OTA core from its capacitance extraction with the other blocks as transistor-level schematics with estimated wire loads. "Model" means the Python model in `model/intcia.py` with parameters from block runs at the same corner (extracted OTA). Offsets are untrimmed. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis.
 
-| Parameter | Condition | tt | slow | fast | cold | Limit |
-|---|---|---|---|---|---|---|
-| Gain at 100 Hz (dB) | choppers running, from the electrode source | 39.974 | 39.960 | 39.980 | 39.954 | 39.6 to 40.4 |
-| Gain at 10 Hz (dB) | choppers running, one whole 10 Hz period | 39.922 | | | | 39.6 to 40.4 |
-| Gain at 150 Hz (dB) | choppers running, same run | 39.978 | | | | 39.6 to 40.4 |
-| Phase margin (deg) | choppers held, 2 pF | 90.8 | 91.1 | 90.6 | 91.3 | at least 55 |
-| Loop crossover (kHz) | choppers held, 2 pF | 5.55 | 4.40 | 6.72 | 5.47 | |
-| -3 dB bandwidth (kHz) | choppers held | | 4.55 | | | at least 2 (extracted) |
-| Residual offset, worst of 20 samples (uV) | input-short mode, chopping, untrimmed | 12.1 | 12.9 | | | at most 25 |
-| Residual offset without mismatch (uV) | same bench | 1.33 | 0.63 | | | |
-| Input noise at 4 kHz (nV/rtHz) | choppers held, `.noise` estimate | 66.0 | 73.0 | 69.6 | 60.3 | at most 100 |
-| Test-step gain error (%) | against the normal-mode gain, equal windows | 0.38 | 0.29 | 0.44 | 0.16 | at most 2 |
-| Supply current (uA) | choppers running | 4.22 | | | | at most 9 |
-| Start-up (ms) | EN to within 10 mV, 2.5 mV at 100 Hz in | 3.0 | 3.0 | 3.0 | 3.0 | at most 10 |
-| OTA unity-gain frequency (MHz) | ia_ota alone into Cc, extracted | 0.44 | 0.41 | 0.46 | 0.59 | at least 0.3 |
+| Row | Condition | Limit | tt | slow | fast | cold | Source |
+|---|---|---|---|---|---|---|---|
+| Gain at 100 Hz (dB) | choppers running, from the electrode source | 39.6 to 40.4 | 39.974 | 39.960 | 39.980 | 39.954 | extracted |
+| Gain at 10 Hz (dB) | choppers running, one whole 10 Hz period | 39.6 to 40.4 | 39.922 | | | | extracted |
+| Gain at 150 Hz (dB) | choppers running, same run | 39.6 to 40.4 | 39.978 | | | | extracted |
+| Phase margin (deg) | choppers held, 2 pF | at least 55 | 90.8 | 91.1 | 90.6 | 91.3 | extracted |
+| -3 dB bandwidth (kHz) | choppers held | at least 2 | | 4.55 | | | extracted |
+| Residual input offset (uV) | worst of 20 samples, input-short mode, chopping, untrimmed | at most 25 | 12.1 | 12.9 | | | extracted |
+| Residual offset without mismatch (uV) | same bench, stretch row | at most 25 | 1.33 | 0.63 | | | extracted |
+| Input noise at 4 kHz (nV/rtHz) | choppers held, `.noise` estimate | at most 100 | 66.0 | 73.0 | 69.6 | 60.3 | extracted |
+| Test-step gain error (%) | against the normal-mode gain, equal windows | at most 2 | 0.38 | 0.29 | 0.44 | 0.16 | extracted |
+| Supply current (uA) | choppers running | at most 9 | 4.22 | | | | extracted |
+| Start-up (ms) | EN to within 10 mV, 2.5 mV at 100 Hz in | at most 10 | 3.0 | 3.0 | 3.0 | 3.0 | extracted |
+| Model against transistors at 100 Hz (dB) | magnitude of the difference | at most 0.2 | 0.0003 | 0.0078 | 0.0033 | 0.0142 | model and extracted |
+| Lowest model gain, 10 to 150 Hz (dB) | | at least 39.6 | 39.927 | 39.918 | 39.935 | 39.917 | model |
+| Highest model gain, 10 to 150 Hz (dB) | | at most 40.4 | 39.981 | 39.975 | 39.984 | 39.977 | model |
+| Input noise, 0.5 to 150 Hz (uVrms) | electrode model included, stretch row | at most 1.0 | 0.944 | 1.046 | 0.924 | 0.845 | model |
+| Logic bench failures | every output against a reference model on every clock | 0 | 0 | | | | RTL in Icarus |
+| Unknown outputs after reset | | 0 | 0 | | | | RTL in Icarus |
+| Setup slack (ns) | slow library, 5 % derate, routed | at least 0 | 224999.1 | | | | routed logic |
+| Hold slack (ns) | fast library, 5 % derate, routed | at least 0 | 0.083 | | | | routed logic |
+| Routing and antenna violations | | 0 | 0 | | | | routed logic |
+| OTA unity-gain frequency (MHz) | ia_ota alone into Cc | at least 0.3 | 0.44 | 0.41 | 0.46 | 0.59 | extracted |
 
-A blank cell is a corner that the specification does not ask for. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C, resistors and capacitors at wcs), fast (ff, 1.32 V, 0 C, bcs) and cold (ss, 1.08 V, 0 C, wcs).
+A blank cell is a corner that the row does not name. The logic and flow rows are judged once, at tt, because Icarus has no corner and the flow times its own slow and fast libraries.
+
+## Further characteristics at tt
+
+These figures come from short transistor runs at tt outside CI (`make review-rejection`, runs `build/review/rejection` and `build/review/rejection-mismatch`), with the extracted OTA. Each run is 22.8 ms from EN, and the tones are fitted over the last 20 ms.
+
+| Parameter | Condition | Without mismatch | 3 mismatch samples |
+|---|---|---|---|
+| Differential input impedance at 100 Hz (Mohm) | mean current of the electrodes at the pins | 11.6 (-21.5 deg) | 11.5 to 12.1 |
+| CMRR at 50 Hz (dB) | 0.1 V peak on both electrodes, matched electrode models | 98.5 | 70.6 to 88.1 |
+| PSRR at 100 Hz (dB) | 10 mV peak on VDD, IREF and VREF clean | 74.9 | not run |
+
+The input impedance is that of the chopped Cin, about 1/(4 fchop Cin) for each side in series, with the pin and bottom-plate capacitance in parallel. Against the 51 kohm electrode model it costs about 0.02 dB of gain (model, electrode loading).
+
+## Ten-second ECG records
+
+`make ecg` runs the model over ten seconds of synthetic ECG (ECGSYN from neurokit2 with a fixed seed, 72 beats a minute, R waves of 1 mV) with 0.1 V of 50 Hz on both leads, at each corner with that corner's block parameters. The ripple is driven by the worst equivalent OTA offset of the mismatch run at that corner (the vg difference plus the held OTA offset, 20 samples on the schematic). The output swing is the design's budget, VREF +/- 0.4 V at 1.08 V, applied at every corner. The figures below are from the model, run `build/ecg`.
+
+| Figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| Equivalent OTA offset, worst of 20 samples (mV) | 0.772 | 0.602 | 1.136 | 0.816 |
+| Output peak, ripple included (mV) | 298.5 | 220.2 | 462.5 | 304.1 |
+| Steady ripple peak (mV) | 199.3 | 121.1 | 363.3 | 205.1 |
+| Margin to the output swing (mV) | 101.5 | 179.8 | -62.5 | 95.9 |
+| In-band error against a gain of 100 (% rms) | 0.99 | 1.11 | 0.89 | 1.08 |
+| Largest electrode offset difference tolerated (mV) | 1.02 | 1.82 | none | 0.97 |
+| 50 Hz at OUT through one lead's electrode model (uV) | 12.2 | 12.9 | 11.5 | 12.8 |
+
+With the worst offset sample at fast the output exceeds the swing budget by 62.5 mV, and at the other corners an electrode offset difference of only 1 to 1.8 mV fits. The electrode offset therefore needs the DC servo, which is later work. The in-band error comes mostly from the electrode loading of the chopped input at low frequencies. The 50 Hz line enters the model only through the electrode imbalance, so use the CMRR above for the transistors' own rejection. A transistor run at cold for 100 ms with 0.42 mV in series with the OTA input (`make review-ripple`) settled to a ripple of 150 to 170 mV peak to peak, about 85 mV peak, against 105 mV from the model.
 
 ## Operation
 
-The electrodes drive INP and INN through the series switches, the input chopper and the two 10 pF input capacitors. The OTA keeps its inputs (vgp, vgn) at VCI, about 0.3 V, through the pseudo-resistors, and the feedback chopper returns OUT to the amplifier input through one 100 fF unit on each side. OUT therefore follows VREF + 100 (INP - INN), with a ripple at 4 kHz that carries the offset of the input pair. A sampling ADC that averages over whole chopping periods removes the ripple.
+The electrodes drive INP and INN through the series switches, the input chopper and the two 10 pF input capacitors. The OTA keeps its inputs (vgp, vgn) at VCI, about 0.3 V, through the pseudo-resistors, and the feedback chopper returns OUT to the amplifier input through one 100 fF unit on each side. OUT therefore follows VREF + 100 (INP - INN), with a ripple at 4 kHz that carries the offset of the input pair. A sampling ADC that averages over whole chopping periods removes the ripple. The input is AC-coupled only in the chopped sense, so an electrode offset difference passes with the full gain, and the DC servo that would remove it is later work. The ECG records give the largest electrode offset difference that the output swing tolerates.
 
 After EN rises, the logic holds SETTLE for 8 periods of CLK and PARK and SHORT for one period more, so the output is valid about 2.5 ms after EN. While PARK is high, OUT is held at VREF, so every mode starts from the same state. The same sequence follows every change of TM.
 
-![Closed-loop gain with the choppers held](plots/closed_loop_gain.png)
+![Closed-loop gain in the band: model lines at each corner, chopping transients as points](plots/gain_band.png)
+
+![Input noise density in the band from the model, with and without the electrode model](plots/noise_density.png)
+
+![Closed-loop gain with the choppers held, at slow](plots/closed_loop_gain.png)
 
 ![Loop gain and phase with the choppers held](plots/loop_gain.png)
 
@@ -38,7 +105,11 @@ After EN rises, the logic holds SETTLE for 8 periods of CLK and PARK and SHORT f
 
 ![Normal mode, then the test step](plots/test_step.png)
 
+![Ten-second ECG record on the model](plots/ecg_record.png)
+
 ![The drawn OTA core](plots/ia_ota_layout.png)
+
+![The routed control logic](plots/ia_ctrl_layout.png)
 
 ## Test modes
 
@@ -53,4 +124,8 @@ In test-step mode the output steps by 100 times 2 VDD Ctest/Cin, where Ctest/Cin
 
 ## Limitations
 
-In chop-stopped mode the output leaves VREF with the pseudo-resistor time constant, so read the raw offset within a millisecond of the release (at fast process, 70 C and 1.08 V the output reached the rail about 60 ms after it). The difference between vgp and vgn that the pair's gate current leaves across the pseudo-resistors adds to the amplifier's own offset, and the sum exceeds the 0.5 mV budget of the output swing for some mismatch samples at cold and at slow. At fast process, 1.08 V and 70 C the noise at 4 kHz is 109.8 nV/rtHz. These items, the model, the logic bench and flow stand in `signoff/pending`.
+In chop-stopped mode the output leaves VREF with the pseudo-resistor time constant, so read the raw offset within a millisecond of the release (at fast process, 70 C and 1.08 V the output reached the rail about 60 ms after it).
+
+The pair's gate current flows through the pseudo-resistor chains, and their mismatch leaves a difference between vgp and vgn that adds to the amplifier's own offset. Over 20 mismatch samples on the schematic the sum reaches 0.77 mV at tt, 0.60 mV at slow, 1.14 mV at fast and 0.82 mV at cold, against the 0.5 mV of the swing budget. Because the steady chopper ripple at OUT is about 200 to 320 mV for every mV of that offset (model), the worst samples leave less swing for the ECG and the electrode offset than the budget assumes (see the ECG records).
+
+With mismatch, the output settles within 10 mV only after about 45 ms at slow, because the vg difference settles with the pseudo-resistor time constant. At fast process, 1.08 V and 70 C the noise at 4 kHz is 109.8 nV/rtHz, over the 100 nV/rtHz of the specification, because of the pair's gate current at hot. The integrated noise of the stretch row is 1.046 uVrms at slow. These items stand in `signoff/pending` with their figures.
