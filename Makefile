@@ -184,5 +184,5 @@ $(FLOW_GDS): $(FLOW_SOURCES)
 # routed layout picture
 flow-png: doc/plots/ia_ctrl_layout.png
 
-doc/plots/ia_ctrl_layout.png: $(FLOW_GDS) flow/layout_png.py
-	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_GDS) -rd png=$@
+doc/plots/ia_ctrl_layout.png: $(FLOW_GDS) layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$(FLOW_GDS) -rd png=$@ -rd hide=126,134 -rd labels=0 -rd width=800 -rd height=800

@@ -139,6 +139,17 @@ def parameter_figures(params):
     ]
 
 
+def print_figures(figures):
+    """Print 'name = number' lines, refusing any that is not finite."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model bench: {name} is not finite", file=sys.stderr)
+            return False
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return True
+
+
 def write_parameters(params, folder):
     with open(os.path.join(folder, PARAMETER_FILE), "w") as handle:
         json.dump(params.to_dict(), handle, allow_nan=False)
@@ -161,11 +172,8 @@ def parameters_only():
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"model bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    if not print_figures(figures):
+        return 1
     print(f"note: model parameters from block runs at this corner, written to {PARAMETER_FILE}")
     return 0
 
@@ -191,11 +199,8 @@ def main(argv=None):
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"model bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    if not print_figures(figures):
+        return 1
     print("note: the model's noise is an estimate from .noise of the held OTA, folded by the chopper; "
           "ngspice has no periodic noise analysis")
     print("note: model figures from block runs at this corner, transistor gain from the whole circuit "

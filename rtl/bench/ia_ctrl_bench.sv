@@ -115,6 +115,19 @@ module ia_ctrl_bench;
     drive_enable(level);
   endtask
 
+  // Change the mode twice, the second change 1 to 13 periods after the first
+  task automatic change_twice(logic [1:0] first, logic [1:0] second, logic [1:0] third);
+    for (int gap = 0; gap <= 12; gap++) begin
+      $display("bench: changes %b, %b, %b, last gap %0d periods", first, second, third, gap + 1);
+      set_mode(first);
+      wait_edges(Dwell);
+      set_mode(second);
+      wait_edges(gap);
+      set_mode(third);
+      wait_edges(Dwell);
+    end
+  endtask
+
   task automatic drive_enable(logic level);
     enable = level;
     if (!level) reference.disable_logic();
@@ -176,25 +189,8 @@ module ia_ctrl_bench;
       end
 
     // A second change at each edge of SETTLE and PARK
-    for (int gap = 0; gap <= 12; gap++) begin
-      $display("bench: changes 00, 11, 01, last gap %0d periods", gap + 1);
-      set_mode(2'b00);
-      wait_edges(Dwell);
-      set_mode(2'b11);
-      wait_edges(gap);
-      set_mode(2'b01);
-      wait_edges(Dwell);
-    end
-
-    for (int gap = 0; gap <= 12; gap++) begin
-      $display("bench: changes 10, 01, 10, last gap %0d periods", gap + 1);
-      set_mode(2'b10);
-      wait_edges(Dwell);
-      set_mode(2'b01);
-      wait_edges(gap);
-      set_mode(2'b10);
-      wait_edges(Dwell);
-    end
+    change_twice(2'b00, 2'b11, 2'b01);
+    change_twice(2'b10, 2'b01, 2'b10);
 
     // TM pulses that no edge samples, and one that a single edge samples
     $display("bench: TM pulse between two rising edges in test-step mode");
