@@ -87,3 +87,6 @@ A held operating point with the amplifier output tied to VREF through a 0 V sour
 The budget of 0.5 mV is still missed, now at every corner, and the vg difference alone exceeds it at tt, fast and cold. The chain drop grows with the gate current (27 to 32 mV at fast, 13 to 17 mV at cold, 6 to 8 mV at slow), and the difference follows the chains' mismatch times that drop. The gate-current source matched to the pair remains the next step. The vg_level deck ran at every corner and put the mean of vg within 4.1 mV of VCI.
 
 The OTA alone with its bias block (`make review-ripple`, first step) gave a worst held input offset of 0.42 mV at cold and 0.46 mV at slow over 20 samples, on the extracted core. One slow sample settled at the rail solution of the open-loop servo and gave no figure. A second draw of two samples at cold (`--seed 10`) read 0.53 and 0.76 mV, so the worst of 20 samples does not bound the amplifier's offset at 0.5 mV either.
+
+## Effect on the output swing
+The steady chopper ripple at OUT is 200 to 320 mV for every mV of equivalent offset at the OTA input (model, ripple per mV at each corner). With the worst sample of each corner the ten-second ECG records of `make ecg` put the ripple peak at 199, 121, 363 and 205 mV at tt, slow, fast and cold, and at fast the output with 1 mV R waves exceeds the 0.4 V swing budget by 62.5 mV. A 100 ms transistor run at cold with 0.42 mV at the OTA input (`make review-ripple`) settled near 85 mV peak, where the model gives 105 mV, so the model errs on the safe side there.
