@@ -58,7 +58,7 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg review-r18
+review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg review-r18 review-rejection review-ripple
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct

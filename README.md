@@ -89,7 +89,7 @@ On first use, make creates a Python environment in `build/venv` from `requiremen
 | `make test` | unit tests, the rule script, then `signoff run` on each configuration |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, slow and cold (`sizing/gmid.py`) |
 | `make plots` | the datasheet plots in `doc/plots/`, from the last sign-off run |
-| `make review` | the design-review runs that are kept out of CI (`review/`), one target each (`review-walk`, `review-hold`, `review-soa`, `review-startup`, `review-crossings`, `review-vg`, `review-r18`, `review-devices`, `review-holdstep`, `review-gap`) |
+| `make review` | the design-review runs that are kept out of CI (`review/`), one target each (`review-walk`, `review-hold`, `review-soa`, `review-startup`, `review-crossings`, `review-vg`, `review-r18`, `review-devices`, `review-holdstep`, `review-gap`, `review-rejection`, `review-ripple`) |
 | `make logic` | the logic testbench and reset test in Icarus (`benches/logic.py`) |
 | `make flow` | the stock OpenROAD flow of ia_ctrl with its routed slack and violations (`flow/flow.py`) |
 | `make flow-png` | the picture of the routed logic, `doc/plots/ia_ctrl_layout.png` |
