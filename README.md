@@ -18,7 +18,7 @@ Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (
 
 ## Results
 
-The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run` on `signoff/ia_ota.toml` and `signoff/intcia.toml`) on a clean clone of commit 7b26958 with an empty HOME, on 8 cores. It took 41.6 min of wall time and 188 min of CPU. The datasheet (`doc/datasheet.md`) gives every corner.
+The table gives the worst figure of each row over its corners, from one run of `.ci/run` (`make test`, which calls `signoff run` on `signoff/ia_ota.toml` and `signoff/intcia.toml`) on a clean clone of commit 7b26958 with an empty HOME, on 8 cores. It took 41.6 min of wall time and 188 min of CPU. A second run on a clean clone of commit b45d78a, after the clean-up of the model bench, the logic testbench and the layout picture script, printed the same figure for every row in 38.0 min of wall time and 170 min of CPU. The datasheet (`doc/datasheet.md`) gives every corner.
 
 | Row | Limit | Worst | Corners run | Source | Status |
 |---|---|---|---|---|---|
@@ -162,7 +162,7 @@ time signoff sim signoff/intcia.toml gain --corner tt --out build/speed-runs/aft
 
 The gain times at tt (76 s and 203 s) are the analysis times that `.options acct` printed in copies of the gain bench of 4a6a9d9, the second already 12.8 ms long, and the other before times come from the sign-off run of that commit on two cores. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
 
-With the drawn core in every bench (123 extracted transistors in place of 66) and the common-mode loop at vg, each run costs more. In the `.ci/run` of the Results, the wall time of each run at tt, from its deck to its last file, was 231 s for gain, 1937 s for band, 598 s for teststep, 82 s for supply, 165 s for startup, 2 s for loop, 256 s for the model bench (its chopping transient included, 287 s at cold) and 114 s for the flow. The band run is the longest, and the three planted faults of the whole circuit rerun their rows after the clean runs (490 s, most of it the model bench at four corners), so `.ci/run` takes about 42 min on 8 cores, above the 30 min aimed at.
+With the drawn core in every bench (123 extracted transistors in place of 66) and the common-mode loop at vg, each run costs more. In the `.ci/run` of the Results, the wall time of each run at tt, from its deck to its last file, was 231 s for gain, 1937 s for band, 598 s for teststep, 82 s for supply, 165 s for startup, 2 s for loop, 256 s for the model bench (its chopping transient included, 287 s at cold) and 114 s for the flow. The band run is the longest, and the three planted faults of the whole circuit rerun their rows after the clean runs (490 s, most of it the model bench at four corners), so `.ci/run` takes 38 to 42 min on 8 cores, above the 30 min aimed at.
 
 ## Simulation settings
 
