@@ -20,16 +20,16 @@ def read_case(name):
 # Slack lines
 
 def test_setup_slack_of_report():
-    assert flow.parse_slack(read_case("flow_report_setup.log"), "max") == pytest.approx(12.3456)
+    assert flow.parse_slack(read_case("flow_report_setup.txt"), "max") == pytest.approx(12.3456)
 
 
 def test_hold_slack_keeps_its_sign():
-    assert flow.parse_slack(read_case("flow_report_hold.log"), "min") == pytest.approx(-0.0412)
+    assert flow.parse_slack(read_case("flow_report_hold.txt"), "min") == pytest.approx(-0.0412)
 
 
 def test_slack_of_the_other_check_fails():
     with pytest.raises(flow.FlowError, match="expected worst slack min"):
-        flow.parse_slack(read_case("flow_report_setup.log"), "min")
+        flow.parse_slack(read_case("flow_report_setup.txt"), "min")
 
 
 def test_missing_slack_fails():
@@ -51,12 +51,12 @@ def test_unreadable_slack_fails(value):
 # Antenna line
 
 def test_antenna_count_of_report():
-    assert flow.parse_antennas(read_case("flow_report_setup.log")) == 2
+    assert flow.parse_antennas(read_case("flow_report_setup.txt")) == 2
 
 
 def test_missing_antenna_count_fails():
     with pytest.raises(flow.FlowError, match="found 0"):
-        flow.parse_antennas(read_case("flow_report_hold.log"))
+        flow.parse_antennas(read_case("flow_report_hold.txt"))
 
 
 def test_garbled_antenna_count_fails():
