@@ -16,7 +16,7 @@ xclock VSS VDD VDD VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
 * signal path, loop broken between OTAOUT and OUT by the bench
 xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
-xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VDD VSS ia_ota
+xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD FOLDP FOLDN VDD VSS ia_ota
 
 * bench servo fixture
 bservo servo VSS v = v(VGP) + v(OUT) - v(VREF)

@@ -97,8 +97,8 @@
 .nodeset v(xdut.xota.comp)={0.66744+(1.23167)*(vdd-1.08)}
 .nodeset v(xdut.xota.diode)={0.66169+(1.26221)*(vdd-1.08)}
 .nodeset v(xdut.xota.en_n)={0.00000+(0.00000)*(vdd-1.08)}
-.nodeset v(xdut.xota.fold_n)={0.40034+(-0.43410)*(vdd-1.08)}
-.nodeset v(xdut.xota.fold_p)={0.40046+(-0.43466)*(vdd-1.08)}
+.nodeset v(xdut.foldn)={0.40034+(-0.43410)*(vdd-1.08)}
+.nodeset v(xdut.foldp)={0.40046+(-0.43466)*(vdd-1.08)}
 .nodeset v(xdut.xota.mirror_a)={0.87373+(1.19507)*(vdd-1.08)}
 .nodeset v(xdut.xota.mirror_b)={0.87374+(1.19500)*(vdd-1.08)}
 .nodeset v(xdut.xota.pi_n)={0.00000+(0.00000)*(vdd-1.08)}

@@ -11,6 +11,6 @@ xclock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD CLKB PV PVB PI PIB
 xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 vos VGP vgp_ota {vos}
-xota vgp_ota VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN VDD VSS ia_ota
+xota vgp_ota VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN FOLDP FOLDN VDD VSS ia_ota
 xlogic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ia_logic
 .ends intcia_offset

@@ -29,7 +29,7 @@ cload out 0 2p
 * solutions with OUT at a rail and the pair's gate volts away.
 .nodeset v(out)={vdd/2} v(servo)=0 v(error)=0
 
-xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep en vdd 0 ia_ota
+xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep en foldp foldn vdd 0 ia_ota
 
 .control
 op

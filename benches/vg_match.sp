@@ -16,11 +16,11 @@ xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 * The servo with its sign as in the held loop found a rail solution when it
 * drove VGP, so the amplifier inputs are swapped instead.
 .if (side > 0.5)
-xota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VDD VSS ia_ota
+xota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD FOLDP FOLDN VDD VSS ia_ota
 bservo servo VSS v = v(VGP) + v(OUT) - v(VREF)
 lservo servo VGN 1e20
 .else
-xota VGN VGP OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD VDD VSS ia_ota
+xota VGN VGP OUT PI PIB VBP VBN VCP VCN VB2 IREP VDD FOLDP FOLDN VDD VSS ia_ota
 bservo servo VSS v = v(VGN) + v(OUT) - v(VREF)
 lservo servo VGP 1e20
 .endif

@@ -1,6 +1,6 @@
 * Intcia chopper OTA
 
-.subckt ia_ota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN VDD VSS
+.subckt ia_ota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN fold_p fold_n VDD VSS
 
 * power-down state
 * With EN low every bias line sits at its off rail and most nodes of the OTA

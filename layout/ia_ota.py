@@ -84,8 +84,8 @@ ROWS = [
 RING_ROWS = ("pair_top", "pair_bottom")
 BESIDE_CC = ("output",)
 
-PORTS = "VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN VDD VSS".split()
-INNER = "tail fold_p fold_n casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_n en_n replica comp".split()
+PORTS = "VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN fold_p fold_n VDD VSS".split()
+INNER = "tail casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_n en_n replica comp".split()
 
 # name the layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)

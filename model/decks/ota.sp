@@ -25,8 +25,8 @@ vac vgp vgp_dc dc 0 ac 1
 egn vgn vci vci vgp 1
 
 * probe current into each folding node, off until the fold run
-ifoldp 0 xdut.fold_p dc 0 ac 0
-ifoldn 0 xdut.fold_n dc 0 ac 0
+ifoldp 0 foldp dc 0 ac 0
+ifoldn 0 foldn dc 0 ac 0
 
 * sampling load
 cload out 0 2p
@@ -35,7 +35,7 @@ cload out 0 2p
 * solutions with OUT at a rail and the pair's gate volts away.
 .nodeset v(out)={vdd/2} v(servo)=0 v(error)=0
 
-xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep en vdd 0 ia_ota
+xdut vgp vgn out pi pib vbp vbn vcp vcn vb2 irep en foldp foldn vdd 0 ia_ota
 
 * KLU breaks .noise, so the sparse solver is named here
 .options sparse
@@ -62,14 +62,14 @@ wrdata ota_ac.dat gain_re gain_im yin_re yin_im
 alter @vac[acmag] = 0
 alter @ifoldp[acmag] = 1
 ac lin 1 1meg 1meg
-let fold_p_re = real(1 / v(xdut.fold_p))
-let fold_p_im = imag(1 / v(xdut.fold_p))
+let fold_p_re = real(1 / v(foldp))
+let fold_p_im = imag(1 / v(foldp))
 echo "fold_p_y = $&fold_p_re $&fold_p_im"
 alter @ifoldp[acmag] = 0
 alter @ifoldn[acmag] = 1
 ac lin 1 1meg 1meg
-let fold_n_re = real(1 / v(xdut.fold_n))
-let fold_n_im = imag(1 / v(xdut.fold_n))
+let fold_n_re = real(1 / v(foldn))
+let fold_n_im = imag(1 / v(foldn))
 echo "fold_n_y = $&fold_n_re $&fold_n_im"
 alter @ifoldn[acmag] = 0
 alter @vac[acmag] = 1
