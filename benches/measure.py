@@ -12,6 +12,7 @@ CHOP_HZ = 4000.0
 GAIN_NOMINAL = 100.0
 # Ctest over Cin: a T network of 1, 4 and 1 units gives Cu/6 against 100 units
 STEP_RATIO = 1.0 / 600.0
+STARTUP_GAIN_TOLERANCE = 0.10
 
 
 class MeasureError(Exception):
@@ -188,6 +189,12 @@ def bench_startup(waves, args):
         raise MeasureError(f"{count} periods leave too few ahead of the {tail}-period steady-state fit")
     basis = numpy.column_stack([numpy.ones(tail), inputs[-tail:]])
     (level, gain), *_ = numpy.linalg.lstsq(basis, means[-tail:], rcond=None)
+
+    # refuse a dead, railed or inverted amplifier
+    # A stuck output settles at once with no gain, which would otherwise pass.
+    if abs(gain / GAIN_NOMINAL - 1) > STARTUP_GAIN_TOLERANCE:
+        raise MeasureError(f"steady gain {gain:.3f} is not within {STARTUP_GAIN_TOLERANCE:.0%} of {GAIN_NOMINAL:g}"
+                           " (dead, railed or inverted output)")
     residual = means - gain * inputs
     starts = args.start + period * numpy.arange(count)
     settled = settle_time(starts + period, residual, level, 0.010)

@@ -234,6 +234,38 @@ def test_supply_bench_reads_mean_current(tmp_path, capsys):
     assert "idd_ua = 4.00" in capsys.readouterr().out
 
 
+def startup_record(path, gain, settle=1e-3, stuck=None):
+    time = uneven_time(0.008, 64001)
+    source = 2.5e-3 * numpy.sin(2 * math.pi * 100 * time)
+    out = 0.6 + gain * source + 0.05 * numpy.exp(-time / (settle / 5))
+    if stuck is not None:
+        out = numpy.full_like(time, stuck)
+    write(path, {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                 "v(inp_src)": 0.6 + source / 2, "v(inn_src)": 0.6 - source / 2})
+    return ["startup", "--file", str(path), "--enable", "0", "--start", "0.0", "--tail", "16"]
+
+
+def test_startup_bench_known_settling(tmp_path, capsys):
+    assert measure.main(startup_record(tmp_path / "wave.dat", 100.0)) == 0
+    printed = capsys.readouterr().out
+    assert "steady_gain = 100.000" in printed
+    # 50 mV decaying with 0.2 ms averages 28.5 mV over the first period and
+    # 8.2 mV over the second, and the figure is the end of the second
+    assert "settle_ms = 0.500" in printed
+
+
+def test_startup_bench_refuses_stuck_output(tmp_path):
+    assert measure.main(startup_record(tmp_path / "wave.dat", 100.0, stuck=1.2)) == 1
+
+
+def test_startup_bench_refuses_inverted_gain(tmp_path):
+    assert measure.main(startup_record(tmp_path / "wave.dat", -100.0)) == 1
+
+
+def test_startup_bench_refuses_half_gain(tmp_path):
+    assert measure.main(startup_record(tmp_path / "wave.dat", 50.0)) == 1
+
+
 def test_gain_bench_fails_on_missing_file(tmp_path):
     assert measure.main(["gain", "--file", str(tmp_path / "none.dat")]) == 1
 
