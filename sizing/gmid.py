@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
 MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
 
 CORNERS = {
@@ -191,6 +191,10 @@ def main():
     parser.add_argument("--out", default=os.path.join("build", "gmid"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     args = parser.parse_args()
+
+    # refuse to run without the kit
+    if not PDK_ROOT or not os.path.isdir(MODELS):
+        sys.exit(f"gmid: no kit models at '{MODELS}' (set PDK_ROOT)")
 
     os.makedirs(args.out, exist_ok=True)
     start = time.time()
