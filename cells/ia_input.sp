@@ -280,6 +280,17 @@ xc_test_n4 tee_n VSS cap_cmim w=8.115u l=8.115u ; same unit
 xc_test_n5 tee_n VSS cap_cmim w=8.115u l=8.115u ; same unit
 xc_test_n6 VGN tee_n cap_cmim w=8.115u l=8.115u ; same unit
 
+* tee reset while the step is off
+* The tee nodes sit between capacitor plates only. Tying them to VSS whenever
+* STEP and STEPB are both low gives them a DC path and clears the charge that
+* a test-step visit leaves, with the drive at VSS at the same time.
+xmn_nor_tee1 tee_reset STEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
+xmn_nor_tee2 tee_reset STEPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmp_nor_tee1 nor_tee STEP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
+xmp_nor_tee2 tee_reset STEPB nor_tee VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmn_reset_tee_p tee_p tee_reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, its charge reaches vg through one unit of the six
+xmn_reset_tee_n tee_n tee_reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as the VGP side
+
 * estimated wire loads
 xc_inp_sw inp_sw VSS cparasitic c=10f ; wide switches and the short to VREF
 xc_inn_sw inn_sw VSS cparasitic c=10f
@@ -302,5 +313,7 @@ xc_aoi_p_c aoi_p_c VSS cparasitic c=1f
 xc_aoi_n_a aoi_n_a VSS cparasitic c=1f
 xc_aoi_n_b aoi_n_b VSS cparasitic c=1f
 xc_aoi_n_c aoi_n_c VSS cparasitic c=1f
+xc_tee_reset tee_reset VSS cparasitic c=2f
+xc_nor_tee nor_tee VSS cparasitic c=1f
 
 .ends ia_input
