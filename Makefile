@@ -36,8 +36,22 @@ gmid: $(PYENV)
 	$(PYTHON) sizing/gmid.py
 
 # main job: the whole circuit at typical
+# Each bench is its own run, so that the progress shows while the band bench
+# takes its 20 minutes.
 typical: build gds
-	$(SIGNOFF) sim -j $(CORES) signoff/intcia.toml $(BENCHES) --corner tt
+	@echo "== $(words $(BENCHES)) benches at tt, $(CORES) at a time, runs in build/typical"
+	@rm -rf build/typical && mkdir -p build/typical
+	@$(MAKE) --no-print-directory -k -j $(CORES) $(addprefix typical-,$(BENCHES))
+	@echo "== rows at tt"
+	@cat $(foreach bench,$(BENCHES),build/typical/$(bench)/spec/table.md) | grep -v '^| Row \|^|---'
+
+typical-%:
+	@mkdir -p build/typical
+	@echo "== $* at tt: started at $$(date +%T)"
+	@$(SIGNOFF) sim -j 1 signoff/intcia.toml $* --corner tt --out build/typical/$* > build/typical/$*.log 2>&1 \
+		|| { echo "== $* at tt: failed at $$(date +%T), see build/typical/$*.log"; exit 1; }
+	@echo "== $* at tt: done at $$(date +%T)"
+	@grep '^row ' build/typical/$*.log || { echo "== $*: no row in build/typical/$*.log"; exit 1; }
 
 # one bench at one corner
 sim: build gds
