@@ -68,15 +68,15 @@ ROWS = [
                 ("replica", [("null", "rep_null", "replica", "IREP", "IREP")])]),
     ("pair_top", [("tail", PAIR_TOP)]),
     ("pair_bottom", [("tail", PAIR_BOTTOM)]),
-    ("nchop", [("VSS", [("inv_n", "inv_n_pi", "VSS", "pi_n", "PI"),
-                        ("inv_n", "inv_n_pib", "VSS", "pib_n", "PIB"),
-                        ("chop_n", "chop_po", "fold_p", "casc_o", "PI"),
+    ("nchop", [("VSS", [("chop_n", "chop_po", "fold_p", "casc_o", "PI"),
                         ("chop_n", "chop_pd", "fold_p", "casc_d", "PIB"),
                         ("casc_n", "casc_nd", "casc_d", "diode", "VCN"),
                         ("casc_n", "casc_no", "casc_o", "stage1", "VCN"),
-                        ("chop_n", "chop_nd", "fold_n", "casc_d", "PI"),
-                        ("chop_n", "chop_no", "fold_n", "casc_o", "PIB")])]),
-    ("load", [("VSS", [("off_n", "inv_n_en", "VSS", "en_n", "EN"),
+                        ("chop_n", "chop_no", "fold_n", "casc_o", "PIB"),
+                        ("chop_n", "chop_nd", "fold_n", "casc_d", "PI")])]),
+    ("load", [("VSS", [("inv_n", "inv_n_pi", "VSS", "pi_n", "PI"),
+                       ("inv_n", "inv_n_pib", "VSS", "pib_n", "PIB"),
+                       ("off_n", "inv_n_en", "VSS", "en_n", "EN"),
                        ("off_n", "off_diode", "VSS", "diode", "en_n")]
                + [("load", f"load{k}", "VSS", "OUT", "VB2") for k in range(1, 5)])]),
 ] + [(f"sink{k}", [("VSS", [("sink", f"sink_{side}{k}", "VSS", "fold_" + side, "VBN")])])
@@ -86,6 +86,19 @@ BESIDE_CC = ("output",)
 
 PORTS = "VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN fold_p fold_n VDD VSS".split()
 INNER = "tail casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_n en_n replica comp".split()
+
+# order the bus columns, nearest the devices first
+# VGP and VGN each sit between quiet columns, and the phase lines and OUT lie
+# farthest out, so that they pass both halves alike.
+COLUMNS = ("VSS VGP VBN VGN VDD VCN VCP VB2 VBP IREP tail fold_p fold_n casc_d casc_o diode stage1 "
+           "top_d top_o mirror_a mirror_b replica comp EN en_n PI PIB pi_n pib_n OUT").split()
+
+# sort the channel tracks
+# Lines that swing (phases, enable, OUT) are kept apart from the high-impedance
+# nets of the signal path by a quiet track, a VSS shield where the channel has
+# no supply or bias line of its own.
+NOISY = set("PI PIB pi_n pib_n EN en_n OUT comp".split())
+SENSITIVE = set("VGP VGN fold_p fold_n casc_d casc_o diode stage1 top_d top_o mirror_a mirror_b".split())
 
 # name the layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -207,17 +220,27 @@ def build_rows():
     return rows
 
 
+def order_tracks(entries):
+    sensitive = [entry for entry in entries if entry[0] in SENSITIVE]
+    noisy = [entry for entry in entries if entry[0] in NOISY]
+    quiet = [entry for entry in entries if entry not in sensitive and entry not in noisy]
+    if sensitive and noisy and not quiet:
+        quiet = [("VSS", "shield")]
+    return sensitive + quiet + noisy
+
+
 def place_rows(rows):
     channels = []
     cursor = 0.0
     for index in range(len(rows) + 1):
         above = rows[index - 1]["sd_nets"] if index > 0 else []
         below = rows[index]["gate_nets"] if index < len(rows) else []
+        entries = order_tracks([(net, "sd") for net in above] + [(net, "gate") for net in below])
         tracks = {}
-        for k, net in enumerate(above + below):
-            tracks[(net, "sd" if k < len(above) else "gate")] = cursor - 0.5 - TRACK * k
+        for k, entry in enumerate(entries):
+            tracks[entry] = cursor - 0.5 - TRACK * k
         channels.append(tracks)
-        cursor -= TRACK * len(above + below) + 0.6
+        cursor -= TRACK * len(entries) + 0.6
         if index < len(rows):
             row = rows[index]
             row["y"] = cursor - row["top"]
@@ -365,9 +388,35 @@ def draw_capacitor(top, kit, x, y, points):
     points.setdefault(("metal4", "comp", yc), []).append(x - 3.75)
 
 
+def columns():
+    if sorted(COLUMNS) != sorted(PORTS + INNER):
+        raise SystemExit("the bus columns must name every port and inner net once")
+    return {net: 1.5 - TRACK * k for k, net in enumerate(COLUMNS)}
+
+
+def draw_shields(channels, points):
+    column = columns()
+    for tracks in channels:
+        nets = {net for net, kind in tracks}
+        if not (nets & SENSITIVE and nets & NOISY):
+            continue
+        if ("VSS", "shield") in tracks:
+            points[("track", "VSS", tracks[("VSS", "shield")])] = []
+
+        # stretch the quiet tracks over the whole channel
+        # Every track starts at its own bus column, so a quiet track whose
+        # column lies nearer the devices would leave the far ends of the
+        # others side by side.
+        ends = [x for (net, kind), y in tracks.items() for x in points.get(("track", net, y), [])]
+        left = min(column[net] for net, kind in tracks)
+        for net, kind in tracks:
+            if net not in SENSITIVE and net not in NOISY:
+                points[("track", net, tracks[(net, kind)])] += [left, max(ends)]
+
+
 def draw_bus(top, points):
-    nets = PORTS + INNER
-    column = {net: 1.5 - TRACK * k for k, net in enumerate(nets)}
+    nets = COLUMNS
+    column = columns()
     spans = {}
     for (kind, net, y), xs in points.items():
         xc = column[net]
@@ -376,7 +425,7 @@ def draw_bus(top, points):
             box(top, METAL4, xc - 0.3, y - 0.3, max(xs), y + 0.3)
             via(top, xc, y, METAL3, METAL4)
         else:
-            box(top, METAL2, xc - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
+            box(top, METAL2, min(xs + [xc]) - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
             via(top, xc, y, METAL2, METAL3)
 
     # draw the columns and label the ports
@@ -412,6 +461,7 @@ def main():
         for group in row["groups"]:
             draw_group(top, row, group, row["y"], channels[index + 1], points, row["stubs"])
     draw_ring(top, rows, points)
+    draw_shields(channels, points)
 
     print("drawing Cc")
     right = max(g["x1"] for row in rows for g in row["groups"])
