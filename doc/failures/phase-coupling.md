@@ -7,4 +7,4 @@ The extracted netlist of ia_ota (`signoff extract signoff/intcia.toml ia_ota`, l
 The layout script placed the Metal2 tracks of each routing channel in the order in which the nets first appear in the rows above and below it, so a phase line could lie beside one folding node for the whole width of a row. The bus columns followed the port list, which put OUT next to VGN. The local phase inverters sat at the start of the row of the demodulating chopper, right beside the fold_p devices.
 
 ## Fix
-Each channel now holds the nets of the signal path first, then supply and bias tracks, then the lines that swing (the phases, EN and OUT). A VSS shield track is added where a channel has no quiet track of its own, and every quiet track is stretched over the whole channel, since each track otherwise starts at its own bus column. The bus columns are ordered so that VGP and VGN each lie between quiet columns, with the phase lines and OUT farthest out. The phase inverters moved to the row of the output sinks. With the same extraction every pair now agrees within 7 % (PI 0.065 and 0.060 fF, PIB 0.071 and 0.067 fF, pi_n and pib_n 0.028 fF each, OUT 0.096 fF to VGP and 0.095 fF to VGN), and pi_n to diode fell to under 0.04 fF. The `coupling` row of `signoff/ia_ota.toml` prints these figures from the extracted netlist of every sign-off run.
+Each channel now holds the nets of the signal path first, then supply and bias tracks, then the lines that swing (the phases, EN and OUT). A VSS shield track is added where a channel has no quiet track of its own, and every quiet track is stretched over the whole channel, since each track otherwise starts at its own bus column. The bus columns are ordered so that VGP and VGN each lie between quiet columns, with the phase lines and OUT farthest out. The phase inverters moved to the row of the output sinks. With the same extraction every pair now agrees within 7 % (PI 0.065 and 0.060 fF, PIB 0.071 and 0.067 fF, pi_n and pib_n 0.028 fF each, OUT 0.096 fF to VGP and 0.095 fF to VGN). The phase lines still reach the mirror gate line unequally (pi_n 0.17 fF and pib_n 0.97 fF to diode, against 12.2 fF before), which the row does not judge. The `coupling` row of `signoff/ia_ota.toml` prints these figures from the extracted netlist of every sign-off run.
