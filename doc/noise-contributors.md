@@ -1,6 +1,6 @@
 # Noise contributors at 4 kHz
 
-The table gives the largest input-referred contributors at 4 kHz with the choppers held, at fast (ff, 1.32 V, 0 C), the worst corner of the noise bench. The figures come from a scratch copy of the noise deck of `signoff sim signoff/intcia.toml noise --corner fast --out build/ota-runs/e2-held`, on the schematic, with per-device output noise printed from the noise plot and scaled by the ratio of input to output noise. Devices of one group are summed in power.
+The table gives the largest input-referred contributors at 4 kHz with the choppers held, at fast (ff, 1.32 V, 0 C), the worst corner of the noise bench. The figures come from a scratch copy of the noise deck of `signoff sim signoff/intcia.toml noise --corner fast --out build/ota-runs/e2-held`, on the schematic, with per-device output noise printed from the noise plot and scaled by the ratio of input to output noise. Devices of one group are summed in power. The table was made on the circuit of commit 6269637, whose pseudo-resistors were PMOS chains with their gates at VSS, and has not been rerun since the chains became NMOS on a replica gate line (commit ed8dd70) and the OTA was resized.
 
 | Group | Devices | nV/rtHz |
 |---|---|---|

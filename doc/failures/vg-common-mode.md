@@ -23,7 +23,7 @@ While EN is low, VPR is pulled to VDD and VCF to VSS, so vg follows VCF to VSS t
 The mean of vg must stay within 50 mV of VCI at every corner. The difference vgp minus vgn adds to the amplifier's own offset, and both together must stay under 0.5 mV for the worst of 20 samples at cold and at slow. The pseudo-resistor share of the input-referred noise at 4 kHz must stay near 40 nV/rtHz or less, so that the noise row keeps 10 % margin once the amplifier alone gives 60 to 65 nV/rtHz.
 
 ## Results
-Every figure below is from the schematic, with the options `method=gear reltol=1e-4 gmin=1e-15` and no node shunt.
+Every figure below is from the schematic of commit 7d06ef8, before the OTA was resized, with the options `method=gear reltol=1e-4 gmin=1e-15` and no node shunt. They have not been rerun on later circuits. The figures of the final circuit are in the design review (R5, C1).
 
 The common shift and the difference come from the vg_level deck (normal mode, inputs at rest, 3.8 ms from EN), averaged over the four chopping periods after 2.75 ms, with nominal models (`signoff sim review/intcia_review.toml vg_level --corner tt,slow,fast,cold`). The noise is the noise row (`signoff sim signoff/intcia.toml noise`), and the chain share is the root sum of squares of the eight chain devices' output noise from the same `.noise` run, referred to the input.
 
@@ -55,7 +55,7 @@ The shunt `rshunt=5e11` is gone. The gain and offset benches at tt with nominal 
 
 The offsets agree within 1 uV. The gains differ by 0.011 dB, just over 0.01 dB, and the figure without the shunt is the one that stands, because the shunt loads every high-impedance node of the circuit.
 
-The Ctest tee nodes in the input network sit between capacitors only. A minimum NMOS (0.15/0.13 um, gate, source and bulk at VSS, drain on the tee) gives each tee a DC path through its drain junction at the tee's rest level of 0 V. With it the noise row at tt read 77.4024 against 77.4009 nV/rtHz, and the operating point needed the same gmin stepping as without it. A chopping run with it was not made.
+In that circuit the Ctest tee nodes in the input network sat between capacitors only. A minimum NMOS (0.15/0.13 um, gate, source and bulk at VSS, drain on the tee) gives each tee a DC path through its drain junction at the tee's rest level of 0 V. With it the noise row at tt read 77.4024 against 77.4009 nV/rtHz, and the operating point needed the same gmin stepping as without it. A chopping run with it was not made.
 
 ## Earlier attempts
 Every figure below is from the schematic with nominal models.
