@@ -32,16 +32,16 @@ def figure(text, name):
 
 
 def samples(folder, corner):
-    """Offset of every sample of one corner, from its run log."""
+    """Offset of every sample of one corner, from its measurement log."""
     pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
     found = {}
     for name in os.listdir(folder):
         match = pattern.match(name)
         if not match:
             continue
-        log = os.path.join(folder, name, "run.log")
+        log = os.path.join(folder, name, "post.log")
         if not os.path.exists(log):
-            raise SteadyError(f"{log}: no run log")
+            raise SteadyError(f"{log}: no measurement log")
         with open(log) as handle:
             found[int(match.group(1))] = figure(handle.read(), "offset_uv")
     if not found:

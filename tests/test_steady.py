@@ -13,7 +13,7 @@ def runs(tmp_path, offsets, corner="tt"):
     for sample, value in offsets.items():
         folder = tmp_path / f"{corner}_sample_{sample}"
         folder.mkdir()
-        (folder / "run.log").write_text(f"ngspice output\noutput_mean_mv = 1.0\noffset_uv = {value}\n")
+        (folder / "post.log").write_text(f"ngspice output\noutput_mean_mv = 1.0\noffset_uv = {value}\n")
     return str(tmp_path)
 
 
@@ -35,7 +35,7 @@ def test_samples_of_another_corner_are_left_out(tmp_path):
 def test_missing_figure_fails(tmp_path):
     folder = tmp_path / "tt_sample_1"
     folder.mkdir()
-    (folder / "run.log").write_text("ngspice stopped\n")
+    (folder / "post.log").write_text("ngspice stopped\n")
     with pytest.raises(steady.SteadyError):
         steady.samples(str(tmp_path), "tt")
 
