@@ -11,17 +11,23 @@ module ia_ctrl (
     output logic       settle,
     output logic       park,
     output logic       step,
-    output logic       stepb
+    output logic       stepb,
+    output logic       acquire
 );
 
   localparam logic [1:0] ModeHold = 2'b01;
   localparam logic [1:0] ModeStep = 2'b11;
 
-  // Settle periods plus the one park period after them
-  // The count after EN starts one lower, because the reset synchroniser adds
-  // two edges and the first of them falls in a partial period.
-  localparam logic [3:0] ReleaseCount = 4'd9;
-  localparam logic [3:0] ReleaseCountEnable = ReleaseCount - 4'd1;
+  // Release sequence in clock periods
+  // One count runs through SETTLE, PARK and ACQUIRE. The count after EN starts
+  // one lower, because the reset synchroniser adds two edges and the first of
+  // them falls in a partial period.
+  localparam logic [5:0] SettlePeriods = 6'd8;
+  localparam logic [5:0] ParkPeriods = 6'd1;
+  localparam logic [5:0] AcquirePeriods = 6'd24;
+  localparam logic [5:0] ReleaseCount = SettlePeriods + ParkPeriods + AcquirePeriods;
+  localparam logic [5:0] ReleaseCountEnable = ReleaseCount - 6'd1;
+  localparam logic [5:0] ParkLast = AcquirePeriods + ParkPeriods;
   localparam logic [4:0] HalfStepLast = 5'd31;
 
   logic       enable_reset_n;
@@ -32,12 +38,12 @@ module ia_ctrl (
   logic       sync_started;
   logic       sync_valid;
   logic [1:0] mode;
-  logic [3:0] release_count;
+  logic [5:0] release_count;
   logic [4:0] step_count;
 
   logic       mode_change;
   logic [1:0] mode_next;
-  logic [3:0] release_next;
+  logic [5:0] release_next;
   logic       step_enable;
 
   // Apply the EN reset at time zero
@@ -87,10 +93,14 @@ module ia_ctrl (
     mode_next   = sync_valid ? tm_sync : tm_meta;
 
     if (mode_change) release_next = ReleaseCount;
-    else if (release_count != 4'd0) release_next = release_count - 4'd1;
-    else release_next = 4'd0;
+    else if (release_count != 6'd0) release_next = release_count - 6'd1;
+    else release_next = 6'd0;
 
-    step_enable = (mode_next == ModeStep) && (release_next == 4'd0);
+    // Start the test step when ACQUIRE ends, not when PARK ends
+    // The loops settle from what they sense at OUT during ACQUIRE, and a step
+    // running then would put 200 mV edges there that they take for an error.
+    // Starting later also puts the first step edge on a settled output.
+    step_enable = (mode_next == ModeStep) && (release_next == 6'd0);
   end
 
   // Register the mode outputs
@@ -102,13 +112,15 @@ module ia_ctrl (
       short         <= 1'b1;
       settle        <= 1'b1;
       park          <= 1'b1;
+      acquire       <= 1'b0;
     end else begin
       mode          <= mode_next;
       release_count <= release_next;
       hold          <= (mode_next == ModeHold);
-      short         <= mode_next[1] || (release_next != 4'd0);
-      settle        <= (release_next > 4'd1);
-      park          <= (release_next != 4'd0);
+      short         <= mode_next[1] || (release_next > AcquirePeriods);
+      settle        <= (release_next > ParkLast);
+      park          <= (release_next > AcquirePeriods);
+      acquire       <= (release_next != 6'd0) && (release_next <= AcquirePeriods);
     end
 
   // Divide the clock by 64 into the step level

@@ -10,10 +10,11 @@ module ia_ctrl_bench;
   localparam longint QuarterPeriod = Period / 4;
   localparam longint EighthPeriod = Period / 8;
 
-  // Long enough for SETTLE, PARK and two whole step periods
-  localparam int Dwell = 150;
+  // Long enough for SETTLE, PARK, ACQUIRE and two whole step periods
+  localparam int Dwell = 170;
+  localparam int AcquirePeriods = 24;
   localparam int ReportLimit = 20;
-  localparam longint Watchdog = 40_000 * Period;
+  localparam longint Watchdog = 100_000 * Period;
 
   logic clock;
   logic clock_running;
@@ -27,9 +28,12 @@ module ia_ctrl_bench;
   logic park;
   logic step;
   logic stepb;
+  logic acquire;
 
   int failures;
   int checks;
+  int acquire_edges;
+  int acquire_ends;
   time last_event;
   bit late;
 
@@ -49,7 +53,8 @@ module ia_ctrl_bench;
       .settle(settle),
       .park(park),
       .step(step),
-      .stepb(stepb)
+      .stepb(stepb),
+      .acquire(acquire)
   );
 
   // Run the clock on a fixed grid of half periods
@@ -66,6 +71,12 @@ module ia_ctrl_bench;
     end
   endfunction
 
+  // Count a failure and report the first few
+  function automatic void fail(string message);
+    failures++;
+    if (failures <= ReportLimit) $display("%s at %0.3f us", message, $realtime / 1000.0);
+  endfunction
+
   // Compare every output with the reference
   task automatic compare(string where);
     checks++;
@@ -75,6 +86,7 @@ module ia_ctrl_bench;
     compare_output("park", park, reference.park, where);
     compare_output("step", step, reference.step, where);
     compare_output("stepb", stepb, reference.stepb, where);
+    compare_output("acquire", acquire, reference.acquire, where);
   endtask
 
   // Advance the reference and compare on every clock edge
@@ -89,11 +101,22 @@ module ia_ctrl_bench;
   // Allow output changes only on a rising edge or when EN falls
   always @(negedge enable) last_event = $time;
 
-  always @(hold or short or settle or park or step or stepb)
-    if ($time > 0 && $time != last_event) begin
-      failures++;
-      if (failures <= ReportLimit) $display("output changed between clock edges at %0.3f us", $realtime / 1000.0);
+  always @(hold or short or settle or park or step or stepb or acquire)
+    if ($time > 0 && $time != last_event) fail("output changed between clock edges");
+
+  // Check the length of every ACQUIRE that runs to its end
+  // An ACQUIRE that a TM change or EN cuts short ends with SETTLE high.
+  always @(posedge clock_gated) begin
+    #2;
+    if (acquire === 1'b1) acquire_edges++;
+    else begin
+      if (acquire_edges > 0 && settle === 1'b0) begin
+        acquire_ends++;
+        if (acquire_edges != AcquirePeriods) fail($sformatf("ACQUIRE ended after %0d periods", acquire_edges));
+      end
+      acquire_edges = 0;
     end
+  end
 
   // Wait for rising clock edges
   task automatic wait_edges(int count);
@@ -115,9 +138,9 @@ module ia_ctrl_bench;
     drive_enable(level);
   endtask
 
-  // Change the mode twice, the second change 1 to 13 periods after the first
+  // Change the mode twice, the second change 1 to 37 periods after the first
   task automatic change_twice(logic [1:0] first, logic [1:0] second, logic [1:0] third);
-    for (int gap = 0; gap <= 12; gap++) begin
+    for (int gap = 0; gap <= 36; gap++) begin
       $display("bench: changes %b, %b, %b, last gap %0d periods", first, second, third, gap + 1);
       set_mode(first);
       wait_edges(Dwell);
@@ -165,6 +188,8 @@ module ia_ctrl_bench;
   initial begin
     failures = 0;
     checks = 0;
+    acquire_edges = 0;
+    acquire_ends = 0;
     last_event = 0;
     late = 1'b0;
     clock_running = 1'b1;
@@ -188,7 +213,7 @@ module ia_ctrl_bench;
         wait_edges(Dwell);
       end
 
-    // A second change at each edge of SETTLE and PARK
+    // A second change at each edge of SETTLE, PARK and ACQUIRE
     change_twice(2'b00, 2'b11, 2'b01);
     change_twice(2'b10, 2'b01, 2'b10);
 
@@ -225,6 +250,36 @@ module ia_ctrl_bench;
     set_enable(1'b1, 1'b1);
     wait_edges(Dwell);
 
+    $display("bench: EN dropped during PARK");
+    set_mode(2'b00);
+    wait_edges(10);
+    set_enable(1'b0, 1'b1);
+    wait_edges(3);
+    set_enable(1'b1, 1'b0);
+    wait_edges(Dwell);
+
+    for (int low_half = 0; low_half <= 1; low_half++) begin
+      string half;
+      half = low_half ? "low" : "high";
+      $display("bench: EN dropped during ACQUIRE in test-step mode, %s half of CLK", half);
+      set_mode(2'b10);
+      wait_edges(Dwell);
+      set_mode(2'b11);
+      wait_edges(20);
+      set_enable(1'b0, low_half[0]);
+      wait_edges(3);
+      set_enable(1'b1, !low_half[0]);
+      wait_edges(Dwell);
+    end
+
+    $display("bench: EN low for less than a clock period during ACQUIRE");
+    set_mode(2'b01);
+    wait_edges(20);
+    @(posedge clock);
+    #EighthPeriod drive_enable(1'b0);
+    #QuarterPeriod drive_enable(1'b1);
+    wait_edges(Dwell);
+
     $display("bench: EN low for less than a clock period in test-step mode");
     set_mode(2'b11);
     wait_edges(Dwell);
@@ -233,7 +288,7 @@ module ia_ctrl_bench;
     #QuarterPeriod drive_enable(1'b1);
     wait_edges(Dwell);
 
-    for (int delay = 0; delay <= 7; delay++) begin
+    for (int delay = 0; delay <= 35; delay++) begin
       $display("bench: EN rising in mode %b, TM changed after edge %0d", delay[1:0], delay + 1);
       set_enable(1'b0, delay[0]);
       tm = delay[1:0];
@@ -250,6 +305,24 @@ module ia_ctrl_bench;
     wait_edges(3);
     stop_clock(1'b1);
     stand(10);
+    start_clock();
+    wait_edges(Dwell);
+
+    $display("bench: clock stopped high during ACQUIRE");
+    set_mode(2'b11);
+    wait_edges(20);
+    stop_clock(1'b1);
+    stand(10);
+    start_clock();
+    wait_edges(Dwell);
+
+    $display("bench: clock stopped low during ACQUIRE, TM changed while stopped");
+    set_mode(2'b00);
+    wait_edges(20);
+    stop_clock(1'b0);
+    stand(5);
+    tm = 2'b10;
+    stand(5);
     start_clock();
     wait_edges(Dwell);
 
@@ -288,6 +361,10 @@ module ia_ctrl_bench;
     stand(2);
     start_clock();
     wait_edges(Dwell);
+
+    // An ACQUIRE length check that never ran is a failure
+    $display("bench: %0d ACQUIRE states ran to their end", acquire_ends);
+    if (acquire_ends == 0) fail("no ACQUIRE ran to its end");
 
     $display("bench result: %0d failures in %0d checks", failures, checks);
     $finish;

@@ -13,6 +13,7 @@ module ia_ctrl_reference;
   localparam int SampleDelay = 2;
   localparam int SettlePeriods = 8;
   localparam int ParkPeriods = 1;
+  localparam int AcquirePeriods = 24;
   localparam int StepHalfPeriods = 32;
   localparam int History = 8;
 
@@ -26,6 +27,7 @@ module ia_ctrl_reference;
   bit park;
   bit step;
   bit stepb;
+  bit acquire;
 
   int edges;
   bit [1:0] samples[History];
@@ -69,18 +71,22 @@ module ia_ctrl_reference;
   function automatic void update();
     int settle_end;
     int park_end;
+    int acquire_end;
     int half_periods;
 
     settle_end = settle_start + SettlePeriods;
     park_end = settle_end + ParkPeriods;
+    acquire_end = park_end + AcquirePeriods;
 
     hold = (mode == ChopStopped);
     settle = (edges < settle_end);
     park = (edges < park_end);
+    acquire = (edges >= park_end && edges < acquire_end);
     short = mode[1] || park;
 
-    if (mode == TestStep && edges >= park_end) begin
-      half_periods = (edges - park_end) / StepHalfPeriods;
+    // The step starts when ACQUIRE ends
+    if (mode == TestStep && edges >= acquire_end) begin
+      half_periods = (edges - acquire_end) / StepHalfPeriods;
       step = (half_periods % 2 == 0);
       stepb = !step;
     end else begin

@@ -10,20 +10,20 @@ module ia_ctrl_reset;
   localparam int ReportLimit = 20;
 
   // Long enough for the release and two whole step periods
-  localparam int ReleasePeriods = 150;
+  localparam int ReleasePeriods = 170;
 
   logic clock;
   logic enable;
   logic [1:0] tm;
   logic clock_gated;
-  logic [5:0] outputs;
+  logic [6:0] outputs;
 
   // Second copy held in reset from time zero with its clock stopped
   logic cold_clock;
   logic cold_enable;
   logic [1:0] cold_tm;
   logic cold_clock_gated;
-  logic [5:0] cold_outputs;
+  logic [6:0] cold_outputs;
 
   int unknowns;
   int checks;
@@ -41,7 +41,8 @@ module ia_ctrl_reset;
       .settle(outputs[3]),
       .park(outputs[2]),
       .step(outputs[1]),
-      .stepb(outputs[0])
+      .stepb(outputs[0]),
+      .acquire(outputs[6])
   );
 
   ia_ctrl cold (
@@ -53,13 +54,14 @@ module ia_ctrl_reset;
       .settle(cold_outputs[3]),
       .park(cold_outputs[2]),
       .step(cold_outputs[1]),
-      .stepb(cold_outputs[0])
+      .stepb(cold_outputs[0]),
+      .acquire(cold_outputs[6])
   );
 
   // Count unknown and floating output bits
-  function automatic void count(string where, logic [5:0] value);
+  function automatic void count(string where, logic [6:0] value);
     checks++;
-    for (int bit_index = 0; bit_index < 6; bit_index++)
+    for (int bit_index = 0; bit_index < 7; bit_index++)
       if ($isunknown(value[bit_index])) begin
         unknowns++;
         if (unknowns <= ReportLimit)
@@ -92,7 +94,7 @@ module ia_ctrl_reset;
     force dut.sync_started = 1'bx;
     force dut.sync_valid = 1'bx;
     force dut.mode = 2'bxx;
-    force dut.release_count = 4'bxxxx;
+    force dut.release_count = 6'bxxxxxx;
     force dut.step_count = 5'bxxxxx;
     force dut.hold = 1'bx;
     force dut.short = 1'bx;
@@ -100,6 +102,7 @@ module ia_ctrl_reset;
     force dut.park = 1'bx;
     force dut.step = 1'bx;
     force dut.stepb = 1'bx;
+    force dut.acquire = 1'bx;
     #1;
     release dut.enable_reset_n;
     release dut.enable_sync;
@@ -116,6 +119,7 @@ module ia_ctrl_reset;
     release dut.park;
     release dut.step;
     release dut.stepb;
+    release dut.acquire;
   endtask
 
   // Run the clock for a number of periods
