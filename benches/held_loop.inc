@@ -10,8 +10,8 @@
 
 * hold every chopper straight, enabled and released
 xbias IREF VDD VBP VBN VCP VCN VB2 IREP VCI VGP VGN VPR VCF VDD VSS ia_bias
-xclock VSS VDD VDD VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
-+ SHORT SETTLE PARK STEP STEPB VDD VSS ia_clock
+xclock VSS VDD VDD VSS VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
++ SHORT SETTLE PARK STEP STEPB HOLD ACQUIRE VDD VSS ia_clock
 
 * signal path, loop broken between OTAOUT and OUT by the bench
 xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input

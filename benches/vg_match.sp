@@ -7,8 +7,8 @@ Intcia vg difference at the held operating point
 * sample, and take the difference of the two printed chain drops.
 .subckt vg_hold INP INN OUT VREF IREF VDD VSS
 xbias IREF VDD VBP VBN VCP VCN VB2 IREP VCI VGP VGN VPR VCF VDD VSS ia_bias
-xclock VSS VDD VDD VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
-+ SHORT SETTLE PARK STEP STEPB VDD VSS ia_clock
+xclock VSS VDD VDD VSS VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
++ SHORT SETTLE PARK STEP STEPB HOLD ACQUIRE VDD VSS ia_clock
 xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 

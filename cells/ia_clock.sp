@@ -1,7 +1,7 @@
 * Intcia clock phases and control buffers
 
-.subckt ia_clock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD CLKB PV PVB PI PIB
-+ SHORT SETTLE PARK STEP STEPB VDD VSS
+.subckt ia_clock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD ACQUIRED CLKB PV PVB PI PIB
++ SHORT SETTLE PARK STEP STEPB HOLD ACQUIRE VDD VSS
 
 * Clock input NOR
 * CLK arrives through the source impedance of the pin with 100 ns edges, so
@@ -25,9 +25,9 @@ XMN5 CLKB clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF and the brid
 XMP5 CLKB clock_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
 
 * Hold inverter
-XMN6 hold_n HOLDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMN6 hold_n HOLDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, two gate loads
 XMP6 hold_n HOLDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio for a mid-supply trip point
-XCw_hold_n hold_n VSS cparasitic c=2f ; short local net
+XCw_hold_n hold_n VSS cparasitic c=3f ; to the NAND3 and the HOLD driver
 
 * Phase request NAND3
 * The crossed phase is requested only while CLK is low, EN is high and HOLDD
@@ -127,10 +127,17 @@ XMN33 stepb_n STEPBD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one ga
 XMP33 stepb_n STEPBD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
 XMN34 STEPB stepb_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 0.2 pF of gates in about 15 ns at cold
 XMP34 STEPB stepb_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN35 HOLD hold_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; up to 0.2 pF of ripple-loop gates in about 15 ns at cold
+XMP35 HOLD hold_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+XMN36 acquire_n ACQUIRED VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one gate load
+XMP36 acquire_n ACQUIRED VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+XMN37 ACQUIRE acquire_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; up to 0.2 pF of ripple-loop gates in about 15 ns at cold
+XMP37 ACQUIRE acquire_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
 XCw_short_n short_n VSS cparasitic c=2f ; short local net
 XCw_settle_n settle_n VSS cparasitic c=2f ; short local net
 XCw_park_n park_n VSS cparasitic c=2f ; short local net
 XCw_step_n step_n VSS cparasitic c=2f ; short local net
 XCw_stepb_n stepb_n VSS cparasitic c=2f ; short local net
+XCw_acquire_n acquire_n VSS cparasitic c=2f ; short local net
 
 .ends ia_clock

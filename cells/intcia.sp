@@ -4,8 +4,8 @@
 
 * bias and phases
 xbias IREF EN VBP VBN VCP VCN VB2 IREP VCI VGP VGN VPR VCF VDD VSS ia_bias
-xclock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD CLKB PV PVB PI PIB
-+ SHORT SETTLE PARK STEP STEPB VDD VSS ia_clock
+xclock CLK EN HOLDD SHORTD SETTLED PARKD STEPD STEPBD ACQUIRED CLKB PV PVB PI PIB
++ SHORT SETTLE PARK STEP STEPB HOLD ACQUIRE VDD VSS ia_clock
 
 * signal path
 xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
@@ -13,17 +13,17 @@ xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 xota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN FOLDP FOLDN VDD VSS ia_ota
 
 * control logic
-xlogic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ia_logic
+xlogic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ACQUIRED ia_logic
 
 .ends intcia
 
 * Control logic in co-simulation
 * The logic runs in Icarus through d_cosim, and the bridges stand only
 * between it and the clock cell, whose buffers drive every switch gate.
-.subckt ia_logic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD
+.subckt ia_logic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ACQUIRED
 aclock_in [CLKB EN TM1 TM0] [clock_d enable_d tm1_d tm0_d] ctrl_in
-actrl [clock_d enable_d tm1_d tm0_d] [hold_d short_d settle_d park_d step_d stepb_d] ctrl_logic
-actrl_out [hold_d short_d settle_d park_d step_d stepb_d] [HOLDD SHORTD SETTLED PARKD STEPD STEPBD] ctrl_out
+actrl [clock_d enable_d tm1_d tm0_d] [hold_d short_d settle_d park_d step_d stepb_d acquire_d] ctrl_logic
+actrl_out [hold_d short_d settle_d park_d step_d stepb_d acquire_d] [HOLDD SHORTD SETTLED PARKD STEPD STEPBD ACQUIRED] ctrl_out
 
 * A bridge input between its two thresholds reads as unknown, and Icarus
 * takes 0 to x and x to 1 as two rising edges. Both thresholds therefore sit
