@@ -119,7 +119,15 @@ On first use, make creates a Python environment in `build/venv` from `requiremen
 | 10 | input-short | running | both sides at VREF | off |
 | 11 | test-step | running | both sides at VREF | 62.5 Hz, 4 mV peak to peak at the input |
 
-After EN rises and after every change of TM, the logic holds SETTLE for 8 clock periods, with vgp and vgn at VCI, the input at VREF, both Cfb plates and OUT at VREF. SETTLE falls first, and one clock period later PARK and SHORT release the feedback chopper, OUT and the input, so the output is valid about 2.5 ms after EN. While EN is low, PARK holds OUT at VREF.
+After EN rises and after every change of TM, the logic runs the release sequence below. SETTLE holds vgp and vgn at VCI, the input at VREF and both Cfb plates and OUT at VREF. SETTLE falls first, and one clock period later PARK and SHORT release the feedback chopper, OUT and the input. ACQUIRE then stays high for 24 periods with the electrodes connected as the mode asks and the main loop closed, so that the ripple-reduction loop can settle at its fast rate. The output is valid when ACQUIRE falls. In test-step mode the step starts only then, because a step during ACQUIRE would reach the settling loops as an error at OUT. While EN is low, PARK holds OUT at VREF and ACQUIRE is low.
+
+| State | Clock periods | Lines high | Falls at, for EN rising at 50 us |
+|---|---|---|---|
+| SETTLE | 8 | SETTLE, PARK, SHORT | 2.270 ms |
+| PARK | 1 | PARK, SHORT | 2.520 ms |
+| ACQUIRE | 24 | ACQUIRE, and SHORT in input-short and test-step modes | 8.520 ms |
+
+The times hold for the clock of `benches/environment.inc`, whose rising edges fall at 20 us plus whole periods of 250 us. The first two rising edges after EN release the reset, so SETTLE after EN ends on the ninth. After a change of TM the sequence starts on the second rising edge after the edge that samples the new TM.
 
 In chop-stopped mode the output leaves VREF with the pseudo-resistor time constant (at fast process, 70 C and 1.08 V it reached the rail about 60 ms after the release in `make review-hold`), so read the raw offset within a millisecond of the release.
 
