@@ -41,6 +41,13 @@ relectn cm inn 51k
 
 xdut inp inn out vref iref vdd 0 vg_hold
 
+* start the tied clock-cell outputs at their levels
+* At tt with side=1 every stepping method failed once HOLD and ACQUIRE were
+* added to the clock cell, although those nodes only follow tied inputs.
+.nodeset v(xdut.pv)={vdd} v(xdut.pvb)=0 v(xdut.pi)={vdd} v(xdut.pib)=0
+.nodeset v(xdut.short)=0 v(xdut.settle)=0 v(xdut.park)=0 v(xdut.step)=0 v(xdut.stepb)=0
+.nodeset v(xdut.hold)={vdd} v(xdut.acquire)=0
+
 * free side, read by the control section
 vside side_flag 0 {side}
 

@@ -118,6 +118,13 @@ module ia_ctrl_bench;
     end
   end
 
+  // Check that the step drive rests during the sequence and outside the step modes
+  always @(posedge clock_gated) begin
+    #2;
+    if (step !== stepb && (settle !== 1'b0 || park !== 1'b0 || acquire !== 1'b0 || short !== 1'b1))
+      fail("STEP and STEPB differ while the step must rest");
+  end
+
   // Wait for rising clock edges
   task automatic wait_edges(int count);
     repeat (count) @(posedge clock);
