@@ -7,8 +7,8 @@ Intcia vg difference at the held operating point
 * sample, and take the difference of the two printed chain drops.
 .subckt vg_hold INP INN OUT VREF IREF VDD VSS
 xbias IREF VDD VBP VBN VCP VCN VB2 IREP VCI VGP VGN VPR VCF VDD VSS ia_bias
-xclock VSS VDD VDD VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
-+ SHORT SETTLE PARK STEP STEPB VDD VSS ia_clock
+xclock VSS VDD VDD VSS VSS VSS VSS VSS VSS CLKB PV PVB PI PIB
++ SHORT SETTLE PARK STEP STEPB HOLD ACQUIRE VDD VSS ia_clock
 xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 
@@ -40,6 +40,13 @@ relectp cm inp 51k
 relectn cm inn 51k
 
 xdut inp inn out vref iref vdd 0 vg_hold
+
+* start the tied clock-cell outputs at their levels
+* At tt with side=1 every stepping method failed once HOLD and ACQUIRE were
+* added to the clock cell, although those nodes only follow tied inputs.
+.nodeset v(xdut.pv)={vdd} v(xdut.pvb)=0 v(xdut.pi)={vdd} v(xdut.pib)=0
+.nodeset v(xdut.short)=0 v(xdut.settle)=0 v(xdut.park)=0 v(xdut.step)=0 v(xdut.stepb)=0
+.nodeset v(xdut.hold)={vdd} v(xdut.acquire)=0
 
 * free side, read by the control section
 vside side_flag 0 {side}
