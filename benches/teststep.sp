@@ -6,16 +6,16 @@ Intcia test-step gain against normal-mode gain
 
 xdut inp inn out vref iref clk en tm1 tm0 vdd 0 intcia
 
-* normal mode, then test-step mode from 12.8 ms
-vtm1 tm1_src 0 pwl(0 0 12.8m 0 12.801m {vdd})
-vtm0 tm0_src 0 pwl(0 0 12.8m 0 12.801m {vdd})
+* normal mode, then test-step mode from 18.8 ms
+vtm1 tm1_src 0 pwl(0 0 18.8m 0 18.801m {vdd})
+vtm0 tm0_src 0 pwl(0 0 18.8m 0 18.801m {vdd})
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
 * Limit steps to 1 us, because 2 us steps ended in a failed CLK edge at slow
-tran 1u 29.6m 0 1u
+tran 1u 42m 0 1u
 wrdata wave.dat v(out) v(vref) v(inp_src) v(inn_src) v(xdut.step)
 .endc
 .end

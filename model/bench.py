@@ -18,7 +18,7 @@ from model.extract import ROOT, ExtractError  # noqa: E402
 
 TONE_HZ = 100.0
 PARAMETER_FILE = "parameters.json"
-MEASURE = ["gain", "--start", "2.75e-3", "--periods", "40", "--freq", "100"]
+MEASURE = ["gain", "--start", "8.75e-3", "--periods", "40", "--freq", "100"]
 
 
 def environment():
