@@ -21,11 +21,13 @@ xmn_vbn VBN VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; 1/14 of a folding sink
 
 * set the PMOS cascode gate
 xmn_vcp VCP IREF VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; copy of the reference, 100 nA
-xmp_vcp VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1 ; narrow diode, Vsg is mirror Vds plus cascode Vsg
+xmp_vcp_low vcp_mid VCP VDD VDD sg13_lv_pmos w=1.1u l=40u ng=1 ; mirror finger at 1/20 of its W/L in triode, sets the mirror Vds
+xmp_vcp VCP VCP vcp_mid VDD sg13_lv_pmos w=6u l=6u ng=1 ; half a PMOS cascode at half its current
 
 * set the NMOS cascode gate
 xmp_vcn VCN VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; unit of the tail mirror, 100 nA
-xmn_vcn VCN VCN VSS VSS sg13_lv_nmos w=0.2u l=40u ng=1 ; narrow diode, Vgs is sink Vds plus cascode Vgs
+xmn_vcn VCN VCN vcn_mid VSS sg13_lv_nmos w=8u l=12u ng=1 ; half an NMOS cascode at half its current
+xmn_vcn_low vcn_mid VCN VSS VSS sg13_lv_nmos w=0.43u l=62u ng=1 ; sink finger at 0.65 of its W/L in triode, holds the sink Vds near its Vdsat plus 60 mV
 
 * set the low-headroom sink gate
 xmp_vb2 VB2 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; unit of the tail mirror, 100 nA
@@ -35,16 +37,22 @@ xmn_vb2 VB2 VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; gm/ID near 30, Vdsat near 
 xmn_rep IREP VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; copy of the VB2 diode, one quarter of the output sink
 
 * make the input common mode
-xmp_vci VCI VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; unit of the tail mirror, 100 nA
-xr_vci VCI VSS VSS rppd w=0.5u l=5160u ; 2.7 Mohm, 0.3 V at 100 nA plus the replica current
+* A copy of the folding node follows VCN down by one cascode Vgs, so that the
+* pair keeps its own Vsg as drain headroom at every corner.
+xmn_vci VDD VCN VCI VSS sg13_lv_nmos w=8u l=12u ng=1 ; half an NMOS cascode at half its current
+xmn_vci_sink VCI VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; one folding-sink finger, 100 nA
 
 * bias the pseudo-resistor gates
-* The replica diode sits on VCI in the isolated p-well of the chains, so that
-* their resistance follows a 10 nA copy over the corners instead of the
-* threshold.
-xmp_pr VPR VBP VDD VDD sg13_lv_pmos w=1u l=40u ng=1 ; near a tenth of the tail unit
-xmn_pr VPR VPR pr_src VCI sg13_lv_nmos w=48u l=20u ng=4 ; 192 times one chain, 0.6 to 0.9 Gohm a side (1.8 at cold)
-xmn_pr_on pr_src eni VCI VCI sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the replica while off, so that the VPR pull-up draws nothing
+* The replica sits on VCI in the isolated p-well of the chains, so that their
+* resistance follows a 10 nA copy over the corners instead of the threshold.
+* A follower lifts its drain above VPR, because as a diode it sat at 5 mV, out
+* of saturation, at fast process, 1.08 V and 70 C. VPR then sits up to 70 mV
+* below VCI.
+xmp_pr pr_drain VBP VDD VDD sg13_lv_pmos w=1u l=40u ng=1 ; near a tenth of the tail unit
+xmn_pr pr_drain VPR VCI VCI sg13_lv_nmos w=48u l=20u ng=4 ; 192 times one chain, 0.6 to 0.9 Gohm a side (1.8 at cold)
+xmn_pr_follow VDD pr_drain VPR VPR sg13_lv_nmos w=0.5u l=10u ng=1 ; own p-well, Vgs of 0.15 to 0.35 V keeps the replica Vds above 4 kT/q
+xmn_pr_sink VPR VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; one folding-sink finger, 100 nA
+xc_pr_comp pr_drain VSS cap_cmim w=20u l=20u ; 0.6 pF puts the replica loop far below the follower pole
 
 * hold the mean of VGP and VGN at VCI
 * The error amplifier drives the far end VCF of both chains, which then carry
@@ -67,7 +75,8 @@ xmn_off_vb2 VB2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
 xmn_off_vci VCI enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
 xmn_off_vcf VCF enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
 xmn_off_cm cm_tail enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
-xmp_off_vpr VPR eni VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; turns the chains fully on, so that vg follows VCF to VSS
+xmn_off_vpr VPR enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; chain gates at the rail of their channels
+xmn_off_pr pr_drain enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum switch
 
 * estimated wire loads, 5 fF local and 10 to 20 fF for lines that leave the block
 xc_iref IREF VSS cparasitic c=5f
@@ -80,7 +89,9 @@ xc_irep IREP VSS cparasitic c=10f
 xc_vci VCI VSS cparasitic c=20f
 xc_vpr VPR VSS cparasitic c=20f
 xc_vcf VCF VSS cparasitic c=20f
-xc_pr_src pr_src VSS cparasitic c=2f
+xc_pr_drain pr_drain VSS cparasitic c=2f
+xc_vcp_mid vcp_mid VSS cparasitic c=2f
+xc_vcn_mid vcn_mid VSS cparasitic c=2f
 xc_cm_tail cm_tail VSS cparasitic c=5f
 xc_cm_mirror cm_mirror VSS cparasitic c=5f
 xc_enb enb VSS cparasitic c=3f
