@@ -79,12 +79,12 @@ xmn_load4 OUT VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; unit
 * The output unit at the output stage's current density gives Vsg2, and the nulling unit above it
 * in its own well adds Vsg2 again, so the nulling device sees the output stage overdrive.
 xmp_rep_out replica replica VDD VDD sg13_lv_pmos w=0.32u l=4u ng=1 ; one output unit at the output unit's current from IREP
-xmp_rep_null IREP IREP replica replica sg13_lv_pmos w=0.24u l=4u ng=1 ; one nulling unit, bulk on its source
+xmp_rep_null IREP IREP replica replica sg13_lv_pmos w=0.32u l=5.33u ng=1 ; one nulling unit, bulk on its source
 
 * nulling device, triode, three units in their own well
-xmp_null1 comp IREP stage1 stage1 sg13_lv_pmos w=0.24u l=4u ng=1 ; three units of 3/4 the output unit W/L against four output units give Rz near 1.3/gm2
-xmp_null2 comp IREP stage1 stage1 sg13_lv_pmos w=0.24u l=4u ng=1 ; unit
-xmp_null3 comp IREP stage1 stage1 sg13_lv_pmos w=0.24u l=4u ng=1 ; unit
+xmp_null1 comp IREP stage1 stage1 sg13_lv_pmos w=0.32u l=5.33u ng=1 ; three units of 3/4 the output unit W/L against four output units give Rz near 1.3/gm2
+xmp_null2 comp IREP stage1 stage1 sg13_lv_pmos w=0.32u l=5.33u ng=1 ; unit
+xmp_null3 comp IREP stage1 stage1 sg13_lv_pmos w=0.32u l=5.33u ng=1 ; unit
 
 * Miller capacitor, bottom plate on the output
 xc_comp comp OUT cap_cmim w=73u l=73u ; 8 pF sets the crossover with beta 1/112

@@ -18,11 +18,11 @@ SIZES = {
     "casc_n": ("nmos", 16, 12, 2),
     "inv_n": ("nmos", 0.3, 0.13, 1),
     "casc_p": ("pmos", 12, 6, 2),
-    "mirror": ("pmos", 12, 16, 2),
+    "mirror": ("pmos", 1.9, 16, 2),
     "chop_p": ("pmos", 1, 0.13, 1),
     "inv_p": ("pmos", 0.6, 0.13, 1),
-    "out": ("pmos", 2, 4, 1),
-    "null": ("pmos", 1.5, 4, 1),
+    "out": ("pmos", 0.32, 4, 1),
+    "null": ("pmos", 0.32, 5.33, 1),
     "load": ("nmos", 8, 8, 1),
     "off_n": ("nmos", 0.3, 0.5, 1),
     "off_p": ("pmos", 0.3, 0.5, 1),
@@ -48,7 +48,7 @@ SINK_ORDER = "pnnppnnppnnppn"
 
 ROWS = [
     ("tail", [("VDD", [("en_p", "inv_p_en", "VDD", "en_n", "EN"),
-                       ("off_p", "off_tail", "VDD", "tail", "EN"),
+                       ("off_p", "off_diode", "VDD", "diode", "EN"),
                        ("off_p", "off_stage1", "VDD", "stage1", "EN"),
                        ("tail", "tail_a", "VDD", "tail", "VBP"),
                        ("tail", "tail_b", "VDD", "tail", "VBP")])]),
@@ -77,7 +77,7 @@ ROWS = [
                         ("chop_n", "chop_nd", "fold_n", "casc_d", "PI"),
                         ("chop_n", "chop_no", "fold_n", "casc_o", "PIB")])]),
     ("load", [("VSS", [("off_n", "inv_n_en", "VSS", "en_n", "EN"),
-                       ("off_n", "off_diode", "VSS", "diode", "en_n")]
+                       ("off_n", "off_tail", "VSS", "tail", "en_n")]
                + [("load", f"load{k}", "VSS", "OUT", "VB2") for k in range(1, 5)])]),
 ] + [(f"sink{k}", [("VSS", [("sink", f"sink_{side}{k}", "VSS", "fold_" + side, "VBN")])])
      for k, side in enumerate(SINK_ORDER)]
