@@ -34,12 +34,14 @@ xmp_vb2 VB2 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; unit of the tail mirror, 1
 xmn_vb2 VB2 VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; gm/ID near 30, Vdsat near 0.1 V at cold
 
 * sink the replica current
-xmn_rep IREP VB2 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; copy of the VB2 diode, one quarter of the output sink
+xmn_rep IREP VB2 rep_foot VSS sg13_lv_nmos w=8u l=8u ng=1 ; copy of the VB2 diode, one quarter of the output sink
+xmn_rep_on rep_foot eni VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; under 1 mV at 100 nA, and while off it stacks with the copy against 20 nA of leakage at fast and 70 C
 
 * make the input common mode
 * A copy of the folding node follows VCN down by one cascode Vgs, so that the
 * pair keeps its own Vsg as drain headroom at every corner.
-xmn_vci VDD VCN VCI VSS sg13_lv_nmos w=8u l=12u ng=1 ; half an NMOS cascode at half its current
+xmn_vci vci_supply VCN VCI VSS sg13_lv_nmos w=8u l=12u ng=1 ; half an NMOS cascode at half its current
+xmp_vci_on vci_supply enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; while off it stacks with the copy against 19 nA of leakage at fast and 70 C
 xmn_vci_sink VCI VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; one folding-sink finger, 100 nA
 
 * bias the pseudo-resistor gates
@@ -91,6 +93,8 @@ xc_vpr VPR VSS cparasitic c=20f
 xc_vcf VCF VSS cparasitic c=20f
 xc_pr_drain pr_drain VSS cparasitic c=2f
 xc_vcp_mid vcp_mid VSS cparasitic c=2f
+xc_rep_foot rep_foot VSS cparasitic c=2f
+xc_vci_supply vci_supply VSS cparasitic c=2f
 xc_vcn_mid vcn_mid VSS cparasitic c=2f
 xc_cm_tail cm_tail VSS cparasitic c=5f
 xc_cm_mirror cm_mirror VSS cparasitic c=5f
