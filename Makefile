@@ -83,7 +83,7 @@ review-startup: build
 
 # cold is the slow and cold crossing, and runs in sign-off
 review-crossings: build
-	$(SIGNOFF) sim -j $(CORES) $(REVIEW) loop noise bandwidth supply --corner fast_hot,slow_passives_low,fast_passives_high --out build/review/crossings
+	$(SIGNOFF) sim -j $(CORES) $(REVIEW) devices loop noise bandwidth supply --corner fast_hot,slow_passives_low,fast_passives_high,sf_hot,fs_hot --out build/review/crossings
 
 # nodeset of the held testbenches, from schematic operating points
 held-nodeset: build
