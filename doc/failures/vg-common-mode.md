@@ -1,29 +1,30 @@
 # Common mode and difference of vg
 
 ## Design
-The amplifier inputs vgp and vgn are held at VCI by one chain of four NMOS pseudo-resistors a side (sg13_lv_nmos 1/20 um, isolated p-well at VCI). Their gates share the line VPR, which a replica diode (48/20 um, 192 times one chain) sets on VCI with a copy of about 10 nA from the PMOS bias rail, so that the chain resistance follows a current and not a threshold. The far end of both chains is the node VCF. A small error amplifier in the bias block (PMOS pair of 2/2 um units, about 10 nA of tail) compares the mean of vgp and vgn with VCI and drives VCF. The chains then carry the pair's gate current out of vg with VCF below VCI, while the mean of vg stays at VCI.
+The amplifier inputs vgp and vgn are held at VCI by one chain of four NMOS pseudo-resistors a side (sg13_lv_nmos 1/20 um, isolated p-well at VCI). Their gates share the line VPR, which a replica (48/20 um, 192 times one chain) with its source on VCI sets from a copy of about 10 nA from the PMOS bias rail, so that the chain resistance follows a current and not a threshold. A follower lifts the replica's drain above VPR, so that the replica stays saturated at every corner (see the note on the pseudo-resistor replica). The far end of both chains is the node VCF. A small error amplifier in the bias block (PMOS pair of 2/2 um units, about 10 nA of tail) compares the mean of vgp and vgn with VCI and drives VCF. The chains then carry the pair's gate current out of vg with VCF below VCI, while the mean of vg stays at VCI.
 
 Because VCF moves below VCI, every chain device has its source at or below its p-well and conducts more as the gate current grows. With the far end tied to VCI instead, the same chain saturates near kT/q over its resistance (about 50 pA) in the direction of the gate current.
 
-While EN is low, VPR is pulled to VDD and VCF to VSS, so vg follows VCF to VSS through the chains and has a DC path. The replica is opened by a series switch at the same time, so the pull-up draws no current.
+While EN is low, VPR, VCF and VCI are pulled to VSS, and SETTLE holds vg at VCI, so every chain gate sits at the level of its channel and vg has a DC path.
 
 | Device | Size | Purpose |
 |---|---|---|
 | xmn_pseudo_p1..p4, n1..n4 | NMOS 1/20 um, p-well at VCI | chains, 0.6 to 0.9 Gohm a side, 1.8 Gohm at cold |
-| xmn_pr | NMOS 48/20 um, ng=4, p-well at VCI | replica diode for VPR |
+| xmn_pr | NMOS 48/20 um, ng=4, p-well at VCI | replica for VPR |
 | xmp_pr | PMOS 1/40 um on VBP | replica current, about 10 nA |
-| xmn_pr_on | NMOS 1/0.13 um | opens the replica while off |
+| xmn_pr_follow, xmn_pr_sink | NMOS 0.5/10 um in its own p-well, NMOS 0.43/40 um on VBN | follower from the replica drain to VPR, 100 nA |
+| xc_pr_comp | cap_cmim 20/20 um | compensation of the replica loop |
 | xmp_cm_tail | PMOS 1/40 um on VBP | error amplifier tail, about 10 nA |
 | xmp_cm_gp, gn, r1, r2 | PMOS 2/2 um | sense pair, under 1 pA of gate current each |
 | xmn_cm_mirror, xmn_cm_out | NMOS 1/10 um | mirror, diode on the VCI side |
-| xmn_off_vcf, xmn_off_cm, xmp_off_vpr | 0.3/0.13 um | off state |
-| xr_vci | rppd 0.5/5160 um | VCI of 0.3 V at tt with the replica current added |
+| xmn_off_vcf, xmn_off_cm, xmn_off_vpr, xmn_off_pr | 0.3/0.13 um | off state |
+| xmn_vci, xmn_vci_sink | NMOS 8/12 um on VCN, NMOS 0.43/40 um on VBN | VCI at the folding-node level (see the note on the first-stage headroom) |
 
 ## Limits
 The mean of vg must stay within 50 mV of VCI at every corner. The difference vgp minus vgn adds to the amplifier's own offset, and both together must stay under 0.5 mV for the worst of 20 samples at cold and at slow. The pseudo-resistor share of the input-referred noise at 4 kHz must stay near 40 nV/rtHz or less, so that the noise row keeps 10 % margin once the amplifier alone gives 60 to 65 nV/rtHz.
 
 ## Results
-Every figure below is from the schematic, with the options `method=gear reltol=1e-4 gmin=1e-15` and no node shunt.
+Every figure below is from the schematic, with the options `method=gear reltol=1e-4 gmin=1e-15` and no node shunt. They were taken with VCI from a current into rppd and the replica as a diode, before the repair of the first-stage headroom.
 
 The common shift and the difference come from the vg_level deck (normal mode, inputs at rest, 3.8 ms from EN), averaged over the four chopping periods after 2.75 ms, with nominal models (`signoff sim review/intcia_review.toml vg_level --corner tt,slow,fast,cold`). The noise is the noise row (`signoff sim signoff/intcia.toml noise`), and the chain share is the root sum of squares of the eight chain devices' output noise from the same `.noise` run, referred to the input.
 
