@@ -48,7 +48,16 @@ ia_ota is drawn by `layout/ia_ota.py` and passes the kit's DRC with zero errors 
 
 The last line of `signoff run` was `SIGNOFF PASS ia_ota: 6 passed; not applicable: lef, rebuilt, goals` for the drawn core and `SIGNOFF PASS intcia: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` for the whole circuit. Only a run whose last line reads SIGNOFF PASS is signed off. The stretch row of model noise is printed as missed and gates nothing.
 
-The items that the sign-off rows do not hold stand in `signoff/pending`, which `make test` prints at its end, with their figures: the offset budget of the output swing (C1), with which the ten-second ECG record at fast exceeds the swing budget, the vg difference (R5), the long start-up with mismatch at slow (R6), the comp node in the first microsecond of the co-simulation (R2), the noise at one crossing of the ranges (fast process, 1.08 V, 70 C: 109.8 nV/rtHz), the stretch noise row, and CI's time (R14, 41.6 min against the 30 aimed at). The review runs that are kept out of CI, and what they found, are in `doc/design_review.rst`.
+The items that the sign-off rows do not hold stand in `signoff/pending`, which `make test` prints at its end, with their figures: the offset budget of the output swing (C1), with which the ten-second ECG record at fast exceeds the swing budget, the vg difference (R5), the long start-up with mismatch at slow (R6), the comp node in the first microsecond of the co-simulation (R2), the supply current with EN low at fast process and 70 C (83.4 nA against 50), the stretch noise row, and CI's time (R14, 41.6 min against the 30 aimed at). The review runs that are kept out of CI, and what they found, are in `doc/design_review.rst`.
+
+The rows on the first stage's DC state, the crossing of fast process, 1.08 V and 70 C, and the power-down state were added after that run, and their figures below come from single-bench runs (`signoff sim`) with the extracted core, not from a sign-off run.
+
+| Row | Limit | tt | slow | fast | cold | fast, 1.08 V, 70 C |
+|---|---|---|---|---|---|---|
+| Smallest saturation margin of the first stage | at least 50 mV | 52.4 | 51.8 | 54.3 | 51.0 | 52.8 |
+| Phase margin, choppers held | at least 55 deg | 91.9 | 94.2 | 91.5 | 96.7 | 91.9 |
+| Input noise at 4 kHz, choppers held | at most 100 nV/rtHz | 63.2 | 68.8 | 66.8 | 59.5 | 79.9 |
+| Supply current with EN low | at most 50 nA | 6.8 | 11.5 | 11.3 | 0.6 | 83.4 at 1.32 V and 70 C (missed) |
 
 ## Quick start
 
