@@ -57,7 +57,7 @@ The rows on the first stage's DC state, the crossing of fast process, 1.08 V and
 | Smallest saturation margin of the first stage | at least 50 mV | 52.4 | 51.8 | 54.3 | 51.0 | 52.8 |
 | Phase margin, choppers held | at least 55 deg | 91.9 | 94.2 | 91.5 | 96.7 | 91.9 |
 | Input noise at 4 kHz, choppers held | at most 100 nV/rtHz | 63.2 | 68.8 | 66.8 | 59.5 | 79.9 |
-| Supply current with EN low | at most 50 nA | 6.8 | 11.5 | 11.3 | 0.6 | 83.4 at 1.32 V and 70 C (missed) |
+| Supply current with EN low | at most 50 nA | 3.1 | 3.4 | 8.5 | -0.3 | 83.4 at 1.32 V and 70 C (missed) |
 
 ## Quick start
 
