@@ -52,7 +52,7 @@ xmn_vci_sink VCI VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; one folding-sink 
 * below VCI.
 xmp_pr pr_drain VBP VDD VDD sg13_lv_pmos w=1u l=40u ng=1 ; near a tenth of the tail unit
 xmn_pr pr_drain VPR VCI VCI sg13_lv_nmos w=48u l=20u ng=4 ; 192 times one chain, 0.6 to 0.9 Gohm a side (1.8 at cold)
-xmn_pr_follow VDD pr_drain VPR VPR sg13_lv_nmos w=0.5u l=10u ng=1 ; own p-well, Vgs of 0.15 to 0.35 V keeps the replica Vds above 4 kT/q
+xmn_pr_follow VDD pr_drain VPR VPR sg13_lv_nmos w=0.5u l=10u ng=1 ; own p-well, Vgs of 0.22 to 0.35 V keeps the replica Vds above 4 kT/q
 xmn_pr_sink VPR VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; one folding-sink finger, 100 nA
 xc_pr_comp pr_drain VSS cap_cmim w=20u l=20u ; 0.6 pF puts the replica loop far below the follower pole
 
