@@ -18,7 +18,9 @@ vmid mid 0 {vdd/2}
 eerror error 0 mid out 100
 rservo error servo 1g
 cservo servo 0 1
-egp vgp_dc vci servo 0 1
+* The servo's reach is bounded to 0.1 V, because unbounded it also found a
+* solution with vgp tens of volts below VSS and OUT at the rail (fast corner).
+bgp vgp_dc vci v = 0.1*tanh(v(servo)/0.1)
 vac vgp vgp_dc dc 0 ac 1
 vgn vgn vci dc 0
 

@@ -89,16 +89,20 @@ INNER = "tail casc_d casc_o diode stage1 mirror_a mirror_b top_d top_o pi_n pib_
 
 # order the bus columns, nearest the devices first
 # VGP and VGN each sit between quiet columns, and the phase lines and OUT lie
-# farthest out, so that they pass both halves alike.
-COLUMNS = ("VSS VGP VBN VGN VDD VCN VCP VB2 VBP IREP tail fold_p fold_n casc_d casc_o diode stage1 "
+# farthest out, so that they pass both halves alike. The columns beside
+# fold_p and fold_n run the whole height of the bus, because a crossing line
+# couples less into a column that has a neighbour at that height.
+FULL_HEIGHT = ("VSS", "tail")
+COLUMNS = ("VDD VGP VBN VGN VCN VCP VB2 VBP IREP VSS fold_p fold_n tail casc_d casc_o diode stage1 "
            "top_d top_o mirror_a mirror_b replica comp EN en_n PI PIB pi_n pib_n OUT").split()
 
 # sort the channel tracks
 # Lines that swing (phases, enable, OUT) are kept apart from the high-impedance
 # nets of the signal path by a quiet track, a VSS shield where the channel has
 # no supply or bias line of its own.
+# Matched nets go in pairs, the folding nodes farthest from the swinging lines.
 NOISY = set("PI PIB pi_n pib_n EN en_n OUT comp".split())
-SENSITIVE = set("VGP VGN fold_p fold_n casc_d casc_o diode stage1 top_d top_o mirror_a mirror_b".split())
+SENSITIVE = "fold_p fold_n VGP VGN casc_o casc_d top_o top_d mirror_a mirror_b diode stage1".split()
 
 # name the layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -221,7 +225,8 @@ def build_rows():
 
 
 def order_tracks(entries):
-    sensitive = [entry for entry in entries if entry[0] in SENSITIVE]
+    sensitive = sorted((entry for entry in entries if entry[0] in SENSITIVE),
+                       key=lambda entry: SENSITIVE.index(entry[0]))
     noisy = [entry for entry in entries if entry[0] in NOISY]
     quiet = [entry for entry in entries if entry not in sensitive and entry not in noisy]
     if sensitive and noisy and not quiet:
@@ -398,7 +403,7 @@ def draw_shields(channels, points):
     column = columns()
     for tracks in channels:
         nets = {net for net, kind in tracks}
-        if not (nets & SENSITIVE and nets & NOISY):
+        if not (nets & set(SENSITIVE) and nets & NOISY):
             continue
         if ("VSS", "shield") in tracks:
             points[("track", "VSS", tracks[("VSS", "shield")])] = []
@@ -429,8 +434,9 @@ def draw_bus(top, points):
             via(top, xc, y, METAL2, METAL3)
 
     # draw the columns and label the ports
+    every = [y for ys in spans.values() for y in ys]
     for net in nets:
-        ys = spans[net]
+        ys = spans[net] + ([max(every), min(every)] if net in FULL_HEIGHT else [])
         y_top, y_bottom = max(ys), min(min(ys), max(ys) - 1.2)
         box(top, METAL3, column[net] - PAD / 2, y_bottom - PAD / 2, column[net] + PAD / 2, y_top + PAD / 2)
         if net in PORTS:
