@@ -12,5 +12,6 @@ xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 vos VGP vgp_ota {vos}
 xota vgp_ota VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN FOLDP FOLDN VDD VSS ia_ota
+xrrl OUT VREF PI PIB PARK HOLDD VSS EN VBP VBN FOLDP FOLDN VDD VSS ia_rrl
 xlogic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ia_logic
 .ends intcia_offset

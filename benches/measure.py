@@ -251,6 +251,96 @@ def bench_teststep(waves, args):
     print(f"error_pct = {abs(step_gain / normal - 1) * 100:.4f}")
 
 
+def triangle_amplitude(time, value, start, period):
+    """Signed peak of the triangle in one chopping period.
+
+    The period is projected on a unit triangle that rises over the first half,
+    so that edge spikes and the period's mean drop out."""
+    t, v = window(time, value, start, start + period)
+    phase = (t - start) / period
+    shape = 1 - 4 * numpy.abs(phase - 0.5)
+    centred = v - numpy.trapezoid(v, t) / period
+    return numpy.trapezoid(centred * shape, t) / numpy.trapezoid(shape * shape, t)
+
+
+def bench_ripple(waves, args):
+    time = waves["time"]
+    output = waves["v(out)"] - waves["v(vref)"]
+    period = 1 / CHOP_HZ
+
+    # split the record into chopping periods from the first after EN
+    first = args.edge + period * math.ceil((args.enable - args.edge) / period - 1e-9)
+    count = int(math.floor((time[-1] - first) / period + 1e-9))
+    starts = first + period * numpy.arange(count)
+    steady = starts >= args.start - 1e-9
+    if steady.sum() < 2:
+        raise MeasureError(f"only {steady.sum()} whole chopping periods after {args.start:g} s")
+
+    # average OUT over a short sliding window
+    # The chopper edges leave glitches of tens of nanoseconds at OUT, which
+    # the loop cannot remove and which no sampling stage follows, so the peak
+    # is read after this average. The raw peak is printed beside it.
+    integral = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (output[1:] + output[:-1]) / 2)))
+    steps = int(round(period / args.smooth * 20))
+
+    # peak about the mean and the signed triangle of each period
+    peaks = []
+    raw = []
+    signed = []
+    means = []
+    for begin in starts:
+        t, v = window(time, output, begin, begin + period)
+        level = numpy.trapezoid(v, t) / period
+        grid = numpy.linspace(begin, begin + period, steps + 1)
+        if grid[0] - args.smooth < time[0]:
+            raise MeasureError("the record starts too late for the average over the first period")
+        smooth = (numpy.interp(grid, time, integral) - numpy.interp(grid - args.smooth, time, integral)) / args.smooth
+        means.append(level)
+        peaks.append(numpy.max(numpy.abs(smooth - level)))
+        raw.append(numpy.max(numpy.abs(v - level)))
+        signed.append(triangle_amplitude(time, output, begin, period))
+    peaks = numpy.array(peaks)
+    raw = numpy.array(raw)
+    signed = numpy.array(signed)
+    means = numpy.array(means)
+
+    # refuse a dead or railed output
+    level = numpy.mean(means[steady])
+    if abs(level) > args.swing:
+        raise MeasureError(f"OUT sits {level * 1e3:.1f} mV from VREF in the steady window, outside the swing")
+    largest = int(numpy.argmax(peaks))
+    if peaks[largest] < args.least:
+        raise MeasureError(f"the ripple never exceeds {peaks[largest] * 1e3:.3f} mV, so the record shows no offset to remove")
+    if signed[largest] * args.polarity <= 0:
+        raise MeasureError("the triangle at the largest ripple has the wrong sign (inverted output or swapped phases)")
+
+    # settling of the ripple envelope
+    ripple = numpy.max(peaks[steady])
+    final = numpy.median(peaks[steady])
+    band = max(args.band, 0.25 * final)
+    settled = settle_time(starts + period, peaks, final, band)
+    overshoot = max(0.0, numpy.max(-args.polarity * signed[largest:]))
+
+    # closed-loop rate from the decay of the triangle, between 70 % and 10 % of its excess
+    final_signed = numpy.median(signed[steady])
+    excess = numpy.abs(signed[largest:] - final_signed)
+    decaying = numpy.nonzero((excess < 0.7 * excess[0]) & (excess > 0.1 * excess[0]))[0]
+    if len(decaying) >= 2:
+        slope = numpy.polyfit(starts[largest:][decaying], numpy.log(excess[decaying]), 1)[0]
+        print(f"loop_hz = {-slope / (2 * math.pi):.1f}")
+    crossings = int(numpy.sum(numpy.diff(numpy.sign(signed[largest:])) != 0))
+    print(f"ripple_mv = {ripple * 1e3:.3f}")
+    print(f"ripple_raw_mv = {numpy.max(raw[steady]) * 1e3:.3f}")
+    print(f"ripple_final_mv = {final * 1e3:.3f}")
+    print(f"settle_ms = {(settled - args.enable) * 1e3:.3f}")
+    print(f"ripple_start_mv = {peaks[largest] * 1e3:.2f}")
+    print(f"overshoot_mv = {overshoot * 1e3:.3f}")
+    print(f"sign_changes = {crossings}")
+    print(f"level_mv = {level * 1e3:.3f}")
+    for k in range(count):
+        print(f"triangle{k:02d}_mv = {signed[k] * 1e3:.3f}")
+
+
 def rejection(waves, args, disturbance, leak_label, ratio_label):
     """Gain at the signal tone against the leak of a disturbance tone.
 
@@ -312,6 +402,7 @@ BENCHES = {
     "startup": (bench_startup, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)"]),
     "cmrr": (bench_cmrr, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(inp_mid)", "v(cm)", "v(inp)", "v(inn)", "i(vinp1)"]),
     "psrr": (bench_psrr, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(vdd)"]),
+    "ripple": (bench_ripple, ["v(out)", "v(vref)"]),
     "teststep": (bench_teststep, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(xdut.step)"]),
 }
 
@@ -325,6 +416,12 @@ def main(argv=None):
     parser.add_argument("--tail", type=float, default=16, help="chopping periods in the steady-state fit")
     parser.add_argument("--freq", type=float, nargs="+", default=[100.0])
     parser.add_argument("--enable", type=float, default=0.0, help="time of EN rising, s")
+    parser.add_argument("--edge", type=float, default=20e-6, help="first rising CLK edge, s")
+    parser.add_argument("--smooth", type=float, default=1e-6, help="sliding average of OUT ahead of the ripple peak, s")
+    parser.add_argument("--band", type=float, default=2e-3, help="least settling band of the ripple envelope, V")
+    parser.add_argument("--least", type=float, default=10e-3, help="least ripple that the record must show before the loop settles, V")
+    parser.add_argument("--swing", type=float, default=0.3, help="largest steady distance of OUT from VREF, V")
+    parser.add_argument("--polarity", type=float, default=1.0, help="sign of the triangle that the offset leaves")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     args = parser.parse_args(argv)
 

@@ -12,6 +12,11 @@ xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 xota VGP VGN OUT PI PIB VBP VBN VCP VCN VB2 IREP EN FOLDP FOLDN VDD VSS ia_ota
 
+* ripple-reduction loop
+* HOLDD and the VSS tie on ACQUIRE stand in until the logic brings out the
+* buffered HOLD and ACQUIRE lines, which then take these two pins.
+xrrl OUT VREF PI PIB PARK HOLDD VSS EN VBP VBN FOLDP FOLDN VDD VSS ia_rrl
+
 * control logic
 xlogic CLKB EN TM1 TM0 HOLDD SHORTD SETTLED PARKD STEPD STEPBD ia_logic
 

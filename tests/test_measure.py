@@ -396,3 +396,116 @@ def test_psrr_known_answer(tmp_path, capsys):
                          "--periods", "80", "--freq", "50", "100"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert abs(float(printed["psrr_db"]) - 20 * math.log10(200)) < 0.05
+
+
+# Ripple with the ripple-reduction loop
+
+def ripple_record(final=4e-3, start=0.2, tau=0.5e-3, polarity=-1.0, stop=12e-3, level=0.0):
+    # A triangle that appears at the release and decays to its final peak
+    time = uneven_time(stop, 48001)
+    release = 2.3e-3
+    phase = numpy.mod(time - 20e-6, 1 / 4000) * 4000
+    shape = 1 - 4 * numpy.abs(phase - 0.5)
+    peak = final + (start - final) * numpy.exp(-(time - release) / tau)
+    triangle = numpy.where(time >= release, polarity * peak * shape, 0.0)
+    vref = numpy.full_like(time, 0.6)
+    return {"time": time, "v(out)": vref + level + triangle, "v(vref)": vref}
+
+
+def run_ripple(tmp_path, record, *extra):
+    write(tmp_path / "wave.dat", record)
+    return measure.main(["ripple", "--file", str(tmp_path / "wave.dat"), "--enable", "50e-6",
+                         "--start", "8e-3", "--polarity", "-1", *extra])
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+def test_ripple_known_answer(tmp_path, capsys):
+    assert run_ripple(tmp_path, ripple_record()) == 0
+    result = figures(capsys.readouterr().out)
+    assert abs(result["ripple_mv"] - 4.0) < 0.05
+    # the envelope comes within 2 mV of its final peak 2.29 ms after the
+    # release, and the first whole period after that ends at 5.02 ms
+    entry = 2.3e-3 + 0.5e-3 * math.log(196 / 2)
+    boundary = 20e-6 + math.ceil((entry - 20e-6) * 4000) / 4000
+    assert abs(result["settle_ms"] - (boundary + 0.25e-3 - 50e-6) * 1e3) < 0.01
+    assert result["overshoot_mv"] == 0
+    assert 120 < result["ripple_start_mv"] < 200
+    # a 0.5 ms time constant is a closed loop of 318 Hz
+    assert abs(result["loop_hz"] - 318.3) < 5
+
+
+def test_ripple_reads_through_edge_glitches(tmp_path, capsys):
+    record = ripple_record()
+    time = record["time"]
+    # 15 mV glitches of 20 ns at every chopper edge
+    edges = 20e-6 + numpy.arange(96) / 8000
+    fine = numpy.unique(numpy.concatenate([time] + [edges + offset for offset in (-1e-9, 10e-9, 20e-9, 30e-9)]))
+    since = numpy.mod(fine - 20e-6 + 2e-9, 1 / 8000) - 2e-9
+    glitch = numpy.where((since > 5e-9) & (since < 25e-9), 0.015, 0.0)
+    record = {name: numpy.interp(fine, time, value) for name, value in record.items()}
+    record["v(out)"] = record["v(out)"] + glitch
+    assert run_ripple(tmp_path, record) == 0
+    result = figures(capsys.readouterr().out)
+    assert abs(result["ripple_mv"] - 4.0) < 0.5
+    assert result["ripple_raw_mv"] > 15
+
+
+def test_ripple_catches_factor_of_two(tmp_path, capsys):
+    assert run_ripple(tmp_path, ripple_record(final=8e-3)) == 0
+    assert abs(figures(capsys.readouterr().out)["ripple_mv"] - 8.0) < 0.1
+
+
+def test_ripple_reads_overshoot(tmp_path, capsys):
+    record = ripple_record()
+    time = record["time"]
+    phase = numpy.mod(time - 20e-6, 1 / 4000) * 4000
+    shape = 1 - 4 * numpy.abs(phase - 0.5)
+    # a loop that rings through zero and back
+    ring = 0.05 * numpy.exp(-(time - 4e-3) / 1e-3) * numpy.sin(2 * math.pi * 400 * (time - 4e-3))
+    record["v(out)"] = record["v(out)"] + numpy.where(time > 4e-3, ring * shape, 0.0)
+    assert run_ripple(tmp_path, record) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["overshoot_mv"] > 10
+    assert result["sign_changes"] >= 2
+
+
+def test_ripple_refuses_inverted_triangle(tmp_path):
+    assert run_ripple(tmp_path, ripple_record(polarity=1.0)) == 1
+
+
+def test_ripple_refuses_output_at_rail(tmp_path):
+    record = ripple_record()
+    record["v(out)"] = numpy.full_like(record["time"], 1.2)
+    assert run_ripple(tmp_path, record) == 1
+
+
+def test_ripple_refuses_flat_output(tmp_path):
+    record = ripple_record()
+    record["v(out)"] = record["v(vref)"].copy()
+    assert run_ripple(tmp_path, record) == 1
+
+
+def test_ripple_refuses_output_off_vref(tmp_path):
+    assert run_ripple(tmp_path, ripple_record(level=0.45)) == 1
+
+
+def test_ripple_refuses_short_record(tmp_path):
+    assert run_ripple(tmp_path, ripple_record(stop=8.3e-3)) == 1
+
+
+def test_ripple_refuses_missing_output(tmp_path):
+    record = ripple_record()
+    del record["v(out)"]
+    assert run_ripple(tmp_path, record) == 1
+
+
+def test_ripple_refuses_garbled_file(tmp_path):
+    write(tmp_path / "wave.dat", ripple_record())
+    with open(tmp_path / "wave.dat", "a") as handle:
+        handle.write("1.2e-2 0.6 garbage\n")
+    assert measure.main(["ripple", "--file", str(tmp_path / "wave.dat"), "--enable", "50e-6",
+                         "--start", "8e-3", "--polarity", "-1"]) == 1

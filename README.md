@@ -123,11 +123,30 @@ After EN rises and after every change of TM, the logic holds SETTLE for 8 clock 
 
 In chop-stopped mode the output leaves VREF with the pseudo-resistor time constant (at fast process, 70 C and 1.08 V it reached the rail about 60 ms after the release in `make review-hold`), so read the raw offset within a millisecond of the release.
 
+## Ripple-reduction loop
+
+The offset of the input pair leaves the demodulating chopper of ia_ota as a 4 kHz ripple at OUT. ia_rrl senses that ripple and returns a correcting current into the folding nodes of ia_ota, ahead of its demodulating chopper, so that the correction is modulated with the offset it cancels. Two sense capacitors of 28 fF hang from OUT. Over its own phase each one passes the change of OUT into a hold capacitor of 2.05 pF, and over the other phase it returns to VREF. A triangle of peak A therefore leaves 4 A between the two hold nodes, while the baseband signal reaches both alike. The hold nodes drive gm3, a PMOS pair in weak inversion on two units of the tail mirror (200 nA), whose drains feed FOLDP and FOLDN. Two sinks on the folding-sink gate take the same 200 nA back out of the folding nodes, so that the diode level of ia_ota does not move. The sense phases break before they make at every PI edge, and the loop closes near 300 Hz.
+
+| Port | Function |
+|---|---|
+| OUT, VREF | the amplifier output that is sensed, and the level that the sense capacitors return to |
+| PI, PIB | the current-chopper phases of ia_ota |
+| PARK | high holds the loop (the sense switches open), as during SETTLE and PARK |
+| HOLD | high holds the loop and sends gm3's current to VSS with both returns open, so that a chop-stopped reading shows the raw offset |
+| ACQUIRE | high adds a second pair of sense capacitors, which doubles the loop's speed |
+| EN | low resets both hold nodes to VREF (zero correction); the bias lines then carry no current |
+| VBP, VBN | the tail-mirror and folding-sink gates of ia_bias |
+| FOLDP, FOLDN | the folding nodes of ia_ota (its ports fold_p and fold_n) |
+
+In `cells/intcia.sp` the HOLD pin takes the logic's hold output HOLDD and ACQUIRE is tied to VSS until the logic brings out its buffered HOLD and ACQUIRE lines.
+
+The `ripple` bench runs the whole circuit from EN rising in normal mode with the electrodes at rest and the worst equivalent offset of the corner in series with the OTA input (0.77 mV at tt, 0.60 at slow, 1.14 at fast and 0.82 at cold, from `make review-vg`). It prints the largest distance of OUT from its period mean between 8 and 12 ms after a 1 us sliding average (`ripple_mv`), the same without the average (`ripple_raw_mv`, which holds the glitches of the chopper edges), the settling time of the ripple envelope and the closed-loop speed (`loop_hz`).
+
 ## Design files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`) and the top level `intcia` |
+| `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`, `ia_rrl`) and the top level `intcia` |
 | `layout/` | the gdstk script that draws ia_ota from the kit's PCells, the PCell helper, the layout picture and the rule script |
 | `rtl/ia_ctrl.sv` | the control logic |
 | `rtl/bench/` | the logic testbench, its reference model and the reset test |
@@ -166,4 +185,4 @@ With the drawn core in every bench (123 extracted transistors in place of 66) an
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP has a DC path: vg through the pseudo-resistors to VCF, and the OTA through its own power-down switches while EN is low. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench takes 20 to 30 minutes, so `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP but the hold nodes of ia_rrl has a DC path: vg through the pseudo-resistors to VCF, and the OTA through its own power-down switches while EN is low. The hold nodes are capacitors that only the sense switches and the reset reach, so the held benches keep the reset of ia_rrl closed (its EN pin low with the bias running), which holds gm3 at zero correction with its noise at the folding nodes. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench takes 20 to 30 minutes, so `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
