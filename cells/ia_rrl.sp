@@ -72,6 +72,25 @@ xmp_rest_n VREF ACQUIRE fast_n fast_n sg13_lv_pmos w=0.15u l=0.13u ng=1 ; same
 xc_hold_p store_p VSS cap_cmim w=37u l=37u ; 2.05 pF, pole near 9 Hz with 28 fF at 4 kHz, crossover near 300 Hz
 xc_hold_n store_n VSS cap_cmim w=37u l=37u ; same
 
+* copy both hold nodes together at the chopper edges
+* Each hold node moves only over its own phase, so the pair of them carries a
+* step at the chopping rate, which gm3 would turn into a current that the
+* demodulator takes as offset. The copies are made while PI and PIB overlap,
+* when neither hold node moves, so in the steady state the gm3 gates stand
+* still and both switches inject alike.
+xmn_nor_t1 transfer straight VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
+xmn_nor_t2 transfer crossed VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmp_nor_t1 nor_t straight VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
+xmp_nor_t2 transfer crossed nor_t VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmn_inv_t transfer_n transfer VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, two gate loads
+xmp_inv_t transfer_n transfer VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+xmn_tr_p copy_p transfer store_p VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; under 100 kohm near VREF at cold, settles 0.5 pF within the 300 ns overlap
+xmp_tr_p copy_p transfer_n store_p VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same
+xmn_tr_n copy_n transfer store_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same
+xmp_tr_n copy_n transfer_n store_n VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same
+xc_copy_p copy_p VSS cap_cmim w=18u l=18u ; 0.49 pF, a quarter of the hold capacitor
+xc_copy_n copy_n VSS cap_cmim w=18u l=18u ; same
+
 * reset to zero correction while EN is low
 xmn_reset_p store_p en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; body on VREF, on at cold with EN low
 xmn_reset_n store_n en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; same
@@ -84,8 +103,8 @@ xmn_reset_n store_n en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; same
 * phase needs more current in FOLDN.
 xmp_g3_tail1 g3_tail VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; unit of the tail mirror, 100 nA
 xmp_g3_tail2 g3_tail VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ; same
-xmp_g3_p drain_p store_n g3_tail g3_tail sg13_lv_pmos w=20u l=5u ng=2 ; weak inversion at 100 nA, 100 um2 for 1/f at 4 kHz
-xmp_g3_n drain_n store_p g3_tail g3_tail sg13_lv_pmos w=20u l=5u ng=2 ; same
+xmp_g3_p drain_p copy_n g3_tail g3_tail sg13_lv_pmos w=20u l=5u ng=2 ; weak inversion at 100 nA, 100 um2 for 1/f at 4 kHz
+xmp_g3_n drain_n copy_p g3_tail g3_tail sg13_lv_pmos w=20u l=5u ng=2 ; same
 
 * returned tail
 * Each side sinks one unit of the folding-sink gate, so the pair's 200 nA
@@ -108,6 +127,10 @@ xc_w_sense_p sense_p VSS cparasitic c=2f
 xc_w_sense_n sense_n VSS cparasitic c=2f
 xc_w_hold_p store_p VSS cparasitic c=3f
 xc_w_hold_n store_n VSS cparasitic c=3f
+xc_w_copy_p copy_p VSS cparasitic c=3f
+xc_w_copy_n copy_n VSS cparasitic c=3f
+xc_w_transfer transfer VSS cparasitic c=2f
+xc_w_transfer_n transfer_n VSS cparasitic c=2f
 xc_w_g3_tail g3_tail VSS cparasitic c=3f
 xc_w_drain_p drain_p VSS cparasitic c=5f
 xc_w_drain_n drain_n VSS cparasitic c=5f
