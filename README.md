@@ -142,6 +142,15 @@ In `cells/intcia.sp` the HOLD pin takes the logic's hold output HOLDD and ACQUIR
 
 The `ripple` bench runs the whole circuit from EN rising in normal mode with the electrodes at rest and the worst equivalent offset of the corner in series with the OTA input (0.77 mV at tt, 0.60 at slow, 1.14 at fast and 0.82 at cold, from `make review-vg`). It prints the largest distance of OUT from its period mean between 8 and 12 ms after a 1 us sliding average (`ripple_mv`), the same without the average (`ripple_raw_mv`, which holds the glitches of the chopper edges), the settling time of the ripple envelope and the closed-loop speed (`loop_hz`).
 
+| Corner | Offset (mV) | ripple_mv | ripple_raw_mv | loop_hz | settle_ms from EN | Overshoot of the triangle (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.77 | 4.70 | 15.97 | 292 | 5.22 | 0 |
+| slow | 0.60 | 2.44 | 8.37 | 293 | 4.47 | 1.50 |
+| fast | 1.14 | 3.35 | 17.47 | 302 | 4.97 | 0 |
+| cold | 0.82 | 3.20 | 11.67 | 290 | 5.22 | 0 |
+
+These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/rrl-ripple-cf` and `build/rrl-ripple-ts`). At slow the triangle passes zero once, peaks at 1.5 mV of the other sign and then relaxes over several milliseconds as the vg correction of the release drains, which is no ringing of the loop. Run to 30 ms at fast, the averaged peak reads 3.98 mV between 26 and 30 ms, so the bench's window reads 0.6 mV low there. With ACQUIRE high from EN the loop reads 595 Hz at tt. With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple grows to 553 mV at cold and 677 mV at fast. gm3 raises the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power.
+
 ## Design files
 
 | Path | Contents |
