@@ -149,7 +149,7 @@ The `ripple` bench runs the whole circuit from EN rising in normal mode with the
 | fast | 1.14 | 3.35 | 17.47 | 302 | 4.97 | 0 |
 | cold | 0.82 | 3.20 | 11.67 | 290 | 5.22 | 0 |
 
-These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/rrl-ripple-cf` and `build/rrl-ripple-ts`). At slow the triangle passes zero once, peaks at 1.5 mV of the other sign and then relaxes over several milliseconds as the vg correction of the release drains, which is no ringing of the loop. Run to 30 ms at fast, the averaged peak reads 3.98 mV between 26 and 30 ms, so the bench's window reads 0.6 mV low there. With ACQUIRE high from EN the loop reads 595 Hz at tt. With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple grows to 553 mV at cold and 677 mV at fast. gm3 raises the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power.
+These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/rrl-ripple-cf` and `build/rrl-ripple-ts`). At slow the triangle passes zero once, peaks at 1.5 mV of the other sign and then relaxes over several milliseconds as the vg correction of the release drains, which is no ringing of the loop. In a copy of the bench run to 30 ms at fast (`build/rrl-fast30`), the averaged peak reads 3.98 mV between 26 and 30 ms, so the bench's window reads 0.6 mV low there. In a copy with ACQUIRE tied high (`build/rrl-acquire`), the loop reads 595 Hz at tt. With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple grows to 553 mV at cold and 677 mV at fast. gm3 raises the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power (noise bench with and without ia_rrl, `build/rrl-noise2` and `build/rrl-noise`).
 
 ## Design files
 
