@@ -13,7 +13,7 @@ xmp_inv_acq acq_n ACQUIRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum rat
 * sense phases
 * Each phase is a NOR of the opposite current-chopper phase with PARK and
 * HOLD. PI and PIB overlap at every edge, so the NOR breaks before it makes,
-* and the sense nodes never see both hold nodes at once.
+* and a hold node never meets VREF through its sense node.
 xmn_nor_s1 straight PIB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
 xmn_nor_s2 straight PARK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
 xmn_nor_s3 straight HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
@@ -44,7 +44,7 @@ xc_sense_n sense_n OUT cap_cmim w=4.3u l=4.3u ; same
 * Transmission gates with their bodies on the sense node, which returns to
 * VREF every period, so that no well junction sits on a hold node and no
 * body effect weakens the switch near mid-supply at 1.08 V.
-xmn_sw_pp store_p straight sense_p sense_p sg13_lv_nmos w=0.15u l=0.13u ng=1 ; under 1 Mohm at cold against 28 fF, small charge
+xmn_sw_pp store_p straight sense_p sense_p sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum gate, settles 28 fF well inside a half period at cold, small charge
 xmp_sw_pp store_p straight_n sense_p sense_p sg13_lv_pmos w=0.15u l=0.13u ng=1 ; same, injection against the NMOS
 xmn_sw_pr VREF crossed sense_p sense_p sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
 xmp_sw_pr VREF crossed_n sense_p sense_p sg13_lv_pmos w=0.15u l=0.13u ng=1 ; same
