@@ -21,3 +21,18 @@ The `devices` bench prints the margin of every first-stage device from bench-sid
 
 ## Note on the nodeset
 A `.nodeset` on a net that no longer exists is an ngspice error, not a warning. After a bias change, rewrite `benches/held_nodeset.inc` (`make held-nodeset`) before any held bench is run.
+
+## Effect on the other rows
+These runs used the extracted core with the other blocks as schematics, one bench at one corner each. The README's sign-off figures are given in parentheses.
+
+| Row | Corner | Figure | Run |
+|---|---|---|---|
+| Gain at 100 Hz, choppers running | slow | 39.953 dB (39.960) | `build/stage-gain-slow` |
+| Gain at 100 Hz, choppers running | fast, 1.08 V, 70 C | 39.969 dB | `build/stage-gain-crossing` |
+| -3 dB bandwidth | slow | 4.21 kHz (4.55) | `build/stage-bandwidth-slow` |
+| Start-up | slow, cold | 3.0 ms each (3.0) | `build/stage-startup-*` |
+| Residual offset, 20 samples | tt | 14.5 uV (12.1) | `build/stage-offset-tt` |
+| Residual offset without mismatch | tt | 3.16 uV (1.33) | `build/stage-offset-tt` |
+| Supply current | tt | 4.28 uA (4.22) | `build/stage-supply-tt` |
+
+The offset rose by a few microvolts, most likely because stage1 now sits 4 to 15 mV above the diode level instead of within 5 mV. The offset row at slow, the band, teststep and model rows were not rerun.
