@@ -33,6 +33,8 @@ These runs used the extracted core with the other blocks as schematics, one benc
 | Start-up | slow, cold | 3.0 ms each (3.0) | `build/stage-startup-*` |
 | Residual offset, 20 samples | tt | 14.5 uV (12.1) | `build/stage-offset-tt` |
 | Residual offset without mismatch | tt | 3.16 uV (1.33) | `build/stage-offset-tt` |
+| Residual offset, 20 samples | slow | 13.5 uV (12.9) | `build/stage-offset-slow` |
+| Residual offset without mismatch | slow | 2.76 uV (0.63) | `build/stage-offset-slow` |
 | Supply current | tt | 4.28 uA (4.22) | `build/stage-supply-tt` |
 
-The offset rose by a few microvolts, most likely because stage1 now sits 4 to 15 mV above the diode level instead of within 5 mV. The offset row at slow, the band, teststep and model rows were not rerun.
+The offset rose by a few microvolts, most likely because stage1 now sits 4 to 15 mV above the diode level instead of within 5 mV. The band, teststep and model rows were not rerun.
