@@ -1,0 +1,100 @@
+# User guide
+
+Intcia is built and checked through make, which calls `signoff` for every simulation and judgement. The README gives the two commands that you need first, and the targets below run each part on its own.
+
+## Make targets
+
+| Target | Action |
+|---|---|
+| `make build` | compiles `rtl/ia_ctrl.sv` into `build/ia_ctrl.vvp` for the co-simulation |
+| `make gds` | draws the OTA core into `build/gds/ia_ota.gds` (`layout/ia_ota.py`) |
+| `make rules` | measures the latch-up reach of substrate ties and the wide-line spacing in the drawn core (`layout/check_rules.py`) |
+| `make png` | the layout picture `doc/plots/ia_ota_layout.png` |
+| `make typical` | every bench of `signoff/intcia.toml` at tt |
+| `make sim BENCH=gain CORNER=slow` | one bench at one corner |
+| `make test` | unit tests, the rule script, then `signoff run` on each configuration |
+| `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, slow and cold (`sizing/gmid.py`) |
+| `make plots` | the datasheet plots in `doc/plots/`, from the last sign-off run |
+| `make review` | the design-review runs that are kept out of CI (`review/`), one target each (`review-walk`, `review-hold`, `review-soa`, `review-startup`, `review-crossings`, `review-vg`, `review-r18`, `review-devices`, `review-holdstep`, `review-gap`, `review-rejection`, `review-ripple`) |
+| `make logic` | the logic testbench and reset test in Icarus (`benches/logic.py`) |
+| `make flow` | the stock OpenROAD flow of ia_ctrl with its routed slack and violations (`flow/flow.py`) |
+| `make flow-png` | the picture of the routed logic, `doc/plots/ia_ctrl_layout.png` |
+| `make model CORNER=slow` | the model bench at one corner: block runs, the model, and the 100 Hz chopping transient it is compared with |
+| `make ecg` | ten-second ECG records on the model at every corner, with the worst offset of the mismatch run (`model/ecg.py`) |
+| `make review-rejection` | CMRR at 50 Hz, PSRR at 100 Hz and the input impedance at tt, for the datasheet |
+| `make review-ripple` | the OTA offset over the mismatch run, then 100 ms of steady ripple at cold with the worst one |
+| `make held-nodeset` | rewrites the nodeset of the held testbenches from schematic operating points (`benches/held_nodeset.py`) |
+
+## Ripple-reduction loop
+
+The offset of the input pair leaves the demodulating chopper of ia_ota as a 4 kHz ripple at OUT. ia_rrl senses that ripple and returns a correcting current into the folding nodes of ia_ota, ahead of its demodulating chopper, so that the correction is modulated with the offset it cancels. Two sense capacitors of 28 fF hang from OUT. Over its own phase each one passes the change of OUT into a hold capacitor of 2.05 pF, and over the other phase it returns to VREF. A triangle of peak A therefore leaves 4 A between the two hold nodes, while the baseband signal reaches both alike. Both hold nodes are copied together onto a second pair of capacitors (0.49 pF) while PI and PIB overlap at each chopper edge, when neither hold node moves, so that gm3 sees no step at the chopping rate (see the failure note on the hold step). The copies drive gm3, a PMOS pair in weak inversion on two units of the tail mirror (200 nA), whose drains feed FOLDP and FOLDN. Two sinks on the folding-sink gate take the same 200 nA back out of the folding nodes, so that the diode level of ia_ota does not move. The sense phases break before they make at every PI edge The loop closes near 300 Hz, and near 600 to 800 Hz while ACQUIRE is high.
+
+| Port | Function |
+|---|---|
+| OUT, VREF | the amplifier output that is sensed, and the level that the sense capacitors return to |
+| PI, PIB | the current-chopper phases of ia_ota |
+| PARK | high holds the loop (the sense switches open), as during SETTLE and PARK |
+| HOLD | high holds the loop and sends gm3's current to VSS with both returns open, so that a chop-stopped reading shows the raw offset |
+| ACQUIRE | high adds a second pair of sense capacitors, which doubles the loop's speed |
+| EN | low resets both hold nodes to VREF (zero correction); the bias lines then carry no current |
+| VBP, VBN | the tail-mirror and folding-sink gates of ia_bias |
+| FOLDP, FOLDN | the folding nodes of ia_ota (its ports fold_p and fold_n) |
+
+The `ripple` bench runs the whole circuit from EN rising in normal mode with the electrodes at rest and the worst equivalent offset of the corner in series with the OTA input (0.77 mV at tt, 0.60 at slow, 1.14 at fast and 0.82 at cold, from `make review-vg`). It prints the largest distance of OUT from its period mean between 8 and 12 ms after a 1 us sliding average (`ripple_mv`), the same without the average (`ripple_raw_mv`, which holds the glitches of the chopper edges), the settling time of the ripple envelope and the closed-loop speed (`loop_hz`).
+
+| Corner | Offset (mV) | ripple_mv | ripple_raw_mv | loop_hz | settle_ms from EN | Overshoot of the triangle (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.77 | 4.70 | 15.97 | 292 | 5.22 | 0 |
+| slow | 0.60 | 2.44 | 8.37 | 293 | 4.47 | 1.50 |
+| fast | 1.14 | 3.35 | 17.47 | 302 | 4.97 | 0 |
+| cold | 0.82 | 3.20 | 11.67 | 290 | 5.22 | 0 |
+
+These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/rrl-ripple-cf` and `build/rrl-ripple-ts`). At slow the triangle passes zero once, peaks at 1.5 mV of the other sign and then relaxes over several milliseconds as the vg correction of the release drains, which is no ringing of the loop. In a copy of the bench run to 30 ms at fast (`build/rrl-fast30`), the averaged peak reads 3.98 mV between 26 and 30 ms, so the bench's window reads 0.6 mV low there. In a copy with ACQUIRE tied high (`build/rrl-acquire`), the loop reads 595 Hz at tt. With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple grows to 553 mV at cold and 677 mV at fast. gm3 raises the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power (noise bench with and without ia_rrl, `build/rrl-noise2` and `build/rrl-noise`).
+
+
+## Design files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`, `ia_rrl`) and the top level `intcia` |
+| `layout/` | the gdstk script that draws ia_ota from the kit's PCells, the PCell helper, the layout picture and the rule script |
+| `rtl/ia_ctrl.sv` | the control logic |
+| `rtl/bench/` | the logic testbench, its reference model and the reset test |
+| `flow/` | the stock OpenROAD flow of the logic: settings, constraints, the flow script and its report script |
+| `model/` | the Python model (`intcia.py`), its parameter runs and bench (`extract.py`, `bench.py`, `decks/`), the ECG records (`ecg.py`) and the model guide |
+| `benches/` | one ngspice testbench per row, the shared bench environment, and `measure.py` for the transient figures |
+| `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configuration of the drawn core (`ia_ota.toml`) and the pending list |
+| `tests/` | unit tests of the measurements, the model, the logic and flow scripts and the ECG records, and the planted faults in `tests/faults/` |
+| `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
+| `review/` | the design-review runs |
+| `doc/` | the design review, the datasheet, its plots and the notes on design failures |
+
+
+## Simulation time
+
+Each chopping transient starts from EN rising and costs about 12 to 17 s of CPU per simulated millisecond. Every CLK edge takes about 425 time points: some 120 at the trip of the clock input, 150 at the end of the non-overlap gap, and 115 at the 1 us step limit until the next edge. Nearly all of that time goes into evaluating the PSP transistor models, and the co-simulated logic and the matrix solver cost little. Looser step settings cut the cost by up to three times at tt, but every one of them stopped at slow, so the benches keep 1 us steps (see the failure note on chopping transients with looser step settings).
+
+The tone gains are fitted over whole periods of every tone, which made the gain, band and teststep benches longer. The CPU times below are those of the ngspice process of one `signoff sim` run at a time on this 8-core machine, while runs of other work trees shared it, for example:
+
+```
+time signoff sim signoff/intcia.toml gain --corner tt --out build/speed-runs/after-gain-tt
+```
+
+| Bench | Simulated time, before and now | CPU time before | CPU time now | Runs in CI |
+|---|---|---|---|---|
+| gain | 5.8 ms, 12.8 ms | 76 s at tt | 203 s at tt, 214 s at slow | 4 corners |
+| band | 22.8 ms, 102.8 ms | 327 s at tt | 1283 s (22 min of wall time) at tt | tt |
+| teststep | 17.9 ms, 29.6 ms | 262 s at tt | 462 s at tt | 4 corners |
+| offset | 3.8 ms | 55 s a sample | unchanged | 20 samples at tt and 20 at slow |
+| supply | 3.8 ms | 54 s | unchanged | tt |
+| startup | 8 ms | 112 s | unchanged | 4 corners |
+| loop, bandwidth, noise | AC and `.noise` | 7 s each | unchanged | 4 corners (bandwidth at slow) |
+
+The gain times at tt (76 s and 203 s) are the analysis times that `.options acct` printed in copies of the gain bench of 4a6a9d9, the second already 12.8 ms long, and the other before times come from the sign-off run of that commit on two cores. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
+
+With the drawn core in every bench (123 extracted transistors in place of 66) and the common-mode loop at vg, each run costs more. In the `.ci/run` of the Results, the wall time of each run at tt, from its deck to its last file, was 231 s for gain, 1937 s for band, 598 s for teststep, 82 s for supply, 165 s for startup, 2 s for loop, 256 s for the model bench (its chopping transient included, 287 s at cold) and 114 s for the flow. The band run is the longest, and the three planted faults of the whole circuit rerun their rows after the clean runs (490 s, most of it the model bench at four corners), so `.ci/run` takes 38 to 42 min on 8 cores, above the 30 min aimed at.
+
+
+## Simulation settings
+
+The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP but the hold nodes of ia_rrl has a DC path: vg through the pseudo-resistors to VCF, and the OTA through its own power-down switches while EN is low. The hold nodes are capacitors that only the sense switches and the reset reach, so the held benches keep the reset of ia_rrl closed (its EN pin low with the bias running), which holds gm3 at zero correction with its noise at the folding nodes. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench takes 20 to 30 minutes, so `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
