@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= $(shell nproc)
 
-.PHONY: all build gmid typical sim logic model unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 review-rejection review-ripple clean
+.PHONY: all build gmid typical sim logic model unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 review-rejection review-ripple review-steady clean
 
 all: build
 
@@ -72,7 +72,7 @@ plots: $(PYENV)
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml
 
-review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg review-r18 review-rejection review-ripple
+review: review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg review-r18 review-rejection review-ripple review-steady
 
 review-holdstep: build
 	$(SIGNOFF) sim $(REVIEW) holdstep_direct --corner tt,slow --at vos=0.2m,-0.2m --out build/review/holdstep-direct
@@ -124,6 +124,13 @@ review-rejection: build gds
 review-ripple: build gds
 	$(SIGNOFF) sim -j $(CORES) $(REVIEW) ota_offset --corner cold,slow --samples 20 --out build/review/ota-offset
 	$(SIGNOFF) sim $(REVIEW) ripple_long --corner cold --at vos=0.42m,-0.42m --out build/review/ripple-long
+
+# steady state of the three worst offset samples of the last sign-off run
+# The replays copy each run's deck and take it to 45 ms, so the sign-off run
+# (make signoff) must come first.
+review-steady: build
+	$(PYTHON) review/steady.py --runs build/signoff/intcia --corners tt slow --worst 3 --stop 45e-3 \
+		--window 8.75e-3 --late 42e-3 --out build/review/steady -j $(CORES)
 
 review-r18: build
 	$(SIGNOFF) sim $(REVIEW) r18_slow_edges --corner slow --out build/review/r18-slow-edges
