@@ -2,7 +2,7 @@
 """Write benches/walk.sp, the walk through every test-mode transition."""
 
 MODES = ["00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "10", "11", "00"]
-DWELL = 4e-3
+DWELL = 10e-3
 ENABLE = 50e-6
 WINDOW = 1e-3
 
