@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before the first circuit was written, by reading it against the requirements and working each case by hand. A second reading of the architecture and the specification added cases C1 and C2. The first whole circuit was then run with one change at a time in scratch copies, which gave findings R10 to R19. Each finding below names the run or test that covers it. "Not yet run" means that the run does not exist yet, and the finding is listed in ``signoff/pending``. The review runs are make targets outside CI (``make review`` runs them all). Figures come from schematic runs of the leaf blocks with the extracted OTA core unless stated otherwise.
+The architecture was reviewed before the first circuit was written, by reading it against the requirements and working each case from the plan and the kit's model files. A second reading of the architecture and the specification added cases C1 and C2. The first whole circuit was then run with one change at a time in scratch copies, which gave findings R10 to R19. Long runs of the signed-off circuit, its netlists, extracted core and records, and operating points at the crossings of the specification's ranges gave R20 to R27, and a reading of the plan for the ripple-reduction loop and the DC servo gave R28 to R33. Each finding below names the run or test that covers it. "Not yet run" means that the run does not exist yet, and the finding is listed in ``signoff/pending``. The review runs are make targets outside CI (``make review`` runs them all). Figures come from schematic runs of the leaf blocks with the extracted OTA core unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The test-step drive and the feedback chopper switch at different times, which lowers the step gain by 1.6 % per microsecond of skew.
      - minor
      - The drive is formed in ia_input from the voltage-chopper phases gated by STEP.
-     - ``make review-gap`` reruns the teststep bench at cold and slow on a copy of the cells with both gap capacitors doubled in area (``review/double-gap.patch``). With the gap doubled, error_pct read 0.56 % at cold and 1.61 % at slow, against 0.60 % and 1.73 % with the normal gap in the sign-off run, so it moved by less than 0.2 %.
+     - ``make review-gap`` reruns the teststep bench at cold and slow on a copy of the cells with both gap capacitors doubled in area (``review/double-gap.patch``). On the circuit of commit e106ef3, with a schematic OTA, error_pct read 0.56 % at cold and 1.61 % at slow with the gap doubled, against 0.60 % and 1.73 % with the normal gap in the sign-off run of that commit, so it moved by less than 0.2 %. The run has not been repeated on the drawn core or with the ACQUIRE state.
    * - R9
      - The bandwidth row is set on the extracted core, but every bench ran on schematic blocks.
      - serious
@@ -71,7 +71,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The unchopped devices between the two choppers set the residual offset: stage1 sat 41 mV from the diode level, and the NMOS cascodes' Vgs mismatch gave 12.5 uV per mV, so 20 samples read up to 41.5 uV at tt and 50.3 uV at slow.
      - serious
      - The cascode branches run at 0.2 uA with NMOS cascodes of 192 um2 (16/12 um) and PMOS cascodes of 72 um2, and the output stage is sized so that stage1 sits within 5 mV of the diode level at every corner (``doc/failures/residual-offset.md``).
-     - The offset row over 20 samples at tt and slow, with the offset bench without mismatch printed beside it (stretch row ``offset_nominal``). The sign-off run reads 13.5 uV worst at tt and 12.6 uV at slow on the extracted core, and 1.3 uV and 0.7 uV without mismatch. The decomposition of the worst sample is not measured.
+     - The offset row over 20 samples at tt and slow, with the offset bench without mismatch printed beside it (stretch row ``offset_nominal``). The sign-off run of commit 33a119a read 13.5 uV worst at tt and 12.6 uV at slow on the extracted core, and 1.3 uV and 0.7 uV without mismatch. The README gives the figures of the current circuit. The decomposition of the worst sample is not measured.
    * - R11
      - No pseudo-resistance met both the noise limit at 4 kHz and the leakage limit, because the input pair's gate current (7 to 65 pA) flowed through gates-at-VSS chains whose resistance spans orders of magnitude over the corners.
      - serious
@@ -91,7 +91,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - CI used a quarter of the machine, and a chopping transient cost about 20 s of CPU per simulated ms.
      - serious
      - The Makefile uses every core. The profile (``doc/failures/transient-step-settings.md``) puts 88 % of the time in the transistor models and about 425 time points on every CLK edge.
-     - Not met (listed as ``transient_speed``). Three recorded step settings gave 1.6, 2.4 and 3.1 times fewer Newton iterations at tt with the gain within 0.006 dB, and each of them stopped at slow, so the benches keep 1 us steps and reltol 1e-4. CI's time is in the README.
+     - Not met (listed as ``transient_speed``). Three recorded step settings gave 1.6, 2.4 and 3.1 times fewer Newton iterations at tt with the gain within 0.006 dB. Four settings were then tried on the gain bench at slow, and each of them stopped there (table in the note), so the benches keep 1 us steps and reltol 1e-4. CI's time is in the README.
    * - R15
      - The held decks read device parameters inside the OTA, which an extracted netlist renumbers.
      - serious
@@ -117,3 +117,73 @@ The architecture was reviewed before the first circuit was written, by reading i
      - minor
      - OUT is held at VREF while PARK is high, so every mode starts from the same state (``doc/failures/mode-memory.md``).
      - ``make review-walk`` walks all twelve TM transitions, 4 ms a mode, at tt and slow. The visits of one mode now agree within 0.74 mV (normal), 1.70 mV (chop-stopped), 0.69 mV (input-short) and 0.002 mV (test-step) at tt, and within 0.90, 1.97, 0.89 and 0.03 mV at slow, against 2.5 mV (before: 3.4, 3.6, 2.4 and 0.02 mV at tt).
+   * - R20
+     - Every transient row was read within 1.5 ms of the release from SETTLE, while the pseudo-resistors were still draining the correction that the loop had put on vg. At tt the worst of the 20 offset samples read 12.1 uV in the window and 22.6 uV from 42 ms, still rising, and the chopper ripple grew with it.
+     - serious
+     - The ripple-reduction loop (ia_rrl) removes the offset where it arises, so vg holds no correction, and the ACQUIRE state of 24 periods lets it settle before the output is valid. Every chopping bench opens its window at 8.75 ms, one period after ACQUIRE falls.
+     - ``make review-steady`` replays the three worst offset samples of each corner of the last sign-off run to 45 ms and reads the offset in the sign-off window and from 42 ms (``review/steady.py``). Figures are in the README's notes on the run; ``review_r20_steady`` in ``signoff/pending`` holds them until both windows agree within 2 uV and meet 17.5 uV.
+   * - R21
+     - At fast process, 1.08 V and 70 C the pair kept 9.2 mV and the PMOS cascode 5.0 mV of saturation margin, because VCI did not follow the folding-node level, and the held loop gain at 10 Hz fell to 26.5 dB.
+     - serious
+     - VCI is a copy of the folding node (a half-cascode follower on VCN over a sink finger), VCN and VCP come from cascode copies over triode devices, and the mirror runs in moderate inversion (1.9/16 um units) so that its Vsg covers its own and the cascode's Vds (``doc/failures/first-stage-headroom.md``).
+     - Rows ``devices_margin`` at every corner and ``devices_margin_crossing``, ``phase_margin_crossing`` and ``noise_4khz_crossing`` at fast with 1.08 V and 70 C (``benches/devices.sp``, net voltages and bench-side device copies). In single-bench runs with the extracted core the smallest margin read 52.4, 51.8, 54.3 and 51.0 mV at tt, slow, fast and cold and 52.8 mV at the crossing. ``make review-crossings`` gave 50.3 mV at sf and 57.0 mV at fs, both at 1.08 V and 70 C. The sign-off figures are in the README.
+   * - R22
+     - The VPR replica diode sat at Vgs = Vds = 4.9 mV at the same crossing, so the chains ran at 0.11 Gohm a side, and the noise at 4 kHz read 109.8 nV/rtHz.
+     - serious
+     - A follower lifts the replica's drain above VPR, so that it stays saturated at every corner (``doc/failures/pseudo-resistor-replica.md``). VPR does not reach 0.15 V above VCI as planned, because that needs chains about 40 times weaker in W/L.
+     - The devices bench prints the replica's Vds (149 mV at the crossing against 4 kT/q = 118 mV, 272 to 408 mV at the corners), and the noise row at the crossing read 80.0 nV/rtHz in a single-bench run (``build/me/held-cross``), inside the 90 nV/rtHz aimed at.
+   * - R23
+     - With EN low the tail was pulled to VDD while vg went to VSS, so the eight pair units drew 0.2 to 0.28 uA through their oxide at 1.32 V, and the mirror gates sat across the whole supply too.
+     - serious
+     - The tail goes to VSS with vg, the mirror gate line (diode) to VDD, VPR to VSS, and the bias copies have enable switches in series (``doc/failures/powerdown-leakage.md``).
+     - Rows ``powerdown_current`` (at most 50 nA at every corner) and ``powerdown_current_hot`` (fast, 1.32 V, 70 C) on ``benches/powerdown.sp``. The hot row is missed, 83.4 nA in a single-bench run, of which the logic gates of the clock, input and feedback blocks take 46 nA and the off NMOS cascodes 22 nA. It stands in ``signoff/pending``.
+   * - R24
+     - The extracted core coupled PI 6.24 fF into fold_p against 0.56 fF into fold_n, pi_n 12.2 fF into the mirror gate line, and OUT 2.45 fF into VGN against 0.057 fF into VGP.
+     - serious
+     - The routing channels keep a quiet track between the signal nets and the lines that swing, VGP and VGN lie between quiet bus columns, and the columns beside fold_p and fold_n run the whole height of the bus (``doc/failures/phase-coupling.md``).
+     - Row ``coupling_symmetry`` of ``signoff/ia_ota.toml`` (``layout/coupling.py`` on the extracted netlist of the run) holds the worst difference of the five pairs to 20 %. It read 1.28 % (OUT 0.096 and 0.095 fF to VGP and VGN, PI 0.0475 fF to each folding node). The phase lines still reach the mirror gate line unequally (pi_n 0.17 fF and pib_n 0.97 fF), which the row does not judge.
+   * - R25
+     - After a test-step visit, chop-stopped read 3.70 mV against 0.48 mV after input-short at tt, and the visits of chop-stopped spread by 2.8 to 3.5 mV at every corner. The Ctest tee nodes had no DC path.
+     - minor
+     - The tee nodes are tied to VSS whenever STEP and STEPB are both low, through minimum NMOS switches driven from a NOR of the two, so that a test-step visit leaves no charge there.
+     - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. Its figures with the loop are in ``signoff/pending`` under ``review_r25_walk`` until they are read.
+   * - R26
+     - The start-up measurement passed a dead amplifier, reading settle_ms = 0.250 with an output held at VDD.
+     - serious
+     - The measurement fails unless the fitted steady gain lies within 10 % of 100.
+     - ``tests/test_measure.py``: a known settling answer, a stuck output, an inverted gain and a half gain, the last three of which must fail.
+   * - R27
+     - The Miller-capacitor fault patch applied only with fuzz, several records quoted figures of older circuits, and the gm/ID sweep fell back to a machine path.
+     - minor
+     - Every fault patch is regenerated against its file and checked with ``git apply --check``. The R8, R10 and R14 rows, the vg note and the noise contributor table name the commit whose circuit gave their figures. ``sizing/gmid.py`` stops without PDK_ROOT.
+     - ``git apply --check`` of each ``[[fault]]`` patch, run before every sign-off of this change. The README and datasheet tables are written by ``doc/tables.py`` from a sign-off run's values, and name that run.
+   * - R28
+     - During SETTLE and PARK vg is shorted and OUT parked, so neither new loop sees its error, and at the release the offset window closed 1.45 ms later, before a 100 Hz loop could settle.
+     - serious
+     - ia_ctrl runs ACQUIRE for 24 periods after PARK, with the electrodes connected and the loop closed. ia_rrl holds while PARK is high and runs with a second pair of sense capacitors (twice the speed) while ACQUIRE is high. The windows open after ACQUIRE. The DC servo part of the finding waits for the servo.
+     - The ``ripple`` bench settles from EN within 3.5 to 3.7 ms at tt, fast and cold (``build/me/rrl2``), inside ACQUIRE, and the start-up row (10 ms) holds at every corner in the sign-off run. The logic bench checks the sequence through every TM pair, changes during SETTLE, PARK and ACQUIRE, and EN dropped during ACQUIRE.
+   * - R29
+     - A correction held in a test mode keeps acting: with the ripple loop held in chop-stopped mode, gm3 would keep its current at the folding nodes, so the held step would read near zero after normal mode and in full after EN.
+     - serious
+     - HOLD holds ia_rrl and sends gm3's current to VSS with both returns open, so the folding nodes carry the OTA's own currents. The servo part waits for the servo.
+     - The holdstep runs at tt read the held step at -27.681 mV both from EN and through the sequence 00, 11, 01 (``build/rrl-holdstep``, against -27.60 and -27.58 mV before the loop).
+   * - R30
+     - A DAC of 3.75 pF a side would raise the noise gain from 1.12 to 1.5 and the noise at 70 C to about 112 nV/rtHz.
+     - serious
+     - Not built yet. The noise budget with the DAC stays with the DC servo, which is later work.
+     - None yet. The servo is listed in ``signoff/pending`` (``dc_servo``).
+   * - R31
+     - A 0.5 Hz analog integrator needs about 1 pS at its input, at which 0.2 pA of leakage moves OUT by 200 mV.
+     - serious
+     - Not built yet. The plan splits the servo into a coarse DAC set by the logic and a fine loop at a hundred times the conductance.
+     - None yet (``dc_servo`` in ``signoff/pending``).
+   * - R32
+     - The new benches at 15 s of CPU per simulated ms would have doubled CI's time.
+     - serious
+     - The ripple row runs the worst equivalent offset of each corner, taken from held operating points, in one chopping transient at cold and at fast, and the runs longer than 20 ms (steady state, walk, long start-up) are make targets.
+     - The guide's CPU table and the ``.ci/run`` time in the README.
+   * - R33
+     - A loop gain of 30 dB left 11.1 mV of ripple at fast, and gm3 at gm1/10 in the folding nodes would have moved the diode level by 23 mV.
+     - minor
+     - gm3 carries 100 nA a side (0.2 uA, inside the 0.3 uA budget), because in this loop it gives all the gain, and two sinks on the folding-sink gate return its current, so that the folding nodes carry the same DC current.
+     - Row ``ripple`` at cold and fast: 4.42 and 2.95 mV (``build/me/rrl2``) against the 205 and 363 mV that the model gives without the loop for the same offsets (``make ecg``), at least 33 dB of reduction. gm3 adds 4.2 % and 4.5 % to the noise power at 4 kHz at tt and slow (``build/rrl-noise2`` against ``build/rrl-noise``), and the offset bench without mismatch reads 7.43 uV at tt with the loop against 7.79 uV without it (``doc/failures/rrl-hold-step.md``).
