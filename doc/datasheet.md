@@ -31,31 +31,10 @@ The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 70 C, resistors and capa
 
 ## Characteristics
 
-Every row of the specification is listed below with its limit and its figure at each corner that the row names. The figures come from the run of `.ci/run` named in the README (commit 7b26958, clean clone, empty HOME, 8 cores). The source column says what was simulated. "Extracted" means the drawn OTA core from its capacitance extraction with the other blocks as transistor-level schematics with estimated wire loads. "Model" means the Python model in `model/intcia.py` with parameters from block runs at the same corner (extracted OTA). Offsets are untrimmed. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis.
+Every row of the specification, and every row that the project adds, is listed below with its limit and its worst figure at each corner that the row names. The table is written by `doc/tables.py` from the values of the sign-off run named above it. The source column says what was simulated. "Extracted OTA" means the drawn OTA core from its capacitance extraction with the other blocks as transistor-level schematics with estimated wire loads. "Model" means the Python model in `model/intcia.py` with parameters from block runs at the same corner. Offsets are untrimmed. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis. A row at a crossing of the ranges carries its supply and temperature in its name.
 
-| Row | Condition | Limit | tt | slow | fast | cold | Source |
-|---|---|---|---|---|---|---|---|
-| Gain at 100 Hz (dB) | choppers running, from the electrode source | 39.6 to 40.4 | 39.974 | 39.960 | 39.980 | 39.954 | extracted |
-| Gain at 10 Hz (dB) | choppers running, one whole 10 Hz period | 39.6 to 40.4 | 39.922 | | | | extracted |
-| Gain at 150 Hz (dB) | choppers running, same run | 39.6 to 40.4 | 39.978 | | | | extracted |
-| Phase margin (deg) | choppers held, 2 pF | at least 55 | 90.8 | 91.1 | 90.6 | 91.3 | extracted |
-| -3 dB bandwidth (kHz) | choppers held | at least 2 | | 4.55 | | | extracted |
-| Residual input offset (uV) | worst of 20 samples, input-short mode, chopping, untrimmed | at most 25 | 12.1 | 12.9 | | | extracted |
-| Residual offset without mismatch (uV) | same bench, stretch row | at most 25 | 1.33 | 0.63 | | | extracted |
-| Input noise at 4 kHz (nV/rtHz) | choppers held, `.noise` estimate | at most 100 | 66.0 | 73.0 | 69.6 | 60.3 | extracted |
-| Test-step gain error (%) | against the normal-mode gain, equal windows | at most 2 | 0.38 | 0.29 | 0.44 | 0.16 | extracted |
-| Supply current (uA) | choppers running | at most 9 | 4.22 | | | | extracted |
-| Start-up (ms) | EN to within 10 mV, 2.5 mV at 100 Hz in | at most 10 | 3.0 | 3.0 | 3.0 | 3.0 | extracted |
-| Model against transistors at 100 Hz (dB) | magnitude of the difference | at most 0.2 | 0.0003 | 0.0078 | 0.0033 | 0.0142 | model and extracted |
-| Lowest model gain, 10 to 150 Hz (dB) | | at least 39.6 | 39.927 | 39.918 | 39.935 | 39.917 | model |
-| Highest model gain, 10 to 150 Hz (dB) | | at most 40.4 | 39.981 | 39.975 | 39.984 | 39.977 | model |
-| Input noise, 0.5 to 150 Hz (uVrms) | electrode model included, stretch row | at most 1.0 | 0.944 | 1.046 | 0.924 | 0.845 | model |
-| Logic bench failures | every output against a reference model on every clock | 0 | 0 | | | | RTL in Icarus |
-| Unknown outputs after reset | | 0 | 0 | | | | RTL in Icarus |
-| Setup slack (ns) | slow library, 5 % derate, routed | at least 0 | 224999.1 | | | | routed logic |
-| Hold slack (ns) | fast library, 5 % derate, routed | at least 0 | 0.083 | | | | routed logic |
-| Routing and antenna violations | | 0 | 0 | | | | routed logic |
-| OTA unity-gain frequency (MHz) | ia_ota alone into Cc | at least 0.3 | 0.44 | 0.41 | 0.46 | 0.59 | extracted |
+<!-- results: written by doc/tables.py from no run yet; do not edit by hand -->
+<!-- end of results -->
 
 A blank cell is a corner that the row does not name. The logic and flow rows are judged once, at tt, because Icarus has no corner and the flow times its own slow and fast libraries.
 
@@ -89,7 +68,7 @@ With the worst offset sample at fast the output exceeds the swing budget by 62.5
 
 ## Operation
 
-The electrodes drive INP and INN through the series switches, the input chopper and the two 10 pF input capacitors. The OTA keeps its inputs (vgp, vgn) at VCI, about 0.3 V, through the pseudo-resistors, and the feedback chopper returns OUT to the amplifier input through one 100 fF unit on each side. OUT therefore follows VREF + 100 (INP - INN), with a ripple at 4 kHz that carries the offset of the input pair. A sampling ADC that averages over whole chopping periods removes the ripple. The input is AC-coupled only in the chopped sense, so an electrode offset difference passes with the full gain, and the DC servo that would remove it is later work. The ECG records give the largest electrode offset difference that the output swing tolerates.
+The electrodes drive INP and INN through the series switches, the input chopper and the two 10 pF input capacitors. The OTA keeps its inputs (vgp, vgn) at VCI, about 0.3 V, through the pseudo-resistors, and the feedback chopper returns OUT to the amplifier input through one 100 fF unit on each side. OUT therefore follows VREF + 100 (INP - INN), with a ripple at 4 kHz that carries the offset of the input pair. A sampling ADC that averages over whole chopping periods removes the ripple. The offset of the input pair leaves a triangle at 4 kHz, which the ripple-reduction loop senses at OUT and cancels at the folding nodes of the OTA. The input is AC-coupled only in the chopped sense, so an electrode offset difference passes with the full gain, and the DC servo that would remove it is later work. The ECG records give the largest electrode offset difference that the output swing tolerates.
 
 After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for one period more, and then ACQUIRE for 24 periods with the electrodes connected and the loop closed. The output is valid when ACQUIRE ends, about 8.5 ms after EN, and in test-step mode the step starts then. While PARK is high, OUT is held at VREF, so every mode starts from the same state. The same sequence follows every change of TM.
 
@@ -126,6 +105,6 @@ In test-step mode the output steps by 100 times 2 VDD Ctest/Cin, where Ctest/Cin
 
 In chop-stopped mode the output leaves VREF with the pseudo-resistor time constant, so read the raw offset within a millisecond of the release (at fast process, 70 C and 1.08 V the output reached the rail about 60 ms after it).
 
-The pair's gate current flows through the pseudo-resistor chains, and their mismatch leaves a difference between vgp and vgn that adds to the amplifier's own offset. Over 20 mismatch samples on the schematic the sum reaches 0.77 mV at tt, 0.60 mV at slow, 1.14 mV at fast and 0.82 mV at cold, against the 0.5 mV of the swing budget. Because the steady chopper ripple at OUT is about 200 to 320 mV for every mV of that offset (model), the worst samples leave less swing for the ECG and the electrode offset than the budget assumes (see the ECG records).
+The pair's gate current flows through the pseudo-resistor chains, and their mismatch leaves a difference between vgp and vgn that adds to the amplifier's own offset. On the circuit before the first-stage repair the sum reached 0.77 mV at tt, 0.60 mV at slow, 1.14 mV at fast and 0.82 mV at cold over 20 mismatch samples (schematic). Without the ripple-reduction loop each millivolt of it would leave about 250 mV of chopper ripple at OUT. With the loop, these offsets leave a few millivolts (see the chopper ripple above).
 
-With mismatch, the output settles within 10 mV only after about 45 ms at slow, because the vg difference settles with the pseudo-resistor time constant. At fast process, 1.08 V and 70 C the noise at 4 kHz is 109.8 nV/rtHz, over the 100 nV/rtHz of the specification, because of the pair's gate current at hot. The integrated noise of the stretch row is 1.046 uVrms at slow. These items stand in `signoff/pending` with their figures.
+With mismatch, the output of the circuit before the loop settled within 10 mV only after about 45 ms at slow, because the vg difference settled with the pseudo-resistor time constant. That run has not been repeated with the loop. With EN low the supply current at fast process, 1.32 V and 70 C is 83.4 nA, over the 50 nA that the project sets (single-bench run), mostly leakage of the logic gates and the off NMOS cascodes. The integrated noise of the stretch row is missed at slow. These items stand in `signoff/pending` with their figures.
