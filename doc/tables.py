@@ -168,7 +168,8 @@ def lines_by_row(figures, rows):
 def describe(name, conditions, rows):
     about = rows[name].get("about", name)
     label = about[0].upper() + about[1:]
-    return f"{label} ({conditions})" if conditions else label
+    # a row of its own at a crossing names that crossing in its words already
+    return f"{label} ({conditions})" if conditions and "at" not in rows[name] else label
 
 
 def status(spec, values):

@@ -26,11 +26,20 @@ samples = 20
 about = "residual input offset"
 
 [[spec]]
-name = "phase_margin_crossing"
+name = "phase_margin"
 figure = "loop.pm_deg"
 min = 55
 unit = "deg"
 about = "loop phase margin"
+
+[[spec]]
+name = "phase_margin_crossing"
+figure = "loop.pm_deg"
+min = 55
+unit = "deg"
+corners = ["fast"]
+at = {vdd = 1.08, temp = 70}
+about = "loop phase margin at fast process, 1.08 V and 70 C"
 
 [[spec]]
 name = "model_noise"
@@ -83,9 +92,11 @@ def test_two_sided_row_picks_the_nearer_limit(tmp_path):
 
 
 def test_crossing_gets_its_own_line_and_the_run_is_named(tmp_path):
-    arguments = setup(tmp_path, "phase_margin_crossing,fast temp=70.0 vdd=1.08,92.29,deg,configured\n")
+    arguments = setup(tmp_path, "phase_margin_crossing,fast temp=70.0 vdd=1.08,92.29,deg,configured\n"
+                                "phase_margin,fast temp=70.0 vdd=1.08,92.29,deg,configured\n")
     assert tables.main(arguments) == 0
     datasheet = (tmp_path / "datasheet.md").read_text()
+    assert "Loop phase margin at fast process, 1.08 V and 70 C (deg) | at least 55 |  |  | 92.29 |" in datasheet
     assert "Loop phase margin (1.08 V, 70 C) (deg) | at least 55 |  |  | 92.29 |" in datasheet
     assert "from run X; do not edit" in datasheet
     assert "old table" not in datasheet
