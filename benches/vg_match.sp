@@ -41,12 +41,10 @@ relectn cm inn 51k
 
 xdut inp inn out vref iref vdd 0 vg_hold
 
-* start the tied clock-cell outputs at their levels
-* At tt with side=1 every stepping method failed once HOLD and ACQUIRE were
-* added to the clock cell, although those nodes only follow tied inputs.
-.nodeset v(xdut.pv)={vdd} v(xdut.pvb)=0 v(xdut.pi)={vdd} v(xdut.pib)=0
-.nodeset v(xdut.short)=0 v(xdut.settle)=0 v(xdut.park)=0 v(xdut.step)=0 v(xdut.stepb)=0
-.nodeset v(xdut.hold)={vdd} v(xdut.acquire)=0
+* start the new clock lines and VCI near their levels
+* Without it some draws found no operating point, or one with VCI at -0.82 V,
+* once HOLD and ACQUIRE were added to the clock cell.
+.nodeset v(xdut.hold)={vdd} v(xdut.acquire)=0 v(xdut.vci)=0.3
 
 * free side, read by the control section
 vside side_flag 0 {side}

@@ -1,10 +1,12 @@
 # vg match lost its operating point with the new clock lines
 
 ## Symptom
-After HOLD and ACQUIRE were added to ia_clock, the vg match bench of the review configuration (`vg_match --schematic`, nominal, run folder `build/logic-vgmatch`) stopped at tt with side=1: dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice printed that the operating point could not be simulated. The other seven cases (tt with side=0, and slow, fast and cold with both sides) converged. The same bench on the circuit before the change converged at tt with side=1 after dynamic gmin stepping (drop_mv 19.3, ota_offset_uv 1.667).
+After HOLD and ACQUIRE were added to ia_clock, the vg match bench of the review configuration (`vg_match --schematic`) lost operating points that it had found before. Nominal (run folder `build/logic-vgmatch`), tt with side=1 failed after dynamic gmin stepping, true gmin stepping and source stepping, while the other seven cases converged. With 20 mismatch samples at cold and slow (`build/logic-vgmatch-mc`), 4 of the 80 runs found no operating point (cold sample 7 on both sides, slow samples 7 and 12 with side=1), and slow samples 4 and 10 with side=0 converged to VCI at -0.82 V and OUT half a volt below VREF. The circuit before the change converged in all 80 runs and all 8 nominal cases.
 
 ## Cause
-The two new outputs only follow tied inputs (HOLDD at VDD, ACQUIRED at VSS), so they change no solution. They add nodes and devices to the matrix, and with them the path that gmin stepping takes. The bench holds OUT through a servo of gain 1 on one floating vg node with gmin at 1e-15 S, so its operating point has little margin, and a different stepping path was enough to lose it.
+The two new outputs only follow tied inputs (HOLDD at VDD, ACQUIRED at VSS), so they change no solution, but they add nodes to the matrix and change the path of gmin stepping. They also add devices ahead of ia_input, ia_feedback and ia_ota in the netlist, so every mismatch sample draws new values for those blocks from the same seed (slow, side=1, sample 1: OTA offset 89 uV before and -236 uV after, with VCI unchanged at 0.332979 V). The bench holds OUT through a servo of gain 1 on one floating vg node with gmin at 1e-15 S, and its operating point has little margin, so both changes were enough to lose it.
 
 ## Fix
-The bench sets a nodeset on every clock-cell output at the level that its tied inputs give (PV, PI and HOLD at VDD, the others at VSS). All eight nominal cases then converge, and tt with side=1 reads drop_mv 19.301 and ota_offset_uv 1.666, as before the change. The cases that converged without the nodeset moved by up to 0.05 mV in drop_mv with it (slow, side=1: 7.427 and 7.475 mV). That is within the solver's tolerance at reltol=1e-4 on a node near 0.3 V, but it is half of the 0.1 mV budget of the vg difference, so compare vg differences only between runs of one deck.
+The bench sets a nodeset on HOLD (VDD), ACQUIRE (VSS) and VCI (0.3 V). A nodeset on the two new lines alone recovered the four failed runs but not the two with VCI at -0.82 V, and a nodeset on every clock-cell output lost other samples. With the three nodesets all eight nominal cases converge, and tt with side=1 reads drop_mv 19.275 and ota_offset_uv 1.667, against 19.3 and 1.667 before the change. The mismatch run then converges in 78 of its 80 runs. Cold samples 2 and 7 with side=0 still find no operating point, and they stay open, because each nodeset tried so far loses a different pair of draws.
+
+The nominal drop at slow differs between the two sides by 0.065 mV with the nodeset and by -0.030 mV without it, for one circuit. That spread is the solver's tolerance at reltol=1e-4 on a node near 0.3 V, and it is more than half of the 0.1 mV budget of the vg difference, so compare vg differences only between runs of one deck. Sample numbers of earlier mismatch runs no longer name the same draw once devices are added ahead of ia_ota, so a worst sample must be picked again from a run of the current netlist.
