@@ -40,17 +40,16 @@ The offset of the input pair leaves the demodulating chopper of ia_ota as a 4 kH
 | VBP, VBN | the tail-mirror and folding-sink gates of ia_bias |
 | FOLDP, FOLDN | the folding nodes of ia_ota (its ports fold_p and fold_n) |
 
-The `ripple` bench runs the whole circuit from EN rising in normal mode with the electrodes at rest and the worst equivalent offset of the corner in series with the OTA input (0.77 mV at tt, 0.60 at slow, 1.14 at fast and 0.82 at cold, from `make review-vg`). It prints the largest distance of OUT from its period mean between 8 and 12 ms after a 1 us sliding average (`ripple_mv`), the same without the average (`ripple_raw_mv`, which holds the glitches of the chopper edges), the settling time of the ripple envelope and the closed-loop speed (`loop_hz`).
+The `ripple` bench runs the whole circuit from EN rising in normal mode with the electrodes at rest and the worst equivalent offset of the corner in series with the OTA input (0.77 mV at tt, 0.60 at slow, 1.14 at fast and 0.82 at cold, from `make review-vg` on the circuit before the first-stage repair). It prints the largest distance of OUT from its period mean between 8.75 and 14 ms after a 1 us sliding average (`ripple_mv`), the same without the average (`ripple_raw_mv`, which holds the glitches of about 12 mV and some tens of nanoseconds that every chopper edge leaves at OUT with or without the loop), the settling time of the ripple envelope and the closed-loop speed of the first decay (`loop_hz`, measured while ACQUIRE is high).
 
 | Corner | Offset (mV) | ripple_mv | ripple_raw_mv | loop_hz | settle_ms from EN | Overshoot of the triangle (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.77 | 4.70 | 15.97 | 292 | 5.22 | 0 |
-| slow | 0.60 | 2.44 | 8.37 | 293 | 4.47 | 1.50 |
-| fast | 1.14 | 3.35 | 17.47 | 302 | 4.97 | 0 |
-| cold | 0.82 | 3.20 | 11.67 | 290 | 5.22 | 0 |
+| tt | 0.77 | 5.51 | 15.60 | 804 | 3.72 | 0 |
+| slow | 0.60 | 4.98 | 12.76 | 684 | 5.72 | 3.03 |
+| fast | 1.14 | 2.95 | 15.66 | 811 | 3.72 | 0 |
+| cold | 0.82 | 4.42 | 12.17 | | 3.47 | 0 |
 
-These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/rrl-ripple-cf` and `build/rrl-ripple-ts`). At slow the triangle passes zero once, peaks at 1.5 mV of the other sign and then relaxes over several milliseconds as the vg correction of the release drains, which is no ringing of the loop. In a copy of the bench run to 30 ms at fast (`build/rrl-fast30`), the averaged peak reads 3.98 mV between 26 and 30 ms, so the bench's window reads 0.6 mV low there. In a copy with ACQUIRE tied high (`build/rrl-acquire`), the loop reads 595 Hz at tt. With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple grows to 553 mV at cold and 677 mV at fast. gm3 raises the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power (noise bench with and without ia_rrl, `build/rrl-noise2` and `build/rrl-noise`).
-
+These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/me/rrl2` at tt, fast and cold, `build/me/rrl2-slow`). The decay at cold was too short to fit between 70 % and 10 % of its excess, so no loop_hz is printed there. At slow the triangle passes zero once and then relaxes as the vg correction of the release drains, which is no ringing of the loop. Before the hold copies were added, the loop read 290 to 302 Hz with ACQUIRE tied low and 595 Hz with it tied high at tt (`build/rrl-ripple-cf`, `build/rrl-ripple-ts`, `build/rrl-acquire` of the loop's first cut). With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple of that first cut grew to 553 mV at cold and 677 mV at fast. gm3 raised the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power (noise bench with and without ia_rrl, `build/rrl-noise2` and `build/rrl-noise`, first cut).
 
 ## Design files
 
