@@ -10,12 +10,12 @@ Intcia is built and checked through make, which calls `signoff` for every simula
 | `make gds` | draws the OTA core into `build/gds/ia_ota.gds` (`layout/ia_ota.py`) |
 | `make rules` | measures the latch-up reach of substrate ties and the wide-line spacing in the drawn core (`layout/check_rules.py`) |
 | `make png` | the layout picture `doc/plots/ia_ota_layout.png` |
-| `make typical` | every bench of `signoff/intcia.toml` at tt |
+| `make typical` | every bench of `signoff/intcia.toml` at tt, each as its own run in `build/typical`, with a line as each starts and ends |
 | `make sim BENCH=gain CORNER=slow` | one bench at one corner |
 | `make test` | unit tests, the rule script, then `signoff run` on each configuration |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, slow and cold (`sizing/gmid.py`) |
 | `make plots` | the datasheet plots in `doc/plots/`, from the last sign-off run |
-| `make review` | the design-review runs that are kept out of CI (`review/`), one target each (`review-walk`, `review-hold`, `review-soa`, `review-startup`, `review-crossings`, `review-vg`, `review-r18`, `review-devices`, `review-holdstep`, `review-gap`, `review-rejection`, `review-ripple`) |
+| `make review` | the design-review runs that are kept out of CI (`review/`), one target each (`review-steady`, `review-walk`, `review-hold`, `review-soa`, `review-startup`, `review-crossings`, `review-vg`, `review-r18`, `review-devices`, `review-holdstep`, `review-gap`, `review-rejection`, `review-ripple`) |
 | `make logic` | the logic testbench and reset test in Icarus (`benches/logic.py`) |
 | `make flow` | the stock OpenROAD flow of ia_ctrl with its routed slack and violations (`flow/flow.py`) |
 | `make flow-png` | the picture of the routed logic, `doc/plots/ia_ctrl_layout.png` |
@@ -23,6 +23,7 @@ Intcia is built and checked through make, which calls `signoff` for every simula
 | `make ecg` | ten-second ECG records on the model at every corner, with the worst offset of the mismatch run (`model/ecg.py`) |
 | `make review-rejection` | CMRR at 50 Hz, PSRR at 100 Hz and the input impedance at tt, for the datasheet |
 | `make review-ripple` | the OTA offset over the mismatch run, then 100 ms of steady ripple at cold with the worst one |
+| `make review-steady` | replays the three worst offset samples of tt and slow from the last sign-off run to 45 ms, and prints the offset in the sign-off window and from 42 ms (`review/steady.py`) |
 | `make held-nodeset` | rewrites the nodeset of the held testbenches from schematic operating points (`benches/held_nodeset.py`) |
 
 ## Ripple-reduction loop
