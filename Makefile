@@ -113,7 +113,7 @@ review-gap: build
 review-vg: build
 	$(SIGNOFF) sim $(REVIEW) vg_level --corner tt,slow,fast,cold --out build/review/vg-level
 	$(SIGNOFF) sim -j 1 $(REVIEW) vg_match --corner cold,slow --samples 20 --at side=1,0 --out build/review/vg-match
-	$(PYTHON) benches/vg_difference.py build/review/vg-match/spec
+	$(PYTHON) review/vg_difference.py build/review/vg-match/spec
 
 # datasheet rejection and input impedance at tt
 review-rejection: build gds
@@ -145,7 +145,7 @@ ecg: build gds
 	rm -rf build/ecg
 	$(SIGNOFF) sim -j $(CORES) $(REVIEW) model_parameters --corner tt,slow,fast,cold --out build/ecg/parameters
 	$(SIGNOFF) sim -j $(CORES) $(REVIEW) vg_match --schematic --corner tt,slow,fast,cold --samples 20 --at side=1,0 --out build/ecg/offsets
-	$(PYTHON) benches/vg_difference.py build/ecg/offsets/spec > build/ecg/offsets.txt; \
+	$(PYTHON) review/vg_difference.py build/ecg/offsets/spec > build/ecg/offsets.txt; \
 		status=$$?; cat build/ecg/offsets.txt; test $$status -le 1
 	$(PYTHON) model/ecg.py --parameters build/ecg/parameters/spec --offsets build/ecg/offsets.txt \
 		--plot doc/plots/ecg_record.png --run build/ecg

@@ -16,7 +16,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - With the choppers held, a bootstrapped switch gate has no defined level, and at cold (ss, 1.08 V, 0 C) its on-resistance reaches megaohms.
      - serious
      - Electrode-level switches are static transmission gates with the body tied to the electrode-side terminal, gates driven rail to rail in every mode, sized for at most 20 kohm at cold.
-     - The electrode-level switches print their on-resistance in ``make review-devices`` (``benches/held_devices.sp``, schematic, held operating point): the input chopper reads 2.1 kohm at tt and 10.2 kohm at cold, and the feedback chopper 2.7 kohm and 13.4 kohm. The sign-off held benches print every held phase level. ``make review-hold`` runs 100 ms in chop-stopped mode from EN at fast process, 70 C and 1.08 V. The feedback path holds and vg stays 9.2 mV below VCI, but the held output leaves VREF with the pseudo-resistor time constant (-35 mV at 5 ms, -86 mV at 10 ms, and the rail, -534 mV, from 60 ms on). A chop-stopped reading must therefore be taken within about a millisecond of the release, as the holdstep runs do.
+     - The electrode-level switches print their on-resistance in ``make review-devices`` (``review/held_devices.sp``, schematic, held operating point): the input chopper reads 2.1 kohm at tt and 10.2 kohm at cold, and the feedback chopper 2.7 kohm and 13.4 kohm. The sign-off held benches print every held phase level. ``make review-hold`` runs 100 ms in chop-stopped mode from EN at fast process, 70 C and 1.08 V. The feedback path holds and vg stays 9.2 mV below VCI, but the held output leaves VREF with the pseudo-resistor time constant (-35 mV at 5 ms, -86 mV at 10 ms, and the rail, -534 mV, from 60 ms on). A chop-stopped reading must therefore be taken within about a millisecond of the release, as the holdstep runs do.
    * - R2
      - A bootstrapped gate exceeds the 1.6 V terminal limit of the kit at fast.
      - serious
@@ -31,12 +31,12 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The steady chopper ripple is gm1 Vos/(4 fchop Cc), twice the first estimate, and can clip the output with ECG present.
      - serious
      - The swing budget takes the larger ripple, and the equivalent OTA offset must stay under 0.5 mV for the worst seed at cold.
-     - ``make review-ripple`` runs ia_ota with its bias block over 20 samples at cold and slow (worst held input offset 0.42 mV at cold and 0.46 mV at slow, extracted core), then the whole circuit for 100 ms at cold, past five pseudo-resistor time constants, with 0.42 mV of each sign in series with the OTA input (``benches/ripple_long.sp``). The ripple grows from about 20 mV peak to peak in the first milliseconds to 150 to 170 mV, about 85 mV peak, where the model gives 105 mV (251 mV per mV at cold). ``make ecg`` runs the model's ten-second records with the worst equivalent offset of each corner (vg difference included, C1): the ripple peak is 199, 121, 363 and 205 mV at tt, slow, fast and cold, and with 1 mV R waves the fast record exceeds the 0.4 V swing budget by 62.5 mV (datasheet, ECG records). The swing budget is therefore not held while C1 is open (``offset_budget`` in ``signoff/pending``).
+     - ``make review-ripple`` runs ia_ota with its bias block over 20 samples at cold and slow (worst held input offset 0.42 mV at cold and 0.46 mV at slow, extracted core), then the whole circuit for 100 ms at cold, past five pseudo-resistor time constants, with 0.42 mV of each sign in series with the OTA input (``review/ripple_long.sp``). The ripple grows from about 20 mV peak to peak in the first milliseconds to 150 to 170 mV, about 85 mV peak, where the model gives 105 mV (251 mV per mV at cold). ``make ecg`` runs the model's ten-second records with the worst equivalent offset of each corner (vg difference included, C1): the ripple peak is 199, 121, 363 and 205 mV at tt, slow, fast and cold, and with 1 mV R waves the fast record exceeds the 0.4 V swing budget by 62.5 mV (datasheet, ECG records). The swing budget is therefore not held while C1 is open (``offset_budget`` in ``signoff/pending``).
    * - R5
      - Leakage at vg was budgeted as common mode only, but pseudo-resistor mismatch turns it into a vg difference that acts as offset.
      - serious
      - A vg difference under 0.1 mV for the worst seed at 70 C and a common shift under 5 mV.
-     - ``make review-vg`` (``benches/vg_match.sp``, 20 samples, held operating point, each side free in turn) read the vg difference on the schematic with the OTA before its resizing: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. On the final circuit with the extracted core most held operating points failed, so the deck was run with ``--schematic`` at every corner (runs ``build/review/vg-match-schematic`` and ``-ttfast``), where all 160 were found: 0.28 mV worst at slow, 0.65 mV at cold, 0.83 mV at tt and 1.20 mV at fast. The common shift on the final circuit is within 4.1 mV of VCI at every corner (``benches/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
+     - ``make review-vg`` (``review/vg_match.sp``, 20 samples, held operating point, each side free in turn) read the vg difference on the schematic with the OTA before its resizing: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. On the final circuit with the extracted core most held operating points failed, so the deck was run with ``--schematic`` at every corner (runs ``build/review/vg-match-schematic`` and ``-ttfast``), where all 160 were found: 0.28 mV worst at slow, 0.65 mV at cold, 0.83 mV at tt and 1.20 mV at fast. The common shift on the final circuit is within 4.1 mV of VCI at every corner (``review/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
    * - R6
      - SETTLE releases vg with charge left on Cfb from a railed output.
      - serious
@@ -95,7 +95,7 @@ The architecture was reviewed before the first circuit was written, by reading i
    * - R15
      - The held decks read device parameters inside the OTA, which an extracted netlist renumbers.
      - serious
-     - Sign-off decks read net voltages only. On-resistance and saturation margins moved to ``benches/held_devices.sp``, run on the schematic by ``make review-devices``.
+     - Sign-off decks read net voltages only. On-resistance and saturation margins moved to ``review/held_devices.sp``, run on the schematic by ``make review-devices``.
      - The loop, bandwidth and noise rows run on the extracted core at every corner in the sign-off run.
    * - R16
      - Model and logic figures must carry the locked names.

@@ -56,7 +56,7 @@ def read_parameters(folder, corner):
 
 
 def read_offsets(text, corners):
-    """Worst total offset of each corner, in volts, from the lines of benches/vg_difference.py."""
+    """Worst total offset of each corner, in volts, from the lines of review/vg_difference.py."""
     worst = {}
     for line in text.splitlines():
         if "gave no value" in line or line.strip() == "no complete sample":
@@ -204,7 +204,7 @@ def plot(path, corner, run, vos, sample, time, source, clean, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ten-second ECG records on the Intcia model at each corner")
     parser.add_argument("--parameters", required=True, help="spec folder of a model_parameters run")
-    parser.add_argument("--offsets", required=True, help="output of benches/vg_difference.py on a vg_match run")
+    parser.add_argument("--offsets", required=True, help="output of review/vg_difference.py on a vg_match run")
     parser.add_argument("--plot", help="PNG of the record with the least margin")
     parser.add_argument("--run", default="build/ecg", help="run folder named in the plot")
     parser.add_argument("--corners", default=",".join(CORNERS))

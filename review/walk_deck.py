@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/walk.sp, the walk through every test-mode transition."""
+"""Write review/walk.sp, the walk through every test-mode transition."""
 
 MODES = ["00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "10", "11", "00"]
 DWELL = 10e-3
@@ -59,9 +59,9 @@ def main():
         lines.append(f"let spread{mode} = vecmax(visits{mode}) - vecmin(visits{mode})")
         lines.append(f'echo "spread_tm{mode}_mv = $&spread{mode}"')
     lines += [".endc", ".end"]
-    with open("benches/walk.sp", "w") as handle:
+    with open("review/walk.sp", "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print("wrote benches/walk.sp")
+    print("wrote review/walk.sp")
 
 
 if __name__ == "__main__":

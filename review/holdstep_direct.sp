@@ -3,7 +3,7 @@ Intcia chop-stopped step entered from EN
 .param amp1=0 freq1=100 amp2=0 freq2=150
 .param vos=0.2m
 .include $ROOT/benches/environment.inc
-.include $ROOT/benches/holdstep_top.inc
+.include $ROOT/review/holdstep_top.inc
 
 xdut inp inn out vref iref clk en tm1 tm0 vdd 0 intcia_offset
 

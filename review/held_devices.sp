@@ -1,6 +1,7 @@
 Intcia switch on-resistance and saturation margins with the choppers held
 .param fchop=4k
 .include $ROOT/benches/held_loop.inc
+.include $ROOT/benches/held_nodeset.inc
 
 * supplies and references
 vdd vdd 0 {vdd}

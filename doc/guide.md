@@ -66,7 +66,7 @@ These figures come from `signoff sim` runs of the bench with the extracted OTA c
 | `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configuration of the drawn core (`ia_ota.toml`) and the pending list |
 | `tests/` | unit tests of the measurements, the model, the logic and flow scripts and the ECG records, and the planted faults in `tests/faults/` |
 | `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
-| `review/` | the design-review runs |
+| `review/` | the design-review testbenches, their configuration (`intcia_review.toml`) and scripts |
 | `doc/` | the design review, the datasheet, its plots and the notes on design failures |
 
 

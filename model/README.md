@@ -81,7 +81,7 @@ The residual offset from the folding-node charge alone is far below the 1.33 uV 
 
 ## ECG records
 
-`model/ecg.py` runs the model over ten seconds of synthetic ECG at each corner (tt, slow, fast, cold). The electrode signal comes from neurokit2's `ecg_simulate` (ECGSYN, 72 beats a minute, fixed seed, 1 kHz), with its median removed and scaled so that the largest R wave is 1 mV. It is interpolated onto a grid of 16 points a chopping period and passed through `response` with that corner's parameters. The ripple is driven by the worst equivalent OTA offset of that corner's mismatch run, which is the vg difference plus the held OTA offset over 20 samples on the schematic (`benches/vg_difference.py`).
+`model/ecg.py` runs the model over ten seconds of synthetic ECG at each corner (tt, slow, fast, cold). The electrode signal comes from neurokit2's `ecg_simulate` (ECGSYN, 72 beats a minute, fixed seed, 1 kHz), with its median removed and scaled so that the largest R wave is 1 mV. It is interpolated onto a grid of 16 points a chopping period and passed through `response` with that corner's parameters. The ripple is driven by the worst equivalent OTA offset of that corner's mismatch run, which is the vg difference plus the held OTA offset over 20 samples on the schematic (`review/vg_difference.py`).
 
 A 50 Hz common-mode tone of 0.1 V peak sits on both leads. The model has no common-mode path of its own, so the tone enters only as the differential voltage that one lead's electrode model (51 kohm in parallel with 47 nF, the other lead having none) leaves across the Cin bottom plate. The rejection of the transistors comes from the `cmrr` review bench, not from this record.
 

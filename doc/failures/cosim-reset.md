@@ -7,4 +7,4 @@ The first version of the chop-stopped bench ran three transients in one deck, ch
 The `d_cosim` instance starts the Icarus simulation once per ngspice session, and a `reset` does not start it again.
 
 ## Fix
-Each entry is its own run: `benches/holdstep_direct.sp` takes the offset as a parameter that the review target sweeps with `--at vos=0.2m,-0.2m`, and `benches/holdstep_sequence.sp` runs the mode sequence. A deck with the co-simulated logic must hold exactly one transient.
+Each entry is its own run: `review/holdstep_direct.sp` takes the offset as a parameter that the review target sweeps with `--at vos=0.2m,-0.2m`, and `review/holdstep_sequence.sp` runs the mode sequence. A deck with the co-simulated logic must hold exactly one transient.

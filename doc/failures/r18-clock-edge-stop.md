@@ -1,7 +1,7 @@
 # Slow transient stopped at a CLK edge on node IREF
 
 ## Symptom
-The review deck `benches/r18_slow_edges.sp` (`make review-r18`) differs from the project's benches only in its sources: zero-amplitude SIN sources for VDD and the common mode, electrode sources tied straight to the common mode, PWL mode pins, TM changed to 11 at 4.04 ms and EN falling at 4.1 ms. At slow, with the circuit and settings of commit 4a6a9d9, it stopped at 3.89503 ms with "Timestep too small ... trouble with node iref". That is 30 ns into the falling CLK edge at 3.895 ms, the same point as in the review finding. The transient had stepped 946 ns to the edge, then 10 ns and 20 ns with CLK at 0.756 V, and every retry of the next step failed down to 1.25e-18 s.
+The review deck `review/r18_slow_edges.sp` (`make review-r18`) differs from the project's benches only in its sources: zero-amplitude SIN sources for VDD and the common mode, electrode sources tied straight to the common mode, PWL mode pins, TM changed to 11 at 4.04 ms and EN falling at 4.1 ms. At slow, with the circuit and settings of commit 4a6a9d9, it stopped at 3.89503 ms with "Timestep too small ... trouble with node iref". That is 30 ns into the falling CLK edge at 3.895 ms, the same point as in the review finding. The transient had stepped 946 ns to the edge, then 10 ns and 20 ns with CLK at 0.756 V, and every retry of the next step failed down to 1.25e-18 s.
 
 | Run at slow (4a6a9d9, 1 us steps) | Result |
 |---|---|
