@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(inp_src) v(inn_src)
 * Limit steps to 1 us, because 2 us steps ended in a failed CLK edge at slow
-tran 1u 14m 0 1u
+tran 1u 18.8m 0 1u
 wrdata wave.dat v(out) v(vref) v(inp_src) v(inn_src)
 .endc
 .end
