@@ -10,6 +10,7 @@ ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+NBULAY = (32, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # set the pitches in um
@@ -70,11 +71,12 @@ class Kit:
 
 class Plan:
     def __init__(self, sizes, rows, ports, inner, columns, sensitive, noisy, ring_rows=(), beside=(),
-                 full_height=()):
+                 full_height=(), isolated=(), group_gap=None):
         self.sizes, self.rows = sizes, rows
         self.ports, self.inner, self.columns = ports, inner, columns
         self.sensitive, self.noisy = sensitive, noisy
         self.ring_rows, self.beside, self.full_height = ring_rows, beside, full_height
+        self.isolated, self.group_gap = isolated, group_gap or {}
 
 
 class Device:
@@ -107,7 +109,7 @@ def build_rows(plan):
                 x += device.width + GAP
             row["groups"].append({"net": net, "devices": devices,
                                   "x0": devices[0].x, "x1": devices[-1].x + devices[-1].width})
-            x += GROUP_GAP - GAP
+            x += plan.group_gap.get(name, GROUP_GAP) - GAP
         devices = [d for group in row["groups"] for d in group["devices"]]
         row["kind"] = devices[0].kind
         row["top"] = max(d.finger for d in devices) + 0.7
@@ -118,6 +120,8 @@ def build_rows(plan):
             row["bottom"] += RING_MARGIN
         row["gate_nets"] = list(dict.fromkeys(d.gate for d in devices))
         sd = [net for d in devices for net in d.nets] + [g["net"] for g in row["groups"]]
+        if row["kind"] == "nmos" and any(g["net"] in plan.isolated for g in row["groups"]):
+            sd.append("VDD")
         row["sd_nets"] = list(dict.fromkeys(sd))
         rows.append(row)
 
@@ -216,7 +220,7 @@ def draw_device(top, kit, device, y, channel_above, channel_below, points, stubs
         stubs["sd"].append((x_strip, 0.08))
 
 
-def draw_group(top, row, group, y, channel_below, points, stubs):
+def draw_group(top, row, group, y, channel_below, points, stubs, isolated=False):
     x0, x1 = group["x0"], group["x1"]
     finger = max(d.finger for d in group["devices"])
     x_tap = x0 - 0.92
@@ -243,6 +247,28 @@ def draw_group(top, row, group, y, channel_below, points, stubs):
     via(top, x_tap, y_track, METAL1, METAL2)
     points.setdefault(("track", group["net"], y_track), []).append(x_tap)
     stubs["sd"].append((x_tap, 0.13))
+    if isolated:
+        draw_isolation(top, x0, x1, y, finger, channel_below, points)
+
+
+def draw_isolation(top, x0, x1, y, finger, channel_below, points):
+    left, right = x0 - 2.4, x1 + 1.2
+    lower, upper = y - 2.3, y + finger + 1.2
+
+    # put the p-well on nBuLay inside an NWell ring
+    box(top, NBULAY, left + 0.5, lower + 0.5, right - 0.5, upper - 0.5)
+    for bx0, by0, bx1, by1 in ((left, lower, right, lower + 1.0), (left, upper - 1.0, right, upper),
+                               (left, lower, left + 1.0, upper), (right - 1.0, lower, right, upper)):
+        box(top, NWELL, bx0, by0, bx1, by1)
+
+    # tie the ring to VDD from its lower left corner
+    x_tie, y_tie = left + 0.5, lower + 0.5
+    box(top, ACTIV, x_tie - 0.18, y_tie - 0.18, x_tie + 0.18, y_tie + 0.18)
+    box(top, CONT, x_tie - 0.08, y_tie - 0.08, x_tie + 0.08, y_tie + 0.08)
+    y_track = channel_below[("VDD", "sd")]
+    box(top, METAL1, x_tie - 0.16, y_tie + 0.16, x_tie + 0.16, y_track)
+    via(top, x_tie, y_track, METAL1, METAL2)
+    points.setdefault(("track", "VDD", y_track), []).append(x_tie)
 
 
 def draw_ring(plan, top, rows, points):
@@ -277,6 +303,30 @@ def draw_ring(plan, top, rows, points):
     y_strap = first["y"] + finger / 2
     via(top, left + 0.2, y_strap, METAL1, METAL2)
     points.setdefault(("strap", "VSS", y_strap), []).append(left + 0.2)
+
+
+def draw_capacitor(top, kit, side, x, y, points, upper_net, lower_net):
+    cell = kit.cell("cmim", w=side, l=side)
+    top.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+    # bring the bottom plate out
+    box(top, METAL5, x - 0.6, y - 3.6, x + 6, y - 0.6)
+    box(top, METAL4, x - 0.6, y - 3.6, x + 6, y - 2.0)
+    for vx in (x + 1.0, x + 1.6, x + 2.2):
+        for vy in (y - 3.1, y - 2.5):
+            square(top, VIA4, vx, vy, 0.19)
+    points.setdefault(("metal4", lower_net, y - 2.8), []).append(x + 2.5)
+
+    # bring the top plate down to Metal5
+    yc = y + side / 2
+    box(top, TOPMETAL1, x - 5.0, yc - 1.25, x + 0.5, yc + 1.25)
+    box(top, METAL5, x - 5.0, yc - 1.25, x - 2.5, yc + 1.25)
+    box(top, METAL4, x - 5.0, yc - 1.25, x - 2.5, yc + 1.25)
+    square(top, TOPVIA1, x - 3.75, yc, 0.42)
+    for vx in (x - 4.4, x - 3.1):
+        for vy in (yc - 0.6, yc + 0.6):
+            square(top, VIA4, vx, vy, 0.19)
+    points.setdefault(("metal4", upper_net, yc), []).append(x - 3.75)
 
 
 def columns(plan):
