@@ -86,13 +86,25 @@ class Device:
         self.nets = [source if k % 2 == 0 else drain for k in range(self.ng + 1)]
         self.finger = self.w / self.ng
         self.pitch = self.l + 0.38
+        self.offset = 0.34
+        self.height = self.finger
+        self.poly = self.finger + 0.18
+
+        # A finger under 0.3 um gets square contact pads on a narrow channel,
+        # which moves its gates out. Its poly ends at 0.405 um, and the gate
+        # contact sits higher to clear the pads' Metal1.
+        if self.finger < 0.3:
+            self.pitch = self.l + 0.44
+            self.offset = 0.37
+            self.height = 0.3
+            self.poly = 0.465
         self.width = self.ng * self.pitch + 0.3
 
     def strips(self, x):
         return [x + 0.15 + k * self.pitch for k in range(self.ng + 1)]
 
     def gates(self, x):
-        return [x + 0.34 + self.l / 2 + k * self.pitch for k in range(self.ng)]
+        return [x + self.offset + self.l / 2 + k * self.pitch for k in range(self.ng)]
 
 
 def build_rows(plan):
@@ -112,7 +124,7 @@ def build_rows(plan):
             x += plan.group_gap.get(name, GROUP_GAP) - GAP
         devices = [d for group in row["groups"] for d in group["devices"]]
         row["kind"] = devices[0].kind
-        row["top"] = max(d.finger for d in devices) + 0.7
+        row["top"] = max(d.poly for d in devices) + 0.52
         row["bottom"] = 1.5
         if plan.ring_rows and name == plan.ring_rows[0]:
             row["top"] += RING_MARGIN
@@ -192,21 +204,25 @@ def tie_strip(top, x0, x1, y, stubs):
 def draw_device(top, kit, device, y, channel_above, channel_below, points, stubs):
     cell = kit.cell(device.kind, w=device.w, l=device.l, ng=device.ng)
     top.add(gdstk.Reference(cell, (snap(device.x), snap(y))))
-    finger = device.finger
+    finger = device.height
+    poly = y + device.poly
 
     # join the gates above the active
     centres = device.gates(device.x)
     left = min(centres[0] - device.l / 2, centres[0] - 0.15)
     right = max(centres[-1] + device.l / 2, centres[-1] + 0.15)
-    box(top, GATPOLY, left, y + finger + 0.18, right, y + finger + 0.48)
+    box(top, GATPOLY, left, poly, right, poly + 0.3)
+    if device.finger < 0.3:
+        for centre in centres:
+            box(top, GATPOLY, centre - device.l / 2, y + 0.3, centre + device.l / 2, poly)
     for centre in centres:
-        box(top, CONT, centre - 0.08, y + finger + 0.25, centre + 0.08, y + finger + 0.41)
-    box(top, METAL1, centres[0] - 0.13, y + finger + 0.20, centres[-1] + 0.13, y + finger + 0.46)
+        box(top, CONT, centre - 0.08, poly + 0.07, centre + 0.08, poly + 0.23)
+    box(top, METAL1, centres[0] - 0.13, poly + 0.02, centres[-1] + 0.13, poly + 0.28)
 
     # take the gate up to its track
     x_gate = (centres[0] + centres[-1]) / 2
     y_track = channel_above[(device.gate, "gate")]
-    box(top, METAL1, x_gate - 0.1, y + finger + 0.3, x_gate + 0.1, y_track)
+    box(top, METAL1, x_gate - 0.1, poly + 0.12, x_gate + 0.1, y_track)
     via(top, x_gate, y_track, METAL1, METAL2)
     points.setdefault(("track", device.gate, y_track), []).append(x_gate)
     stubs["gate"].append((x_gate, 0.1))
@@ -222,7 +238,7 @@ def draw_device(top, kit, device, y, channel_above, channel_below, points, stubs
 
 def draw_group(top, row, group, y, channel_below, points, stubs, isolated=False):
     x0, x1 = group["x0"], group["x1"]
-    finger = max(d.finger for d in group["devices"])
+    finger = max(d.height for d in group["devices"])
     x_tap = x0 - 0.92
 
     # draw the tap under the devices
@@ -252,11 +268,11 @@ def draw_group(top, row, group, y, channel_below, points, stubs, isolated=False)
 
 
 def draw_isolation(top, x0, x1, y, finger, channel_below, points):
-    left, right = x0 - 2.4, x1 + 1.2
-    lower, upper = y - 2.3, y + finger + 1.2
+    left, right = x0 - 3.2, x1 + 2.0
+    lower, upper = y - 3.1, y + finger + 2.0
 
     # put the p-well on nBuLay inside an NWell ring
-    box(top, NBULAY, left + 0.5, lower + 0.5, right - 0.5, upper - 0.5)
+    box(top, NBULAY, left + 0.2, lower + 0.2, right - 0.2, upper - 0.2)
     for bx0, by0, bx1, by1 in ((left, lower, right, lower + 1.0), (left, upper - 1.0, right, upper),
                                (left, lower, left + 1.0, upper), (right - 1.0, lower, right, upper)):
         box(top, NWELL, bx0, by0, bx1, by1)
