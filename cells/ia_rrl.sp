@@ -122,19 +122,4 @@ xmn_dump_n VSS HOLD drain_n VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
 xmn_rs_p FOLDP hold_n return_p VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
 xmn_rs_n FOLDN hold_n return_n VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
 
-* estimated wire loads
-xc_w_sense_p sense_p VSS cparasitic c=2f
-xc_w_sense_n sense_n VSS cparasitic c=2f
-xc_w_hold_p store_p VSS cparasitic c=3f
-xc_w_hold_n store_n VSS cparasitic c=3f
-xc_w_copy_p copy_p VSS cparasitic c=3f
-xc_w_copy_n copy_n VSS cparasitic c=3f
-xc_w_transfer transfer VSS cparasitic c=2f
-xc_w_transfer_n transfer_n VSS cparasitic c=2f
-xc_w_g3_tail g3_tail VSS cparasitic c=3f
-xc_w_drain_p drain_p VSS cparasitic c=5f
-xc_w_drain_n drain_n VSS cparasitic c=5f
-xc_w_straight straight VSS cparasitic c=3f
-xc_w_crossed crossed VSS cparasitic c=3f
-
 .ends ia_rrl
