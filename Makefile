@@ -167,28 +167,29 @@ test: unit rules signoff
 clean:
 	rm -rf build
 
-# drawn OTA core
+# drawn OTA core and ripple-reduction loop
 # The kit's PCells need the klayout module of the EDA Python in PYTHON_EXE.
-LAYOUT_GDS := build/gds/ia_ota.gds
+LAYOUTS := ia_ota ia_rrl
+LAYOUT_GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 .PHONY: gds png rules
 
 gds: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/ia_ota.py layout/pcell.py $(PYENV)
+build/gds/%.gds: layout/%.py layout/rows.py layout/pcell.py $(PYENV)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	@mkdir -p build/gds
-	$(PYTHON) layout/ia_ota.py $@
+	$(PYTHON) layout/$*.py $@
 
-# layout picture for the docs
-png: doc/plots/ia_ota_layout.png
+# layout pictures for the docs
+png: $(LAYOUTS:%=doc/plots/%_layout.png)
 
-doc/plots/ia_ota_layout.png: $(LAYOUT_GDS) layout/png.py
-	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_GDS) -rd png=$@
+doc/plots/%_layout.png: build/gds/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # latch-up reach and wide-line spacing, outside the kit's deck
 rules: $(LAYOUT_GDS)
-	$(PYTHON_EXE) layout/check_rules.py $(LAYOUT_GDS) ia_ota
+	$(foreach cell,$(LAYOUTS),$(PYTHON_EXE) layout/check_rules.py build/gds/$(cell).gds $(cell) &&) true
 
 # control logic through the stock OpenROAD flow
 FLOW_GDS := build/flow/results/ihp-sg13g2/ia_ctrl/base/6_final.gds
