@@ -107,21 +107,26 @@ INNER = ("en_n hold_n acq_n straight straight_n crossed crossed_n nor_s1 nor_s2 
          "g3_tail drain_p drain_n return_p return_n").split()
 
 # order the bus columns, nearest the devices first
-# The hold and copy nodes lie nearest the devices between quiet columns, and
-# the phase lines and OUT lie farthest out.
-FULL_HEIGHT = ("VSS", "VREF")
-COLUMNS = ("VDD copy_p VSS store_p copy_n VREF store_n VBP g3_tail VBN drain_p drain_n return_p "
+# Each hold, copy and drain column lies between two quiet columns that run the
+# whole height of the bus, so that both sides of every pair see the same
+# neighbours. The phase lines and OUT lie farthest out.
+FULL_HEIGHT = ("VSS", "VREF", "VDD", "VBP", "VBN", "g3_tail")
+COLUMNS = ("VSS store_p VREF store_n VDD copy_p VBP copy_n VBN drain_p g3_tail drain_n return_p "
            "return_n FOLDP FOLDN sense_p sense_n fast_p fast_n nor_s1 nor_s2 nor_c1 nor_c2 nor_t "
            "en_n hold_n acq_n EN HOLD ACQUIRE PARK transfer transfer_n straight straight_n "
            "crossed crossed_n PI PIB OUT").split()
 
 # sort the channel tracks
-NOISY = set(("PI PIB PARK HOLD ACQUIRE EN OUT straight straight_n crossed crossed_n transfer transfer_n "
+# Every hold, copy and folding track runs between VSS guards, and the sense
+# nodes, which follow OUT, go with the lines that swing.
+NOISY = set(("PI PIB PARK HOLD ACQUIRE EN OUT sense_p sense_n fast_p fast_n straight straight_n crossed crossed_n transfer transfer_n "
              "en_n hold_n acq_n nor_s1 nor_s2 nor_c1 nor_c2 nor_t").split())
 SENSITIVE = "store_p store_n copy_p copy_n FOLDP FOLDN drain_p drain_n return_p return_n g3_tail".split()
+PAIRS = [("store_p", "store_n"), ("copy_p", "copy_n"), ("sense_p", "sense_n"), ("fast_p", "fast_n"),
+         ("drain_p", "drain_n"), ("return_p", "return_n"), ("FOLDP", "FOLDN")]
 
 PLAN = Plan(SIZES, ROWS, PORTS, INNER, COLUMNS, SENSITIVE, NOISY, full_height=FULL_HEIGHT,
-            isolated=ISOLATED, group_gap=GROUP_GAPS)
+            isolated=ISOLATED, group_gap=GROUP_GAPS, guard=True, pairs=PAIRS)
 
 
 def main():

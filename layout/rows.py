@@ -71,12 +71,13 @@ class Kit:
 
 class Plan:
     def __init__(self, sizes, rows, ports, inner, columns, sensitive, noisy, ring_rows=(), beside=(),
-                 full_height=(), isolated=(), group_gap=None):
+                 full_height=(), isolated=(), group_gap=None, guard=False, pairs=()):
         self.sizes, self.rows = sizes, rows
         self.ports, self.inner, self.columns = ports, inner, columns
         self.sensitive, self.noisy = sensitive, noisy
         self.ring_rows, self.beside, self.full_height = ring_rows, beside, full_height
         self.isolated, self.group_gap = isolated, group_gap or {}
+        self.guard, self.pairs = guard, pairs
 
 
 class Device:
@@ -155,6 +156,11 @@ def order_tracks(plan, entries):
                        key=lambda entry: plan.sensitive.index(entry[0]))
     noisy = [entry for entry in entries if entry[0] in plan.noisy]
     quiet = [entry for entry in entries if entry not in sensitive and entry not in noisy]
+    if plan.guard and sensitive:
+        guarded = [("VSS", "shield0")]
+        for k, entry in enumerate(sensitive):
+            guarded += [entry, ("VSS", f"shield{k + 1}")]
+        return guarded + quiet + noisy
     if sensitive and noisy and not quiet:
         quiet = [("VSS", "shield")]
     return sensitive + quiet + noisy
@@ -354,6 +360,8 @@ def columns(plan):
 def draw_shields(plan, channels, points):
     column = columns(plan)
     for tracks in channels:
+        if plan.guard:
+            guard_channel(plan, column, tracks, points)
         nets = {net for net, kind in tracks}
         if not (nets & set(plan.sensitive) and nets & plan.noisy):
             continue
@@ -369,6 +377,27 @@ def draw_shields(plan, channels, points):
         for net, kind in tracks:
             if net not in plan.sensitive and net not in plan.noisy:
                 points[("track", net, tracks[(net, kind)])] += [left, max(ends)]
+
+
+def guard_channel(plan, column, tracks, points):
+    ends = [x for (net, kind), y in tracks.items() for x in points.get(("track", net, y), [])]
+    if not ends:
+        return
+    left, right = min(column[net] for net, kind in tracks), max(ends)
+
+    # run a VSS guard between every two sensitive tracks
+    for (net, kind), y in tracks.items():
+        if kind.startswith("shield"):
+            points[("track", "VSS", y)] = [left, right]
+
+    # give both tracks of a matched pair the same span
+    for first, second in plan.pairs:
+        for kind in ("sd", "gate"):
+            keys = [("track", net, tracks[(net, kind)]) for net in (first, second) if (net, kind) in tracks]
+            if len(keys) == 2:
+                xs = points[keys[0]] + points[keys[1]]
+                for key in keys:
+                    points[key] += [min(xs), max(xs)]
 
 
 def draw_bus(plan, top, points):

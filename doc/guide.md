@@ -7,9 +7,9 @@ Intcia is built and checked through make, which calls `signoff` for every simula
 | Target | Action |
 |---|---|
 | `make build` | compiles `rtl/ia_ctrl.sv` into `build/ia_ctrl.vvp` for the co-simulation |
-| `make gds` | draws the OTA core into `build/gds/ia_ota.gds` (`layout/ia_ota.py`) |
-| `make rules` | measures the latch-up reach of substrate ties and the wide-line spacing in the drawn core (`layout/check_rules.py`) |
-| `make png` | the layout picture `doc/plots/ia_ota_layout.png` |
+| `make gds` | draws the OTA core and the ripple-reduction loop into `build/gds/ia_ota.gds` and `build/gds/ia_rrl.gds` (`layout/ia_ota.py`, `layout/ia_rrl.py`) |
+| `make rules` | measures the latch-up reach of substrate ties and the wide-line spacing in both drawn blocks (`layout/check_rules.py`) |
+| `make png` | the layout pictures `doc/plots/ia_ota_layout.png` and `doc/plots/ia_rrl_layout.png` |
 | `make typical` | every bench of `signoff/intcia.toml` at tt |
 | `make sim BENCH=gain CORNER=slow` | one bench at one corner |
 | `make test` | unit tests, the rule script, then `signoff run` on each configuration |
@@ -57,13 +57,13 @@ These figures come from `signoff sim` runs of the bench with the extracted OTA c
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`, `ia_rrl`) and the top level `intcia` |
-| `layout/` | the gdstk script that draws ia_ota from the kit's PCells, the PCell helper, the layout picture and the rule script |
+| `layout/` | the gdstk scripts that draw ia_ota and ia_rrl from the kit's PCells, the rows, channels and bus that they share (`rows.py`), the PCell helper, the layout picture and the rule script |
 | `rtl/ia_ctrl.sv` | the control logic |
 | `rtl/bench/` | the logic testbench, its reference model and the reset test |
 | `flow/` | the stock OpenROAD flow of the logic: settings, constraints, the flow script and its report script |
 | `model/` | the Python model (`intcia.py`), its parameter runs and bench (`extract.py`, `bench.py`, `decks/`), the ECG records (`ecg.py`) and the model guide |
 | `benches/` | one ngspice testbench per row, the shared bench environment, and `measure.py` for the transient figures |
-| `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configuration of the drawn core (`ia_ota.toml`) and the pending list |
+| `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configurations of the drawn blocks (`ia_ota.toml`, `ia_rrl.toml`) and the pending list |
 | `tests/` | unit tests of the measurements, the model, the logic and flow scripts and the ECG records, and the planted faults in `tests/faults/` |
 | `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
 | `review/` | the design-review runs |
