@@ -1,6 +1,6 @@
 # Intcia
 
-Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4.4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple, which a ripple-reduction loop (ia_rrl) senses at OUT and cancels at the folding nodes. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change. The OTA core is drawn, and every bench simulates its extracted netlist. A Python model with parameters from block runs at each corner carries the ten-second ECG records, and the control logic has its own self-checking testbench and goes through the stock OpenROAD flow. A DC servo for electrode offset is not built yet.
+Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4.4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple, which a ripple-reduction loop (ia_rrl) senses at OUT and cancels at the folding nodes. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change. The OTA core and the ripple-reduction loop are drawn, and every bench simulates their extracted netlists. A Python model with parameters from block runs at each corner carries the ten-second ECG records, and the control logic has its own self-checking testbench and goes through the stock OpenROAD flow. A DC servo for electrode offset is not built yet.
 
 ```
  INP ──┬─────────┐ ┌─────────┐ Cin  vgp  ┌─────────────────────────┐
@@ -37,8 +37,8 @@ You need the tools below on the PATH and the IHP SG13G2 kit under `PDK_ROOT`.
 | ngspice 45 with XSPICE and OSDI | circuit simulation |
 | Icarus Verilog (`iverilog`, `vvp`) | the control logic, co-simulated inside ngspice through `d_cosim` |
 | Python 3 with `venv` | waveform measurements, the model, plots, the layout script and their tests, with the packages of `requirements.txt` (neurokit2 for the synthetic ECG) |
-| KLayout's Python module in `PYTHON_EXE` | the kit's PCells for the drawn core, and the project's own rule script |
-| KLayout, Magic and netgen | DRC, LVS and extraction of the drawn core, run by `signoff` |
+| KLayout's Python module in `PYTHON_EXE` | the kit's PCells for the drawn blocks, and the project's own rule script |
+| KLayout, Magic and netgen | DRC, LVS and extraction of the drawn blocks, run by `signoff` |
 | OpenROAD and Yosys, with OpenROAD-flow-scripts in `FLOW_HOME` | the stock flow of the control logic on sg13g2_stdcell (`flow/flow.py`) |
 
 To run the whole circuit at the typical corner and print its figures (the main job):

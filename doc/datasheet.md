@@ -109,6 +109,8 @@ After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for 
 
 ![The drawn OTA core](plots/ia_ota_layout.png)
 
+![The drawn ripple-reduction loop](plots/ia_rrl_layout.png)
+
 ![The routed control logic](plots/ia_ctrl_layout.png)
 
 ## Test modes
