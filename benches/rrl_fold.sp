@@ -11,7 +11,9 @@ xbias iref en vbp vbn vcp vcn vb2 irep vci vgp vgn vpr vcf vdd 0 ia_bias
 * loop reset, copies following the hold nodes, fast pair at rest
 * PI and PIB are both high, as in the overlap at a chopper edge, so the
 * transfer switches join each copy to its hold node and the reset holds both
-* at VREF.
+* at VREF. The sense nodes are then open, and the operating point comes from
+* ngspice's transient fallback. They reach the hold nodes only through off
+* switches, so they leave the folding currents alone.
 vref vref 0 {vdd/2}
 vout out 0 {vdd/2}
 vpi pi 0 {vdd}
