@@ -117,11 +117,13 @@ COLUMNS = ("VSS store_p VREF store_n VDD copy_p VBP copy_n VBN drain_p g3_tail d
            "crossed crossed_n PI PIB OUT").split()
 
 # sort the channel tracks
-# Every hold, copy and folding track runs between VSS guards, and the sense
-# nodes, which follow OUT, go with the lines that swing.
-NOISY = set(("PI PIB PARK HOLD ACQUIRE EN OUT sense_p sense_n fast_p fast_n straight straight_n crossed crossed_n transfer transfer_n "
+# Every hold, copy, sense and folding track runs between VSS guards. A sense
+# node beside a phase line takes a charge at every edge into its hold node,
+# which the loop must then cancel as offset.
+NOISY = set(("PI PIB PARK HOLD ACQUIRE EN OUT straight straight_n crossed crossed_n transfer transfer_n "
              "en_n hold_n acq_n nor_s1 nor_s2 nor_c1 nor_c2 nor_t").split())
-SENSITIVE = "store_p store_n copy_p copy_n FOLDP FOLDN drain_p drain_n return_p return_n g3_tail".split()
+SENSITIVE = ("store_p store_n copy_p copy_n sense_p sense_n fast_p fast_n FOLDP FOLDN drain_p drain_n "
+             "return_p return_n g3_tail").split()
 PAIRS = [("store_p", "store_n"), ("copy_p", "copy_n"), ("sense_p", "sense_n"), ("fast_p", "fast_n"),
          ("drain_p", "drain_n"), ("return_p", "return_n"), ("FOLDP", "FOLDN")]
 
