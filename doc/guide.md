@@ -52,6 +52,12 @@ The `ripple` bench runs the whole circuit from EN rising in normal mode with the
 These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/rrl-ripple-cf` and `build/rrl-ripple-ts`). At slow the triangle passes zero once, peaks at 1.5 mV of the other sign and then relaxes over several milliseconds as the vg correction of the release drains, which is no ringing of the loop. In a copy of the bench run to 30 ms at fast (`build/rrl-fast30`), the averaged peak reads 3.98 mV between 26 and 30 ms, so the bench's window reads 0.6 mV low there. In a copy with ACQUIRE tied high (`build/rrl-acquire`), the loop reads 595 Hz at tt. With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple grows to 553 mV at cold and 677 mV at fast. gm3 raises the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power (noise bench with and without ia_rrl, `build/rrl-noise2` and `build/rrl-noise`).
 
 
+### Layout
+
+The loop is drawn by `layout/ia_rrl.py` in the same rows, routing channels and Metal3 bus as the OTA core, from `layout/rows.py`. The logic gates take two rows, the sense and acquisition switches two more, then the transfer switches and the reset, the gm3 pair with its tail, the steering switches and the two returns. The eight MIM capacitors are placed in one column to the right, each pair one above the other. The NMOS switches whose bodies sit on a sense, acquisition or VREF node are placed in isolated p-wells on nBuLay inside an NWell ring tied to VDD. Every hold, copy, sense and folding track runs between VSS guards, both tracks of a pair have the same span, and the columns of the hold, copy and drain nodes lie between quiet columns that run the whole height of the bus.
+
+`signoff run signoff/ia_rrl.toml` checks DRC, LVS and extraction, and holds the DC currents into FOLDP and FOLDN at zero correction within 2 nA of each other (the `rrl_fold` bench). The extraction gives each hold node 69 to 83 fF of wiring and each sense node 51 to 55 fF, and no phase line or OUT reaches a hold or copy node with more than 0.3 fF. With the drawn loop in the whole circuit the ripple bench reads 5.50 mV at fast (loop_hz 844, settle_ms 9.22), against 2.95 mV with the schematic and its estimated wire loads.
+
 ## Design files
 
 | Path | Contents |
