@@ -7,9 +7,9 @@ Intcia is built and checked through make, which calls `signoff` for every simula
 | Target | Action |
 |---|---|
 | `make build` | compiles `rtl/ia_ctrl.sv` into `build/ia_ctrl.vvp` for the co-simulation |
-| `make gds` | draws the OTA core into `build/gds/ia_ota.gds` (`layout/ia_ota.py`) |
-| `make rules` | measures the latch-up reach of substrate ties and the wide-line spacing in the drawn core (`layout/check_rules.py`) |
-| `make png` | the layout picture `doc/plots/ia_ota_layout.png` |
+| `make gds` | draws the OTA core and the ripple-reduction loop into `build/gds/ia_ota.gds` and `build/gds/ia_rrl.gds` (`layout/ia_ota.py`, `layout/ia_rrl.py`) |
+| `make rules` | measures the latch-up reach of substrate ties and the wide-line spacing in both drawn blocks (`layout/check_rules.py`) |
+| `make png` | the layout pictures `doc/plots/ia_ota_layout.png` and `doc/plots/ia_rrl_layout.png` |
 | `make typical` | every bench of `signoff/intcia.toml` at tt, each as its own run in `build/typical`, with a line as each starts and ends |
 | `make sim BENCH=gain CORNER=slow` | one bench at one corner |
 | `make test` | unit tests, the rule script, then `signoff run` on each configuration |
@@ -52,18 +52,24 @@ The `ripple` bench runs the whole circuit from EN rising in normal mode with the
 
 These figures come from `signoff sim` runs of the bench with the extracted OTA core and the other blocks as schematics (`build/me/rrl2` at tt, fast and cold, `build/me/rrl2-slow`). The decay at cold was too short to fit between 70 % and 10 % of its excess, so no loop_hz is printed there. At slow the triangle passes zero once and then relaxes as the vg correction of the release drains, which is no ringing of the loop. Before the hold copies were added, the loop read 290 to 302 Hz with ACQUIRE tied low and 595 Hz with it tied high at tt (`build/rrl-ripple-cf`, `build/rrl-ripple-ts`, `build/rrl-acquire` of the loop's first cut). With the sense chopper's phases swapped (`tests/faults/rrl_sense_swapped.patch`) the ripple of that first cut grew to 553 mV at cold and 677 mV at fast. gm3 raised the noise at 4 kHz from 65.97 to 67.35 nV/rtHz at tt and from 72.97 to 74.61 at slow, 4.2 and 4.5 % in power (noise bench with and without ia_rrl, `build/rrl-noise2` and `build/rrl-noise`, first cut).
 
+### Layout
+
+The loop is drawn by `layout/ia_rrl.py` in the same rows, routing channels and Metal3 bus as the OTA core, from `layout/rows.py`. The logic gates take two rows, the sense and acquisition switches two more, then the transfer switches and the reset, the gm3 pair with its tail, the steering switches and the two returns. The eight MIM capacitors are placed in one column to the right, each pair one above the other. The NMOS switches whose bodies sit on a sense, acquisition or VREF node are placed in isolated p-wells on nBuLay inside an NWell ring tied to VDD. Every hold, copy, sense and folding track runs between VSS guards, both tracks of a pair have the same span, and the columns of the hold, copy and drain nodes lie between quiet columns that run the whole height of the bus.
+
+`signoff run signoff/ia_rrl.toml` checks DRC, LVS and extraction, and holds the DC currents into FOLDP and FOLDN at zero correction within 2 nA of each other (the `rrl_fold` bench). The extraction gives each hold node 69 to 83 fF of wiring and each sense node 51 to 55 fF, and no phase line or OUT reaches a hold or copy node with more than 0.3 fF. With the drawn loop in the whole circuit the ripple bench reads 5.50 mV at fast (loop_hz 844, settle_ms 9.22), against 2.95 mV with the schematic and its estimated wire loads.
+
 ## Design files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf block (`ia_bias`, `ia_clock`, `ia_input`, `ia_feedback`, `ia_ota`, `ia_rrl`) and the top level `intcia` |
-| `layout/` | the gdstk script that draws ia_ota from the kit's PCells, the PCell helper, the layout picture and the rule script |
+| `layout/` | the gdstk scripts that draw ia_ota and ia_rrl from the kit's PCells, the rows, channels and bus that they share (`rows.py`), the PCell helper, the layout picture and the rule script |
 | `rtl/ia_ctrl.sv` | the control logic |
 | `rtl/bench/` | the logic testbench, its reference model and the reset test |
 | `flow/` | the stock OpenROAD flow of the logic: settings, constraints, the flow script and its report script |
 | `model/` | the Python model (`intcia.py`), its parameter runs and bench (`extract.py`, `bench.py`, `decks/`), the ECG records (`ecg.py`) and the model guide |
 | `benches/` | one ngspice testbench per row, the shared bench environment, and `measure.py` for the transient figures |
-| `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configuration of the drawn core (`ia_ota.toml`) and the pending list |
+| `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configurations of the drawn blocks (`ia_ota.toml`, `ia_rrl.toml`) and the pending list |
 | `tests/` | unit tests of the measurements, the model, the logic and flow scripts and the ECG records, and the planted faults in `tests/faults/` |
 | `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
 | `review/` | the design-review testbenches, their configuration (`intcia_review.toml`) and scripts |
