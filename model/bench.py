@@ -34,6 +34,7 @@ def parameters(header, netlist, folder, temp_c):
     values = extract.network_parameters(header, netlist, folder)
     values.update(extract.ota_parameters(header, netlist, folder))
     values.update(extract.pseudo_parameters(header, netlist, folder))
+    values.update(extract.rrl_parameters(header, netlist, folder, values["fold_v"]))
 
     # sum the capacitance at vg over both networks and the OTA input
     return intcia.Parameters(
@@ -45,6 +46,7 @@ def parameters(header, netlist, folder, temp_c):
         noise_frequency=values["noise_frequency"], ota_noise=values["ota_noise"],
         ctest=values["ctest"], temp_c=temp_c,
         pseudo_frequency=values["pseudo_frequency"], pseudo_noise=values["pseudo_noise"],
+        gm3=values["gm3"], c_sense=values["c_sense"], c_hold=values["c_hold"], rrl_fold_c=values["rrl_fold_c"],
         extra={name: values[name] for name in ("cin_p", "cin_n", "cfb_p", "cfb_n", "ota_input_c")})
 
 
@@ -119,7 +121,14 @@ def report(params, transistor_db):
         ("pseudo_thermal_4khz_fa", math.sqrt(2 * params.thermal / params.r_pseudo) * 1e15),
         ("noise_100hz_nv", float(intcia.input_noise_density(TONE_HZ, params)) * 1e9),
         ("noise_uvrms", intcia.integrated_noise(params) * 1e6),
-        ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3) * 1e3),
+        ("gm3_us", params.gm3 * 1e6),
+        ("sense_ff", params.c_sense * 1e15),
+        ("hold_pf", params.c_hold * 1e12),
+        ("rrl_fold_ff", params.rrl_fold_c * 1e15),
+        ("rrl_loop_gain", intcia.loop_gain(params)),
+        ("rrl_loop_hz", intcia.loop_frequency(params)),
+        ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3, loop=False) * 1e3),
+        ("ripple_loop_per_mv_uv", intcia.ripple_peak(params, 1e-3) * 1e6),
         ("residual_offset_uv", abs(intcia.residual_offset(params)) * 1e6),
     ]
     return figures
@@ -134,7 +143,10 @@ def parameter_figures(params):
         ("cc_pf", params.cc * 1e12),
         ("gm1_us", intcia.transconductance(params) * 1e6),
         ("model_gain_db", float(intcia.gain_db(TONE_HZ, params))),
-        ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3) * 1e3),
+        ("gm3_us", params.gm3 * 1e6),
+        ("rrl_loop_hz", intcia.loop_frequency(params)),
+        ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3, loop=False) * 1e3),
+        ("ripple_loop_per_mv_uv", intcia.ripple_peak(params, 1e-3) * 1e6),
         ("noise_100hz_nv", float(intcia.input_noise_density(TONE_HZ, params)) * 1e9),
     ]
 

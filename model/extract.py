@@ -122,6 +122,24 @@ def miller_size(netlist):
     return best
 
 
+def capacitor_size(netlist, cell, instance):
+    """Width and length in um of one cap_cmim instance inside a subcircuit."""
+    with open(netlist) as handle:
+        text = handle.read()
+    bodies = re.findall(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if len(bodies) != 1:
+        raise ExtractError(f"{netlist}: {len(bodies)} subcircuits {cell}, expected one")
+    found = [line for line in bodies[0].splitlines()
+             if re.match(rf"\s*{re.escape(instance)}\s", line, re.IGNORECASE) and re.search(r"\bcap_cmim\b", line, re.IGNORECASE)]
+    if len(found) != 1:
+        raise ExtractError(f"{netlist}: {len(found)} cap_cmim named {instance} in {cell}, expected one")
+    width = re.search(rf"\bw\s*=\s*({NUMBER})u\b", found[0], re.IGNORECASE)
+    length = re.search(rf"\bl\s*=\s*({NUMBER})u\b", found[0], re.IGNORECASE)
+    if not (width and length):
+        raise ExtractError(f"{netlist}: cap_cmim without w and l in um: {found[0].strip()}")
+    return float(width.group(1)), float(length.group(1))
+
+
 # Parameter runs
 
 def ota_parameters(header, netlist, folder):
@@ -141,6 +159,7 @@ def ota_parameters(header, netlist, folder):
         "fold_c": (fold_p[1] + fold_n[1]) / (2 * omega),
         "cascode_step": echoed(log, "ota_cascode_step_v"),
         "ota_out": echoed(log, "ota_out_v"),
+        "fold_v": echoed(log, "ota_fold_v"),
     }
 
 
@@ -173,4 +192,21 @@ def network_parameters(header, netlist, folder):
         "r_switch_fb": values["rsw_fb_ohm"],
         "r_pseudo": values["rpseudo_ohm"],
         "cc": values["cc_f"],
+    }
+
+
+def rrl_parameters(header, netlist, folder, fold_v):
+    sense_w, sense_l = capacitor_size(netlist, "ia_rrl", "xc_sense_p")
+    hold_w, hold_l = capacitor_size(netlist, "ia_rrl", "xc_hold_p")
+    deck = compose(os.path.join(DECKS, "rrl.sp"), header, netlist, params={
+        "sense_w": f"{sense_w}u", "sense_l": f"{sense_l}u", "hold_w": f"{hold_w}u", "hold_l": f"{hold_l}u",
+        "fold_v": f"{fold_v:.6g}"})
+    log = run_ngspice(deck, "rrl", folder)
+    gm3 = echoed(log, "rrl_gm3_s", 2)
+    return {
+        "gm3": abs(complex(gm3[0], gm3[1])),
+        "rrl_fold_c": (echoed(log, "rrl_fold_p_f") + echoed(log, "rrl_fold_n_f")) / 2,
+        "rrl_copy_difference": echoed(log, "rrl_copy_difference_v"),
+        "c_sense": echoed(log, "rrl_sense_f"),
+        "c_hold": echoed(log, "rrl_hold_f"),
     }

@@ -32,6 +32,10 @@ class Parameters:
     ctest: float = 0.0
     pseudo_frequency: numpy.ndarray = None
     pseudo_noise: numpy.ndarray = None
+    gm3: float = None
+    c_sense: float = None
+    c_hold: float = None
+    rrl_fold_c: float = None
     temp_c: float = 27.0
     chop_hz: float = CHOP_HZ
     electrode_r: float = ELECTRODE_R
@@ -43,7 +47,14 @@ class Parameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"parameter {name} = {value!r} is not a positive number")
-        for name in ("cin_bottom", "r_switch_in", "r_switch_fb", "fold_c", "ctest"):
+        for name in ("gm3", "c_sense", "c_hold", "rrl_fold_c"):
+            if getattr(self, name) is None:
+                raise ValueError(f"the ripple-reduction loop parameter {name} is missing")
+        for name in ("c_sense", "c_hold"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"parameter {name} = {value!r} is not a positive number")
+        for name in ("cin_bottom", "r_switch_in", "r_switch_fb", "fold_c", "ctest", "gm3", "rrl_fold_c"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
                 raise ValueError(f"parameter {name} = {value!r} is not a number of at least 0")
@@ -197,11 +208,29 @@ def band(params, low=10.0, high=150.0, points=281):
 
 # Chopper ripple and residual offset
 
-def ripple_peak(params, vos):
+def loop_gain(params):
+    """Gain of the ripple-reduction loop, gm3 / (fchop Cc)."""
+    # the hold nodes settle at 4 times the triangle peak, which gm3 returns into Cc
+    return params.gm3 / (params.chop_hz * params.cc)
+
+
+def ripple_peak(params, vos, loop=True):
     """Peak of the steady triangular ripple at OUT for an OTA offset vos."""
     # the demodulated offset current ramps Cc for a half period
     gm1 = transconductance(params)
-    return gm1 * vos / (4 * params.chop_hz * params.cc)
+    peak = gm1 * vos / (4 * params.chop_hz * params.cc)
+    if loop:
+        peak = peak / (1 + loop_gain(params))
+    return peak
+
+
+def loop_frequency(params):
+    """Closed-loop speed of the ripple-reduction loop in Hz."""
+    # Each sense capacitor shares its charge with its hold capacitor once a
+    # period, which leaks the hold nodes at fchop Cs / (Cs + Ch). The loop
+    # raises that rate by 1 + L while it stays well below fchop.
+    share = params.c_sense / (params.c_sense + params.c_hold)
+    return params.chop_hz * share * (1 + loop_gain(params)) / (2 * math.pi)
 
 
 def transconductance(params):
@@ -225,7 +254,8 @@ def unity_frequency(params):
 def residual_offset(params):
     """Input-referred residual offset, signed."""
     # each edge moves the folding-node charge between the cascode levels, twice per period on both nodes
-    current = 4 * params.chop_hz * params.fold_c * params.cascode_step
+    # The loop's drains and steering switches add their own capacitance at each node.
+    current = 4 * params.chop_hz * (params.fold_c + params.rrl_fold_c) * params.cascode_step
     # that current stands for an offset at vg, referred to the electrodes by the noise gain
     return current / transconductance(params) * params.cvg / params.cin
 
@@ -300,7 +330,7 @@ def integrated_noise(params, low=0.5, high=150.0, points=600, electrode=True):
 
 # Time domain
 
-def response(time, source, params, vos=0.0):
+def response(time, source, params, vos=0.0, loop=True):
     """OUT minus VREF for a sampled differential input on an even time grid."""
     time = numpy.asarray(time, dtype=float)
     source = numpy.asarray(source, dtype=float)
@@ -323,4 +353,4 @@ def response(time, source, params, vos=0.0):
     # add the triangular chopper ripple of the offset
     phase = (time * params.chop_hz) % 1.0
     triangle = 1 - 4 * numpy.abs(phase - 0.5)
-    return output + ripple_peak(params, vos) * triangle
+    return output + ripple_peak(params, vos, loop) * triangle

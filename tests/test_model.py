@@ -29,7 +29,7 @@ def parameters(**changes):
                   r_switch_in=0.0, r_switch_fb=0.0, fold_c=300e-15, cascode_step=50e-6,
                   ota_frequency=frequency, ota_gain=gain,
                   noise_frequency=numpy.geomspace(1, 1e6, 61), ota_noise=numpy.full(61, 40e-9),
-                  temp_c=27.0)
+                  gm3=0.0, c_sense=28e-15, c_hold=2.05e-12, rrl_fold_c=0.0, temp_c=27.0)
     values.update(changes)
     return intcia.Parameters(**values)
 
@@ -111,6 +111,35 @@ def test_ripple_hand_number():
     assert abs(intcia.ripple_peak(params, -1e-3) + 0.234375) < 1e-5
 
 
+def test_loop_ripple_hand_number():
+    # gm3 = 3.2 uS against 4 kHz x 8 pF is a loop gain of 100
+    params = parameters(gm3=3.2e-6)
+    assert abs(intcia.loop_gain(params) - 100) < 1e-9
+    assert abs(intcia.ripple_peak(params, 1e-3) - 0.234375 / 101) < 1e-9
+    assert abs(intcia.ripple_peak(params, -1e-3) + 0.234375 / 101) < 1e-9
+    assert abs(intcia.ripple_peak(params, 1e-3, loop=False) - 0.234375) < 1e-9
+
+
+def test_dead_loop_leaves_the_open_loop_ripple():
+    params = parameters(gm3=0.0)
+    assert intcia.ripple_peak(params, 1e-3) == intcia.ripple_peak(params, 1e-3, loop=False)
+
+
+def test_loop_frequency_hand_number():
+    # 4 kHz x 28 / 2078 x 101 / 2 pi = 866 Hz
+    params = parameters(gm3=3.2e-6)
+    expected = 4000 * 28e-15 / (28e-15 + 2.05e-12) * 101 / (2 * math.pi)
+    assert abs(intcia.loop_frequency(params) - expected) < 1e-9
+    assert 860 < intcia.loop_frequency(params) < 870
+    assert abs(intcia.loop_frequency(parameters(gm3=0.0)) - expected / 101) < 1e-9
+
+
+def test_loop_adds_its_folding_capacitance_to_the_residual():
+    plain = intcia.residual_offset(parameters())
+    loaded = intcia.residual_offset(parameters(rrl_fold_c=300e-15))
+    assert abs(loaded / plain - 2) < 1e-9
+
+
 def test_residual_offset_hand_number_and_sign():
     # 4 x 4 kHz x 300 fF x 50 uV / 30 uS, times 11/10
     params = parameters()
@@ -183,6 +212,15 @@ def test_response_ripple():
     assert abs(output.max() - 0.234375) < 1e-3
 
 
+def test_response_ripple_with_the_loop():
+    params = parameters(gm3=3.2e-6)
+    time = numpy.arange(4000) / 400000.0
+    output = intcia.response(time, numpy.zeros(4000), params, vos=1e-3)
+    assert abs(output.max() - 0.234375 / 101) < 1e-5
+    output = intcia.response(time, numpy.zeros(4000), params, vos=1e-3, loop=False)
+    assert abs(output.max() - 0.234375) < 1e-3
+
+
 def test_response_refuses_an_uneven_grid():
     time = numpy.array([0.0, 1.0, 3.0, 4.0])
     with pytest.raises(ValueError):
@@ -195,6 +233,27 @@ def test_response_refuses_an_uneven_grid():
 def test_bad_parameter_fails(name, value):
     with pytest.raises(ValueError):
         parameters(**{name: value})
+
+
+@pytest.mark.parametrize("name, value", [("gm3", -1e-6), ("gm3", float("nan")), ("gm3", "1u"),
+                                         ("c_sense", 0.0), ("c_hold", float("inf")), ("rrl_fold_c", -1e-15)])
+def test_bad_loop_parameter_fails(name, value):
+    with pytest.raises(ValueError):
+        parameters(**{name: value})
+
+
+@pytest.mark.parametrize("name", ["gm3", "c_sense", "c_hold", "rrl_fold_c"])
+def test_missing_loop_parameter_fails(name):
+    values = parameters(gm3=3.2e-6).to_dict()
+    values.pop(name)
+    with pytest.raises(ValueError):
+        intcia.Parameters.from_dict(values)
+
+
+def test_loop_parameters_round_trip():
+    params = parameters(gm3=3.2e-6, rrl_fold_c=20e-15)
+    loaded = intcia.Parameters.from_dict(params.to_dict())
+    assert (loaded.gm3, loaded.c_sense, loaded.c_hold, loaded.rrl_fold_c) == (3.2e-6, 28e-15, 2.05e-12, 20e-15)
 
 
 def test_missing_parameter_fails():
@@ -254,6 +313,34 @@ def test_miller_size_refuses_a_netlist_without_it(tmp_path):
     path.write_text(".subckt ia_ota A B\nX0 A B sg13_lv_nmos w=1u l=1u\n.ends ia_ota\n")
     with pytest.raises(extract.ExtractError):
         extract.miller_size(str(path))
+
+
+RRL_NETLIST = """.subckt ia_rrl OUT VREF VDD VSS
+xc_sense_p sense_p OUT cap_cmim w=4.3u l=4.3u
+xc_hold_p store_p VSS cap_cmim w=37u l=37u
+xc_hold_n store_n VSS cap_cmim w=37u l=37u
+.ends ia_rrl
+"""
+
+
+def test_capacitor_size_by_instance(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RRL_NETLIST)
+    assert extract.capacitor_size(str(path), "ia_rrl", "xc_sense_p") == (4.3, 4.3)
+    assert extract.capacitor_size(str(path), "ia_rrl", "xc_hold_p") == (37.0, 37.0)
+
+
+@pytest.mark.parametrize("text", [
+    RRL_NETLIST.replace("xc_hold_p", "xc_hold_q"),
+    RRL_NETLIST.replace("w=37u l=37u", "w=37 l=37", 1),
+    RRL_NETLIST + RRL_NETLIST,
+    RRL_NETLIST.replace("ia_rrl", "ia_other"),
+])
+def test_capacitor_size_refuses_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(extract.ExtractError):
+        extract.capacitor_size(str(path), "ia_rrl", "xc_hold_p")
 
 
 def test_agreement_is_a_magnitude_in_both_orders():

@@ -48,6 +48,8 @@ let cascode_step = v(xdut.casc_o) - v(xdut.casc_d)
 let out_level = v(out)
 echo "ota_out_v = $&out_level"
 echo "ota_cascode_step_v = $&cascode_step"
+let fold_level = (v(foldp) + v(foldn)) / 2
+echo "ota_fold_v = $&fold_level"
 
 * open-loop gain and input admittance of one side
 ac dec 20 1 100meg
