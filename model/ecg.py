@@ -141,13 +141,31 @@ def model_grid(params):
 
 
 def record(ecg, params, vos):
-    """Input, ripple-free output and output with ripple of one corner on the model grid."""
+    """Input, ripple-free output, and outputs with the open-loop and the loop's ripple, of one corner."""
     time = model_grid(params)
     source = numpy.interp(time, numpy.arange(len(ecg)) / ECG_RATE_HZ, ecg)
     mains = mains_difference(time, params)
     clean = intcia.response(time, source + mains, params, 0.0)
-    output = intcia.response(time, source + mains, params, abs(vos))
-    return time, source, clean, output
+    ripple = (1 - 4 * numpy.abs((time * params.chop_hz) % 1.0 - 0.5))
+    open_loop = clean + intcia.ripple_peak(params, abs(vos), loop=False) * ripple
+    output = clean + intcia.ripple_peak(params, abs(vos)) * ripple
+    return time, source, clean, open_loop, output
+
+
+def loop_figures(source, clean, open_loop, output, gain):
+    """Figures of a record without the ripple-reduction loop, and the ripple and margin with it."""
+    figures = measure(source, clean, open_loop, gain)
+    loop = measure(source, clean, output, gain)
+    figures.update(loop_output_peak_mv=loop["output_peak_mv"], loop_ripple_peak_mv=loop["ripple_peak_mv"],
+                   loop_margin_mv=loop["margin_mv"], loop_electrode_offset_mv=loop["electrode_offset_mv"])
+    return figures
+
+
+def least_loop_margin(records):
+    """Corner whose record leaves the least margin with the loop running."""
+    if not records:
+        raise RecordError("no record to choose from")
+    return min(records, key=lambda corner: records[corner]["loop_margin_mv"])
 
 
 def dc_gain(params):
@@ -163,7 +181,7 @@ def plot(path, corner, run, vos, sample, time, source, clean, output):
     import matplotlib.pyplot as pyplot
 
     figure, (whole, zoom) = pyplot.subplots(2, 1, figsize=(8, 6))
-    whole.plot(time, output * 1e3, color="tab:blue", linewidth=0.4, label="OUT - VREF, ripple included")
+    whole.plot(time, output * 1e3, color="tab:blue", linewidth=0.4, label="OUT - VREF, ripple-reduction loop running")
     whole.plot(time, IDEAL_GAIN * source * 1e3, color="tab:orange", linewidth=0.6, label="100 x input")
     for level in (SWING_BUDGET_V, -SWING_BUDGET_V):
         whole.axhline(level * 1e3, color="tab:red", linestyle="--", linewidth=0.8)
@@ -184,7 +202,7 @@ def plot(path, corner, run, vos, sample, time, source, clean, output):
     beat = middle - half + int(numpy.argmax(source[middle - half:middle + half]))
     span = (time > time[beat] - 0.4) & (time < time[beat] + 0.4)
     zoom.plot(time[span], output[span] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5,
-              label="OUT - VREF, ripple included")
+              label="OUT - VREF, loop running")
     zoom.plot(time[span], clean[span] * 1e3, color="tab:green", linewidth=1.0, label="OUT - VREF, ripple-free")
     zoom.plot(time[span], IDEAL_GAIN * source[span] * 1e3, color="tab:orange", linewidth=1.0, linestyle="--",
               label="100 x input")
@@ -234,8 +252,8 @@ def main(argv=None):
         print(f"running the {corner} record", file=sys.stderr, flush=True)
         vos, sample = offsets[corner]
         try:
-            time, source, clean, output = record(ecg, params[corner], vos)
-            figures = measure(source, clean, output, dc_gain(params[corner]))
+            time, source, clean, open_loop, output = record(ecg, params[corner], vos)
+            figures = loop_figures(source, clean, open_loop, output, dc_gain(params[corner]))
         except (RecordError, ValueError) as error:
             print(f"ecg records: {corner}: {error}", file=sys.stderr)
             return 1
@@ -251,8 +269,9 @@ def main(argv=None):
         records[corner] = figures
         traces[corner] = (time, source, clean, output)
 
-    worst = least_margin(records)
-    print(f"least margin at {worst}")
+    print(f"least margin without the loop at {least_margin(records)}")
+    worst = least_loop_margin(records)
+    print(f"least margin with the loop at {worst}")
     if args.plot:
         vos, sample = offsets[worst]
         plot(args.plot, worst, args.run, abs(vos), sample, *traces[worst])

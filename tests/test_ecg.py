@@ -21,6 +21,7 @@ def parameters():
                              r_switch_in=3e3, r_switch_fb=1e3, fold_c=300e-15, cascode_step=50e-6,
                              ota_frequency=frequency, ota_gain=gain,
                              noise_frequency=numpy.geomspace(1, 1e6, 7), ota_noise=numpy.full(7, 40e-9),
+                             gm3=3.2e-6, c_sense=28e-15, c_hold=2.05e-12, rrl_fold_c=0.0,
                              extra={"cin_p": 10e-12})
 
 
@@ -73,6 +74,45 @@ def test_model_record_of_a_sine_is_near_ideal():
     figures = ecg.measure(source, clean, output, ecg.dc_gain(params))
     assert figures["ripple_peak_mv"] == pytest.approx(intcia.ripple_peak(params, 1e-3) * 1e3, rel=1e-6)
     assert figures["error_pct"] < 2
+
+
+def test_loop_figures_beside_the_open_loop():
+    # gm3 = 3.2 uS against 4 kHz x 8 pF divides the 234 mV triangle of 1 mV by 101
+    params = parameters()
+    time = numpy.arange(32000) / 64000.0
+    source = 1e-3 * numpy.sin(2 * math.pi * 20 * time)
+    clean = intcia.response(time, source, params, 0.0)
+    triangle = 1 - 4 * numpy.abs((time * 4000) % 1.0 - 0.5)
+    open_loop = clean + 0.234375 * triangle
+    output = clean + 0.234375 / 101 * triangle
+    figures = ecg.loop_figures(source, clean, open_loop, output, ecg.dc_gain(params))
+    assert figures["ripple_peak_mv"] == pytest.approx(234.375, rel=1e-6)
+    assert figures["loop_ripple_peak_mv"] == pytest.approx(234.375 / 101, rel=1e-6)
+    assert figures["loop_margin_mv"] - figures["margin_mv"] > 200
+
+
+def test_record_carries_the_loop(monkeypatch):
+    params = parameters()
+    monkeypatch.setattr(ecg, "DURATION_S", 0.05)
+    ecg_input = numpy.zeros(100)
+    time, source, clean, open_loop, output = ecg.record(ecg_input, params, -1e-3)
+    assert numpy.max(numpy.abs(open_loop - clean)) == pytest.approx(0.234375, rel=1e-3)
+    assert numpy.max(numpy.abs(output - clean)) == pytest.approx(0.234375 / 101, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("tt", "fast"), ("fast", "tt")])
+def test_least_loop_margin_in_both_orders(order):
+    margins = {"tt": {"loop_margin_mv": 390.0}, "fast": {"loop_margin_mv": 380.0}}
+    records = {corner: margins[corner] for corner in order}
+    assert ecg.least_loop_margin(records) == "fast"
+
+
+def test_parameters_without_the_loop_fail(tmp_path):
+    values = parameters().to_dict()
+    values.pop("gm3")
+    write_corner(tmp_path, "tt", json.dumps(values))
+    with pytest.raises(ecg.RecordError):
+        ecg.read_parameters(str(tmp_path), "tt")
 
 
 def test_unequal_records_are_refused():
@@ -148,6 +188,8 @@ def garble_complex(values):
     lambda values: values.update(unknown=1.0),
     lambda values: values.update(cascode_step=float("nan")),
     lambda values: values.update(cin=float("inf")),
+    lambda values: values.update(gm3="3u"),
+    lambda values: values.update(c_hold=-2e-12),
     garble_table,
     garble_complex,
 ])
