@@ -13,11 +13,16 @@ You can call `model/intcia.py` from any script. Its parameters are a `Parameters
 | feedback factor | beta = j w_c Cfb / (j w_c Cvg + 1 / Rpr), w_c = 2 pi 4 kHz, Cvg = Cin + Cfb + Ctest tee + wires + OTA input |
 | electrode loading | 1 / (1 + 2 Ze(f) 2 fchop (Cin + Cbottom)), Ze = 51 kohm in parallel with 47 nF |
 | settling at each edge | s(tau_in) / s(tau_fb), s(tau) = 1 - 4 fchop tau (1 - exp(-1 / (2 fchop tau))) |
-| chopper ripple | gm1 Vos / (4 fchop Cc) peak |
-| residual offset | 4 fchop Cfold (Vcasc_o - Vcasc_d) / gm1, times Cvg / Cin |
+| chopper ripple, open loop | A0 = gm1 Vos / (4 fchop Cc) peak |
+| ripple-reduction loop gain | L = gm3 / (fchop Cc) |
+| chopper ripple with the loop | A0 / (1 + L) peak |
+| speed of the loop | fchop Cs / (Cs + Ch) (1 + L) / 2 pi |
+| residual offset | 4 fchop (Cfold + Cfold,rrl) (Vcasc_o - Vcasc_d) / gm1, times Cvg / Cin |
 | noise | electrode 2 4kT Re(Ze), switches 2 4kT (Rin + Rfb (Cfb/Cin)^2), and the OTA and pseudo-resistor densities folded by sum over odd k of 4 / (pi k)^2 [S(k fchop - f) + S(k fchop + f)] |
 
 The pseudo-resistors run from vg to VCF, where the signal is chopped, so their corner of a few tens of mHz acts at 4 kHz. They add 1/(j w_c Rpr) to the noise-gain admittance and leave the baseband gain flat down to DC, which is why the electrode offset passes and a DC servo is later work. In chop-stopped mode, by contrast, they set the seconds-long drift of the output.
+
+In ia_rrl each sense capacitor Cs passes the change of OUT over its own phase into its hold capacitor Ch and returns to VREF over the other phase. In the steady state each hold node therefore stands at twice the triangle peak, of opposite signs, and the copies give gm3 a difference of 4 A. gm3 returns that difference as a current into the folding nodes ahead of the demodulating chopper, where it meets the offset current gm1 Vos, so the current that ramps Cc is gm1 Vos - 4 gm3 A and the peak falls to A0 / (1 + L). The return of each sense capacitor to VREF leaks its hold node by Cs / (Cs + Ch) once a period, a pole near 9 Hz, which the loop raises by 1 + L. The expression for the speed is the continuous-time one and holds while it stays well below fchop. It leaves out the half-period delay of the copies and the parasitic capacitance at the sense nodes. gm3, drawn from the tail mirror like the OTA's own pair, sits at zero correction in its run, so the model is linear in Vos. While ACQUIRE is high, Cs doubles and so does the speed, and the steady ripple is unchanged. The loop's drains, returns and steering switches add their own capacitance at each folding node, which enters the residual offset.
 
 The settling time constants are the switch resistances against Cin or Cfb in series with the rest of the vg node. gm1 is read from the integrator region of A(f) at the chopping frequency, where |A| = gm1 / (2 pi f Cc). Above the frequency of its lowest density the held OTA's input-referred noise rises only because A(f) falls, so the folding holds it at that floor.
 
@@ -27,19 +32,23 @@ The settling time constants are the switch resistances against Cin or Cfb in ser
 | `band(params, low, high)` | lowest and highest gain in dB over the band |
 | `input_noise_density(f, params, electrode)` | input noise in V/rtHz, with or without the electrode model |
 | `integrated_noise(params, low, high)` | input noise in Vrms over the band |
-| `ripple_peak(params, vos)` | peak of the steady ripple at OUT for an OTA offset vos |
+| `ripple_peak(params, vos, loop=True)` | peak of the steady ripple at OUT for an OTA offset vos, with or without the ripple-reduction loop |
+| `loop_gain(params)`, `loop_frequency(params)` | gain L of the ripple-reduction loop, and its closed-loop speed in Hz |
 | `residual_offset(params)` | signed input-referred residual offset |
-| `response(time, source, params, vos)` | OUT minus VREF for a sampled differential input on an even grid, ripple included |
+| `response(time, source, params, vos, loop=True)` | OUT minus VREF for a sampled differential input on an even grid, ripple included |
 
 ## Parameter runs
 
-The `model` bench of `signoff/intcia.toml` lists ia_ota, ia_input, ia_feedback, ia_bias and ia_clock, so the drawn core enters as its extracted netlist. Each deck in `model/decks/` is run with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+The `model` bench of `signoff/intcia.toml` lists ia_ota, ia_input, ia_feedback, ia_bias, ia_clock and ia_rrl, so the drawn core enters as its extracted netlist. Each deck in `model/decks/` is run with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
 
 | Deck | Analysis | Parameters |
 |---|---|---|
 | `network.sp` | AC of ia_input and ia_feedback with the choppers held and vg held at VCI | Cin and Cfb of each side, Cin bottom plate, Ctest, switch resistances, pseudo-resistance at 1 Hz, capacitance at vg, Cc from a lone cap_cmim of the size drawn in the core |
 | `ota.sp` | operating point, AC and `.noise` of ia_ota with ia_bias, choppers held, OUT servoed to mid-supply | A(f), OTA input capacitance, folding-node capacitance, cascode level step, differential input noise |
 | `pseudo.sp` | `.noise` of ia_feedback with vg held at VCI | difference of the two chains' noise currents |
+| `rrl.sp` | operating point and AC of ia_rrl with ia_bias, the loop held at zero correction (PARK high, its EN low so that the reset holds both hold nodes on VREF), the folding nodes held at the level of `ota.sp` | gm3 from an antiphase current into the two copies to the difference of the folding-node currents at 4 kHz, the capacitance that the loop adds at each folding node, Cs and Ch from lone cap_cmim of the sizes drawn in ia_rrl |
+
+In `rrl.sp` the sense nodes and the middle nodes of two NOR stacks float while PARK is high, so each is given 1 Gohm to VREF or ground, which the operating point needs and the AC figures do not see. Both phase inputs are held low, because with PI high one more node of the NOR stacks floats.
 
 The bench then runs `benches/gain.sp` with the same header and netlist and measures it with `benches/measure.py gain` over 40 chopping periods from 2.75 ms. It prints `agreement_db`, the magnitude of the model's gain at 100 Hz minus the transistor gain, together with `band_min_db`, `band_max_db` and `noise_uvrms` (0.5 to 150 Hz with the electrode model), and the parameters behind them. A parameter run that fails, or prints a line that does not parse, makes the bench exit with 1.
 
@@ -93,16 +102,17 @@ To run the records, with the parameter runs and the mismatch run that they need:
 make ecg CORES=3
 ```
 
-The target runs the `model_parameters` review bench (`model/bench.py --parameters-only`, the block runs of the `model` bench without its chopping transient) into `build/ecg/parameters`, and the `vg_match` mismatch run into `build/ecg/offsets`. The mismatch run is on the schematic, because its held operating points fail on the extracted core. `vg_difference.py` exits with 1 when an offset misses its 0.5 mV budget, and the records still run. A missing or unparsed worst line, or a missing or malformed parameter file, stops them with exit status 1. The record with the least margin is plotted to `doc/plots/ecg_record.png`.
+The target runs the `model_parameters` review bench (`model/bench.py --parameters-only`, the block runs of the `model` bench without its chopping transient) into `build/ecg/parameters`, and the `vg_match` mismatch run into `build/ecg/offsets`. The mismatch run is on the schematic, because its held operating points fail on the extracted core. `vg_difference.py` exits with 1 when an offset misses its 0.5 mV budget, and the records still run. A missing or unparsed worst line, or a missing or malformed parameter file, stops them with exit status 1. The record with the least margin with the loop running is plotted to `doc/plots/ecg_record.png`.
 
 Each corner prints these figures, with the corner as prefix (for example `fast_margin_mv`):
 
 | Figure | Meaning |
 |---|---|
 | `offset_mv` | worst equivalent OTA offset of the mismatch run, which drives the ripple |
-| `output_peak_mv` | largest OUT minus VREF over the record, ripple included |
-| `ripple_peak_mv` | peak of the steady chopper ripple |
-| `margin_mv` | swing budget minus the output peak |
+| `output_peak_mv` | largest OUT minus VREF over the record, with the open-loop ripple |
+| `ripple_peak_mv` | peak of the steady chopper ripple without the ripple-reduction loop |
+| `margin_mv` | swing budget minus the output peak, without the loop |
+| `loop_output_peak_mv`, `loop_ripple_peak_mv`, `loop_margin_mv`, `loop_electrode_offset_mv` | the same figures with the loop running |
 | `error_pct` | rms of the ripple-free output minus 100 times the ECG input, over the rms of 100 times the input |
 | `electrode_offset_mv` | electrode offset difference that the swing still tolerates, (swing - ripple-free peak - ripple peak) / DC gain |
 | `mains_out_uv` | 50 Hz tone at OUT through the electrode imbalance |
