@@ -128,7 +128,7 @@ def report(params, transistor_db):
         ("rrl_loop_gain", intcia.loop_gain(params)),
         ("rrl_loop_hz", intcia.loop_frequency(params)),
         ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3, loop=False) * 1e3),
-        ("ripple_loop_per_mv_uv", intcia.ripple_peak(params, 1e-3) * 1e6),
+        ("ripple_loop_per_mv_mv", intcia.ripple_peak(params, 1e-3) * 1e3),
         ("residual_offset_uv", abs(intcia.residual_offset(params)) * 1e6),
     ]
     return figures
@@ -146,7 +146,7 @@ def parameter_figures(params):
         ("gm3_us", params.gm3 * 1e6),
         ("rrl_loop_hz", intcia.loop_frequency(params)),
         ("ripple_per_mv_mv", intcia.ripple_peak(params, 1e-3, loop=False) * 1e3),
-        ("ripple_loop_per_mv_uv", intcia.ripple_peak(params, 1e-3) * 1e6),
+        ("ripple_loop_per_mv_mv", intcia.ripple_peak(params, 1e-3) * 1e3),
         ("noise_100hz_nv", float(intcia.input_noise_density(TONE_HZ, params)) * 1e9),
     ]
 
