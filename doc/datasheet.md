@@ -87,6 +87,32 @@ The input impedance is that of the chopped Cin, about 1/(4 fchop Cin) for each s
 
 With the worst offset sample at fast the output exceeds the swing budget by 62.5 mV, and at the other corners an electrode offset difference of only 1 to 1.8 mV fits. The electrode offset therefore needs the DC servo, which is later work. The in-band error comes mostly from the electrode loading of the chopped input at low frequencies. The 50 Hz line enters the model only through the electrode imbalance, so use the CMRR above for the transistors' own rejection. A transistor run at cold for 100 ms with 0.42 mV in series with the OTA input (`make review-ripple`) settled to a ripple of 150 to 170 mV peak to peak, about 85 mV peak, against 105 mV from the model.
 
+## Chopper ripple
+
+The offset of the input pair, together with the vg difference that the mismatch of the pseudo-resistors leaves, reaches the demodulating chopper as a current that ramps the Miller capacitor, so OUT carries a 4 kHz triangle. Without the ripple-reduction loop its peak is gm1 Vos / (4 fchop Cc), 197 to 313 mV for every mV of equivalent offset. The loop senses the triangle on two 28 fF capacitors and returns a current through gm3 into the folding nodes ahead of the demodulating chopper, which divides the peak by 1 + gm3 / (fchop Cc). The model guide gives the equations.
+
+| Corner | Equivalent offset (mV) | Model, without the loop (mV) | Model, with the loop (mV) | Transistors, 1 us average (mV) | Transistors, raw peak (mV) | Transistors, triangle (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.77 | 194.4 | 2.08 | 5.51 | 15.60 | 3.16 |
+| slow | 0.60 | 118.1 | 1.61 | not run | not run | not run |
+| fast | 1.14 | 357.2 | 3.08 | 2.95 | 15.66 | 0.91 |
+| cold | 0.82 | 201.7 | 2.23 | 4.42 | 12.17 | 1.66 |
+
+| Corner | gm3 (uS) | Loop gain gm3 / (fchop Cc) | Model speed (Hz) | Model speed, ACQUIRE high (Hz) | Transistors, ACQUIRE high (Hz) |
+|---|---|---|---|---|---|
+| tt | 2.96 | 92.5 | 810 | 1598 | 804 |
+| slow | 2.54 | 72.2 | 633 | 1249 | not run |
+| fast | 3.31 | 115.0 | 1007 | 1988 | 811 |
+| cold | 3.14 | 89.3 | 781 | 1541 | not read |
+
+The model figures come from block runs with the extracted OTA core and the other blocks as schematics: the `model` bench at tt (run `build/model-tt`) and the `model_parameters` review bench at slow, fast and cold (run `build/model-params`). gm3 is read with the loop held at zero correction, from an antiphase current into the two copy capacitors to the difference of the currents into the folding nodes. The transistor figures come from the `ripple` bench of the whole circuit with the extracted OTA core and the other blocks as schematics (run `build/me/rrl2`), with the worst equivalent offset of each corner in series with the OTA input and the loop running. Slow was not part of that run. No transistor run without the loop was made at these offsets. Before the loop was added, a run at cold with 0.42 mV settled to about 85 mV peak against 105 mV from the model (see "Ten-second ECG records").
+
+The ripple row of the specification is read as the ripple bench's `ripple_mv`. OUT is split into chopping periods, and each period is averaged over a sliding window of 1 us before the largest distance from its mean is taken, over the periods from 8.75 ms (after ACQUIRE ends) to 14 ms. The average removes the glitches of tens of nanoseconds that every chopper edge leaves at OUT, which the loop cannot remove and which a sampling ADC that averages over the period does not see. The raw peak (`ripple_raw_mv`) is the same distance without the average and holds those glitches. The triangle column is the median over the same periods of each period's projection on a unit triangle, which drops the glitches and the period mean, and it is the figure that compares with the model.
+
+After every edge the transistor output steps by a few mV and recovers over tens of microseconds, which the model leaves out and the 1 us average keeps, so the averaged peak is 1.7 to 3.2 times the triangle. The model's triangle with the loop is 0.66 times the transistors' at tt, 1.3 times at cold and 3.4 times at fast, where the transistors' triangle still grows over the bench's window (from 0.80 to 1.09 mV). Take it as an estimate within a factor of 3.5. The model's speed is the continuous-time one and leaves out the half-period delay of the copies, and it reads about twice the transistors' speed while ACQUIRE is high. The loop also adds 18 to 20 fF at each folding node, which raises the model's residual offset from the folding-node charge by about 5 % (0.027 uV at tt), still far below the offset bench. The ECG records above were run with the open-loop ripple, and `make ecg` now prints the ripple and the margin with the loop beside them.
+
+![OUT minus VREF over two chopping periods at cold with the worst offset sample, loop running](plots/ripple_cold.png)
+
 ## Operation
 
 The electrodes drive INP and INN through the series switches, the input chopper and the two 10 pF input capacitors. The OTA keeps its inputs (vgp, vgn) at VCI, about 0.3 V, through the pseudo-resistors, and the feedback chopper returns OUT to the amplifier input through one 100 fF unit on each side. OUT therefore follows VREF + 100 (INP - INN), with a ripple at 4 kHz that carries the offset of the input pair. A sampling ADC that averages over whole chopping periods removes the ripple. The input is AC-coupled only in the chopped sense, so an electrode offset difference passes with the full gain, and the DC servo that would remove it is later work. The ECG records give the largest electrode offset difference that the output swing tolerates.
