@@ -88,6 +88,22 @@ The planted fault `tests/faults/cin_row_missing.patch` leaves ten units out of t
 
 The residual offset from the folding-node charge alone is far below the 1.33 uV that the offset bench reads at tt without mismatch, so that charge is not the main path of the residual at the present sizing.
 
+## Ripple-reduction loop results
+
+| Figure | tt | slow | fast | cold |
+|---|---|---|---|---|
+| gm3 at zero correction (uS) | 2.96 | 2.54 | 3.31 | 3.14 |
+| Sense capacitor Cs (fF) | 28.4 | 31.2 | 25.6 | 31.2 |
+| Hold capacitor Ch (pF) | 2.059 | 2.265 | 1.854 | 2.265 |
+| Loop gain gm3 / (fchop Cc) | 92.5 | 72.2 | 115.0 | 89.3 |
+| Speed of the loop, ACQUIRE low (Hz) | 810 | 633 | 1007 | 781 |
+| Ripple peak per mV of OTA offset, loop running (mV) | 2.70 | 2.69 | 2.70 | 2.72 |
+| Capacitance the loop adds at each folding node (fF) | 18.4 | 19.7 | 17.6 | 19.5 |
+
+These figures come from the model with block runs on the schematic and the extracted OTA, the tt column from the `model` bench (run `build/model-tt`, where agreement_db read 0.0075 dB, band_min_db 39.925 dB, band_max_db 39.979 dB and noise_uvrms 0.918 uVrms, each row met) and the others from the `model_parameters` review bench (run `build/model-params`). Because the loop gain is far above 1, the ripple with the loop is close to gm1 Vos / (4 gm3) and barely moves over the corners.
+
+The ripple bench reads the transistors' steady triangle, each period projected on a unit triangle, at 3.16 mV at tt, 0.91 mV at fast and 1.66 mV at cold with the worst offsets (0.77, 1.14 and 0.82 mV), against 2.08, 3.08 and 2.23 mV from the model (run `build/me/rrl2`). While ACQUIRE is high the same run reads a speed of 804 Hz at tt and 811 Hz at fast, about half of the model's 1598 and 1988 Hz, so the continuous-time expression overestimates the speed of the sampled loop.
+
 ## ECG records
 
 `model/ecg.py` runs the model over ten seconds of synthetic ECG at each corner (tt, slow, fast, cold). The electrode signal comes from neurokit2's `ecg_simulate` (ECGSYN, 72 beats a minute, fixed seed, 1 kHz), with its median removed and scaled so that the largest R wave is 1 mV. It is interpolated onto a grid of 16 points a chopping period and passed through `response` with that corner's parameters. The ripple is driven by the worst equivalent OTA offset of that corner's mismatch run, which is the vg difference plus the held OTA offset over 20 samples on the schematic (`benches/vg_difference.py`).
