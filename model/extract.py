@@ -11,6 +11,7 @@ import numpy
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RRL_ZERO_V = 1e-3
 ERRORS = ("error", "singular matrix", "timestep too small", "no convergence", "doanalyses")
 
 
@@ -202,11 +203,16 @@ def rrl_parameters(header, netlist, folder, fold_v):
         "sense_w": f"{sense_w}u", "sense_l": f"{sense_l}u", "hold_w": f"{hold_w}u", "hold_l": f"{hold_l}u",
         "fold_v": f"{fold_v:.6g}"})
     log = run_ngspice(deck, "rrl", folder)
+
+    # refuse a loop that is not at zero correction
+    difference = echoed(log, "rrl_copy_difference_v")
+    if abs(difference) > RRL_ZERO_V:
+        raise ExtractError(f"rrl: the copies differ by {difference * 1e3:.3g} mV, not at zero correction")
+
     gm3 = echoed(log, "rrl_gm3_s", 2)
     return {
         "gm3": abs(complex(gm3[0], gm3[1])),
         "rrl_fold_c": (echoed(log, "rrl_fold_p_f") + echoed(log, "rrl_fold_n_f")) / 2,
-        "rrl_copy_difference": echoed(log, "rrl_copy_difference_v"),
         "c_sense": echoed(log, "rrl_sense_f"),
         "c_hold": echoed(log, "rrl_hold_f"),
     }

@@ -343,6 +343,41 @@ def test_capacitor_size_refuses_missing_or_garbled(tmp_path, text):
         extract.capacitor_size(str(path), "ia_rrl", "xc_hold_p")
 
 
+RRL_LOG = """rrl_copy_level_v = 7.6e-08
+rrl_copy_difference_v = -1.9e-10
+rrl_gm3_s = -2.96e-06 1.38e-09
+rrl_fold_p_f = 1.84e-14
+rrl_fold_n_f = 1.82e-14
+rrl_sense_f = 2.84e-14
+rrl_hold_f = 2.06e-12
+"""
+
+
+def rrl_values(monkeypatch, tmp_path, log):
+    path = tmp_path / "cells.spice"
+    path.write_text(RRL_NETLIST)
+    monkeypatch.setattr(extract, "run_ngspice", lambda deck, name, folder: log)
+    return extract.rrl_parameters("header.spice", str(path), str(tmp_path), 0.3)
+
+
+def test_rrl_parameters_from_the_log(monkeypatch, tmp_path):
+    values = rrl_values(monkeypatch, tmp_path, RRL_LOG)
+    assert values["gm3"] == pytest.approx(2.96e-6, rel=1e-6)
+    assert values["rrl_fold_c"] == pytest.approx(1.83e-14, rel=1e-9)
+    assert (values["c_sense"], values["c_hold"]) == (2.84e-14, 2.06e-12)
+
+
+@pytest.mark.parametrize("log", [
+    RRL_LOG.replace("rrl_gm3_s = -2.96e-06 1.38e-09", "rrl_gm3_s = -2.96e-06"),
+    RRL_LOG.replace("rrl_hold_f = 2.06e-12", "rrl_hold_f = "),
+    RRL_LOG.replace("rrl_copy_difference_v = -1.9e-10", "rrl_copy_difference_v = 0.005"),
+    RRL_LOG.replace("rrl_sense_f", "rrl_sense"),
+])
+def test_rrl_parameters_refuse_a_garbled_log_or_a_loop_off_zero(monkeypatch, tmp_path, log):
+    with pytest.raises(extract.ExtractError):
+        rrl_values(monkeypatch, tmp_path, log)
+
+
 def test_agreement_is_a_magnitude_in_both_orders():
     params = parameters_with_extra(parameters())
     model_db = float(intcia.gain_db(100.0, params))
