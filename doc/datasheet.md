@@ -113,6 +113,8 @@ After every edge the transistor output steps by a few mV and recovers over tens 
 
 ![OUT minus VREF over two chopping periods at cold with the worst offset sample, loop running](plots/ripple_cold.png)
 
+The plot shows the last two whole chopping periods of the `ripple` bench at cold (0.82 mV, run `build/model-ripple-cold`, extracted OTA core and the other blocks as schematics, which read the same 4.419 mV as `build/me/rrl2`), raw in grey and after the 1 us average. `make plots` draws it again from the sign-off run.
+
 ## Operation
 
 The electrodes drive INP and INN through the series switches, the input chopper and the two 10 pF input capacitors. The OTA keeps its inputs (vgp, vgn) at VCI, about 0.3 V, through the pseudo-resistors, and the feedback chopper returns OUT to the amplifier input through one 100 fF unit on each side. OUT therefore follows VREF + 100 (INP - INN), with a ripple at 4 kHz that carries the offset of the input pair. A sampling ADC that averages over whole chopping periods removes the ripple. The input is AC-coupled only in the chopped sense, so an electrode offset difference passes with the full gain, and the DC servo that would remove it is later work. The ECG records give the largest electrode offset difference that the output swing tolerates.
