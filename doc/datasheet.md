@@ -109,7 +109,7 @@ The model figures come from block runs with the extracted OTA core and the other
 
 The ripple row of the specification is read as the ripple bench's `ripple_mv`. OUT is split into chopping periods, and each period is averaged over a sliding window of 1 us before the largest distance from its mean is taken, over the periods from 8.75 ms (after ACQUIRE ends) to 14 ms. The average removes the glitches of tens of nanoseconds that every chopper edge leaves at OUT, which the loop cannot remove and which a sampling ADC that averages over the period does not see. The raw peak (`ripple_raw_mv`) is the same distance without the average and holds those glitches. The triangle column is the median over the same periods of each period's projection on a unit triangle, which drops the glitches and the period mean, and it is the figure that compares with the model.
 
-After every edge the transistor output steps by a few mV and recovers over tens of microseconds, which the model leaves out and the 1 us average keeps, so the averaged peak is 1.7 to 3.2 times the triangle. The model's triangle with the loop is 0.66 times the transistors' at tt, 1.3 times at cold and 3.4 times at fast, where the transistors' triangle still grows over the bench's window (from 0.80 to 1.09 mV). Take it as an estimate within a factor of 3.5. The model's speed is the continuous-time one and leaves out the half-period delay of the copies, and it reads about twice the transistors' speed while ACQUIRE is high. The loop also adds 18 to 20 fF at each folding node, which raises the model's residual offset from the folding-node charge by about 5 % (0.027 uV at tt), still far below the offset bench. The ECG records above were run with the open-loop ripple, and `make ecg` now prints the ripple and the margin with the loop beside them.
+After every edge the transistor output steps by a few mV and relaxes over most of the half period (see the plot), which the model leaves out and the 1 us average keeps, so the averaged peak is 1.7 to 3.2 times the triangle. The model's triangle with the loop is 0.66 times the transistors' at tt, 1.3 times at cold and 3.4 times at fast, where the transistors' triangle still grows over the bench's window (from 0.80 to 1.09 mV). Take it as an estimate within a factor of 3.5. The model's speed is the continuous-time one and leaves out the half-period delay of the copies, and it reads about twice the transistors' speed while ACQUIRE is high. The loop also adds 18 to 20 fF at each folding node, which raises the model's residual offset from the folding-node charge by about 5 % (0.027 uV at tt), still far below the offset bench. The ECG records above were run with the open-loop ripple, and `make ecg` now prints the ripple and the margin with the loop beside them.
 
 ![OUT minus VREF over two chopping periods at cold with the worst offset sample, loop running](plots/ripple_cold.png)
 
