@@ -89,7 +89,7 @@ With the worst offset sample at fast the output exceeds the swing budget by 62.5
 
 ## Chopper ripple
 
-The offset of the input pair, together with the vg difference that the mismatch of the pseudo-resistors leaves, reaches the demodulating chopper as a current that ramps the Miller capacitor, so OUT carries a 4 kHz triangle. Without the ripple-reduction loop its peak is gm1 Vos / (4 fchop Cc), 197 to 313 mV for every mV of equivalent offset. The loop senses the triangle on two 28 fF capacitors and returns a current through gm3 into the folding nodes ahead of the demodulating chopper, which divides the peak by 1 + gm3 / (fchop Cc). The model guide gives the equations.
+The offset of the input pair, together with the vg difference that the mismatch of the pseudo-resistors leaves, reaches the demodulating chopper as a current that ramps the Miller capacitor, so OUT carries a 4 kHz triangle. Without the ripple-reduction loop its peak is gm1 Vos / (4 fchop Cc), 197 to 313 mV for every mV of equivalent offset. The loop senses the triangle on two 28 fF capacitors and returns a current through gm3 into the folding nodes ahead of the demodulating chopper, which divides the peak by 1 + gm3 / (fchop Cc). The equations are given in "Intcia model", section "Equations".
 
 | Corner | Equivalent offset (mV) | Model, without the loop (mV) | Model, with the loop (mV) | Transistors, 1 us average (mV) | Transistors, raw peak (mV) | Transistors, triangle (mV) |
 |---|---|---|---|---|---|---|
