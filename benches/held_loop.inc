@@ -18,12 +18,6 @@ xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD FOLDP FOLDN VDD VSS ia_ota
 
-* ripple-reduction loop at zero correction
-* The hold nodes have no DC path while the loop runs, so the held loop keeps
-* the reset closed with EN low. The bias block still runs, so gm3 carries
-* its current and its noise reaches the folding nodes.
-xrrl OTAOUT VREF PI PIB VSS VSS VSS VSS VBP VBN FOLDP FOLDN VDD VSS ia_rrl
-
 * bench servo fixture
 bservo servo VSS v = v(VGP) + v(OUT) - v(VREF)
 lservo servo VGN 1e20
