@@ -121,7 +121,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - Every transient row was read within 1.5 ms of the release from SETTLE, while the pseudo-resistors were still draining the correction that the loop had put on vg. At tt the worst of the 20 offset samples read 12.1 uV in the window and 22.6 uV from 42 ms, still rising, and the chopper ripple grew with it.
      - serious
      - The ripple-reduction loop (ia_rrl) removes the offset where it arises, so vg holds no correction, and the ACQUIRE state of 24 periods lets it settle before the output is valid. Every chopping bench opens its window at 8.75 ms, one period after ACQUIRE falls.
-     - ``make review-steady`` replays the three worst offset samples of each corner of the last sign-off run to 45 ms and reads the offset in the sign-off window and from 42 ms (``review/steady.py``). Figures are in the README's notes on the run; ``review_r20_steady`` in ``signoff/pending`` holds them until both windows agree within 2 uV and meet 17.5 uV.
+     - ``make review-steady`` replays the three worst offset samples of each corner of the last sign-off run to 45 ms and reads the offset in the sign-off window and from 42 ms (``review/steady.py``). It has not been run on the circuit with the loop, so ``review_r20_steady`` stands in ``signoff/pending``. ``make review-startup`` (50 ms with two mismatch samples at slow and at cold, ``build/review/startup-long``) settles within 10 mV after 3.0, 2.75, 3.0 and 3.0 ms, where the circuit before the loop took 44.75 ms at slow (R6).
    * - R21
      - At fast process, 1.08 V and 70 C the pair kept 9.2 mV and the PMOS cascode 5.0 mV of saturation margin, because VCI did not follow the folding-node level, and the held loop gain at 10 Hz fell to 26.5 dB.
      - serious
@@ -146,7 +146,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - After a test-step visit, chop-stopped read 3.70 mV against 0.48 mV after input-short at tt, and the visits of chop-stopped spread by 2.8 to 3.5 mV at every corner. The Ctest tee nodes had no DC path.
      - minor
      - The tee nodes are tied to VSS whenever STEP and STEPB are both low, through minimum NMOS switches driven from a NOR of the two, so that a test-step visit leaves no charge there.
-     - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. Its figures with the loop are in ``signoff/pending`` under ``review_r25_walk`` until they are read.
+     - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. With the loop, at 10 ms a mode (``build/review/walk``), slow holds every mode within 1.17 mV, but at tt chop-stopped reads -4.20 mV right after test-step against -0.58 and -0.47 mV after the other modes (spread 3.73 mV), so the finding stays open in ``signoff/pending`` (``review_r25_walk``).
    * - R26
      - The start-up measurement passed a dead amplifier, reading settle_ms = 0.250 with an output held at VDD.
      - serious

@@ -25,6 +25,8 @@ The table is written by `doc/tables.py` from the `spec/values.csv` of a sign-off
 <!-- results: written by doc/tables.py from no run yet; do not edit by hand -->
 <!-- end of results -->
 
+No sign-off run of the circuit with the ripple-reduction loop has been made yet, so the table is empty until `doc/tables.py` writes it from one. The figures of single-bench runs are in the design review and the user guide, each with its run.
+
 The project needs the `signoff` command, which runs every bench at its corners and judges each row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its best figure and reason, and `make test` prints that list at its end. The design review (`doc/design_review.rst`) names the runs kept out of CI and what they found.
 
 ## Running it
