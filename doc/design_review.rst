@@ -41,7 +41,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - SETTLE releases vg with charge left on Cfb from a railed output.
      - serious
      - During SETTLE the input is at VREF and both Cfb plates are at VREF, and chopping transients start from EN rising.
-     - The startup bench prints settle_ms and the peak-to-peak ripple of each chopping period with a 2.5 mV, 100 Hz input at every corner, to 8 ms without mismatch, and settles in 3.0 ms at every corner in the sign-off run. ``make review-startup`` runs the same bench to 50 ms with two mismatch samples at slow and at cold. Both cold samples settle in 2.75 ms, but both slow samples leave the 10 mV band until 44.75 ms, and the ripple of cold sample 1 grows from 45 mV to 266 mV peak to peak as vg loses its correcting charge (the state of R4 and C1). Open in ``signoff/pending``.
+     - The startup bench prints settle_ms and the peak-to-peak ripple of each chopping period with a 2.5 mV, 100 Hz input at every corner, to 8 ms without mismatch, and settles in 3.0 ms at every corner in the sign-off run. ``make review-startup`` runs the same bench to 50 ms with two mismatch samples at slow and at cold. On the circuit before the loop both cold samples settled in 2.75 ms, but both slow samples left the 10 mV band until 44.75 ms, and the ripple of cold sample 1 grew from 45 mV to 266 mV peak to peak as vg lost its correcting charge (the state of R4 and C1). With the loop and the ACQUIRE state, and the steady gain fitted over one whole period of the tone (``doc/failures/startup-fit-window.md``), the four samples settle in 3.0, 2.75, 3.0 and 3.0 ms (``build/review/startup-long``).
    * - R7
      - A chop-stopped reading depends on the modes before it.
      - serious
