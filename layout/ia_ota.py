@@ -5,8 +5,7 @@ import sys
 
 import gdstk
 
-from rows import (Kit, Plan, build_rows, draw_bus, draw_capacitor, draw_device, draw_group, draw_ring,
-                  draw_shields, place_rows)
+from rows import Kit, Plan, draw_bus, draw_capacitor, draw_ring, draw_rows, draw_shields
 
 # size each unit: kit device, w and l in um, fingers
 # The tail is drawn as two units and each sink as seven, so that netgen's
@@ -118,19 +117,7 @@ def main():
     kit = Kit(library, folder)
     top = library.new_cell("ia_ota")
 
-    print("placing rows")
-    rows = build_rows(PLAN)
-    channels = place_rows(PLAN, rows)
-    points = {}
-
-    print("drawing devices")
-    for index, row in enumerate(rows):
-        for group in row["groups"]:
-            for device in group["devices"]:
-                draw_device(top, kit, device, row["y"], channels[index], channels[index + 1], points,
-                            row["stubs"])
-        for group in row["groups"]:
-            draw_group(top, row, group, row["y"], channels[index + 1], points, row["stubs"])
+    rows, channels, points = draw_rows(PLAN, top, kit)
     draw_ring(PLAN, top, rows, points)
     draw_shields(PLAN, channels, points)
 

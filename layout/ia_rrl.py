@@ -5,8 +5,7 @@ import sys
 
 import gdstk
 
-from rows import (Kit, Plan, build_rows, draw_bus, draw_capacitor, draw_device, draw_group, draw_shields,
-                  place_rows)
+from rows import Kit, Plan, draw_bus, draw_capacitor, draw_rows, draw_shields
 
 # size each unit: kit device, w and l in um, fingers
 SIZES = {
@@ -139,20 +138,7 @@ def main():
     kit = Kit(library, folder)
     top = library.new_cell("ia_rrl")
 
-    print("placing rows")
-    rows = build_rows(PLAN)
-    channels = place_rows(PLAN, rows)
-    points = {}
-
-    print("drawing devices")
-    for index, row in enumerate(rows):
-        for group in row["groups"]:
-            for device in group["devices"]:
-                draw_device(top, kit, device, row["y"], channels[index], channels[index + 1], points,
-                            row["stubs"])
-        for group in row["groups"]:
-            isolated = row["kind"] == "nmos" and group["net"] in ISOLATED
-            draw_group(top, row, group, row["y"], channels[index + 1], points, row["stubs"], isolated)
+    rows, channels, points = draw_rows(PLAN, top, kit)
     draw_shields(PLAN, channels, points)
 
     print("drawing capacitors")

@@ -424,3 +424,22 @@ def draw_bus(plan, top, points):
             square(top, METAL3_PIN, column[net], y_top, PAD)
             top.add(gdstk.Label(net, (snap(column[net]), snap(y_top)), layer=METAL3_TEXT[0],
                                 texttype=METAL3_TEXT[1]))
+
+
+def draw_rows(plan, top, kit):
+    """Place and draw every row with its taps, and return the rows, channels and track points."""
+    print("placing rows")
+    rows = build_rows(plan)
+    channels = place_rows(plan, rows)
+    points = {}
+
+    print("drawing devices")
+    for index, row in enumerate(rows):
+        for group in row["groups"]:
+            for device in group["devices"]:
+                draw_device(top, kit, device, row["y"], channels[index], channels[index + 1], points,
+                            row["stubs"])
+        for group in row["groups"]:
+            isolated = row["kind"] == "nmos" and group["net"] in plan.isolated
+            draw_group(top, row, group, row["y"], channels[index + 1], points, row["stubs"], isolated)
+    return rows, channels, points
