@@ -21,7 +21,7 @@ xmn_vbn VBN VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; 1/14 of a folding sink
 
 * set the PMOS cascode gate
 xmn_vcp VCP IREF VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; copy of the reference, 100 nA
-xmp_vcp_low vcp_mid VCP VDD VDD sg13_lv_pmos w=1.1u l=40u ng=1 ; near half the W/L of a mirror finger, in triode, sets the mirror Vds
+xmp_vcp_low vcp_mid VCP VDD VDD sg13_lv_pmos w=1.106u l=40u ng=1 ; near half the W/L of a mirror finger, in triode, sets the mirror Vds; 1.106 splits the margin between the mirror at cold and the PMOS cascode at fast, 1.08 V, 70 C
 xmp_vcp VCP VCP vcp_mid VDD sg13_lv_pmos w=6u l=6u ng=1 ; half a PMOS cascode at half its current
 
 * set the NMOS cascode gate
