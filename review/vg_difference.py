@@ -9,6 +9,10 @@ import sys
 
 LIMIT_MV = 0.5
 
+# VCI sits between about 0.27 and 0.36 V at the four corners. A side with VCI
+# far outside that range found a false operating point of the bias loop.
+VCI_RANGE_V = (0.15, 0.5)
+
 
 def read_value(log, name):
     match = re.search(r"^%s = (\S+)" % name, log, re.M)
@@ -31,6 +35,11 @@ def main():
             continue
         key = re.sub(r"_?side_[01](\.0)?", "", name)
         log = path.read_text(errors="replace")
+        vci = read_value(log, "vci_v")
+        if vci is not None and not VCI_RANGE_V[0] <= vci <= VCI_RANGE_V[1]:
+            print("%s: false operating point, VCI at %.3f V" % (name, vci))
+            runs[key][side.group(1)] = (None, None)
+            continue
         runs[key][side.group(1)] = (read_value(log, "drop_mv"), read_value(log, "ota_offset_uv"))
 
     # pair the sides and keep the worst of each corner
