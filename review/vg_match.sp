@@ -41,10 +41,12 @@ relectn cm inn 51k
 
 xdut inp inn out vref iref vdd 0 vg_hold
 
-* start the new clock lines and VCI near their levels
-* Without it some draws found no operating point, or one with VCI at -0.82 V,
-* once HOLD and ACQUIRE were added to the clock cell.
-.nodeset v(xdut.hold)={vdd} v(xdut.acquire)=0 v(xdut.vci)=0.3
+* start Newton from the held operating point
+* The three nodesets on HOLD, ACQUIRE and VCI alone lost six of 160 draws and
+* left one at tt with VCI at -0.54 V. The held nodeset names the nets of this
+* bench too, and only HOLD and ACQUIRE are missing from it.
+.include $ROOT/benches/held_nodeset.inc
+.nodeset v(xdut.hold)={vdd} v(xdut.acquire)=0
 
 * free side, read by the control section
 vside side_flag 0 {side}
