@@ -193,6 +193,7 @@ def plot(path, corner, run, vos, sample, time, source, clean, output):
     whole.set_xlim(0, time[-1])
     whole.legend(loc="upper right", fontsize=7, framealpha=0.9)
     whole.set_title(f"Model, {corner} corner, run {run}: ten-second ECG record, ripple-reduction loop running\n"
+                    f"parameters from block runs (extracted OTA core, other blocks schematic)\n"
                     f"ripple from {vos * 1e3:.3f} mV OTA offset ({sample}, schematic mismatch run); "
                     f"dashed lines: swing budget", fontsize=9)
 
