@@ -52,19 +52,23 @@ The input impedance is that of the chopped Cin, about 1/(4 fchop Cin) for each s
 
 ## Ten-second ECG records
 
-`make ecg` runs the model over ten seconds of synthetic ECG (ECGSYN from neurokit2 with a fixed seed, 72 beats a minute, R waves of 1 mV) with 0.1 V of 50 Hz on both leads, at each corner with that corner's block parameters. The ripple is driven by the worst equivalent OTA offset of the mismatch run at that corner (the vg difference plus the held OTA offset, 20 samples on the schematic). The output swing is the design's budget, VREF +/- 0.4 V at 1.08 V, applied at every corner. The figures below are from the model, run `build/ecg`.
+`make ecg` runs the model over ten seconds of synthetic ECG (ECGSYN from neurokit2 with a fixed seed, 72 beats a minute, R waves of 1 mV) with 0.1 V of 50 Hz on both leads, at each corner with that corner's block parameters and the ripple-reduction loop running. The ripple is driven by the worst equivalent OTA offset of the mismatch run at that corner (the vg difference plus the held OTA offset, 20 samples on the schematic). The output swing is the design's budget, VREF +/- 0.4 V at 1.08 V, applied at every corner. The figures below come from the model in run `build/ecg`, with parameters from block runs on the schematic with the extracted OTA core.
 
 | Figure | tt | slow | fast | cold |
 |---|---|---|---|---|
-| Equivalent OTA offset, worst of 20 samples (mV) | 0.772 | 0.602 | 1.136 | 0.816 |
-| Output peak, ripple included (mV) | 298.5 | 220.2 | 462.5 | 304.1 |
-| Steady ripple peak (mV) | 199.3 | 121.1 | 363.3 | 205.1 |
-| Margin to the output swing (mV) | 101.5 | 179.8 | -62.5 | 95.9 |
-| In-band error against a gain of 100 (% rms) | 0.99 | 1.11 | 0.89 | 1.08 |
-| Largest electrode offset difference tolerated (mV) | 1.02 | 1.82 | none | 0.97 |
+| Equivalent OTA offset, worst of 20 samples (mV) | 0.825 | 0.677 | 0.897 | 0.819 |
+| Steady ripple peak, loop running (mV) | 2.23 | 1.82 | 2.42 | 2.23 |
+| Output peak, ripple included (mV) | 101.4 | 100.8 | 101.6 | 101.2 |
+| Margin to the output swing (mV) | 298.6 | 299.2 | 298.4 | 298.8 |
+| Largest electrode offset difference tolerated (mV) | 3.01 | 3.02 | 3.01 | 3.02 |
+| Steady ripple peak without the loop (mV) | 208.3 | 133.2 | 281.1 | 201.4 |
+| Margin without the loop (mV) | 92.6 | 167.8 | 19.7 | 99.6 |
+| In-band error against a gain of 100 (% rms) | 1.01 | 1.15 | 0.90 | 1.11 |
 | 50 Hz at OUT through one lead's electrode model (uV) | 12.2 | 12.9 | 11.5 | 12.8 |
 
-With the worst offset sample at fast the output exceeds the swing budget by 62.5 mV, and at the other corners an electrode offset difference of only 1 to 1.8 mV fits. The electrode offset therefore needs the DC servo, which is later work. The in-band error comes mostly from the electrode loading of the chopped input at low frequencies. The 50 Hz line enters the model only through the electrode imbalance, so use the CMRR above for the transistors' own rejection. A transistor run at cold for 100 ms with 0.42 mV in series with the OTA input (`make review-ripple`) settled to a ripple of 150 to 170 mV peak to peak, about 85 mV peak, against 105 mV from the model.
+With the loop running, the ripple stays under 2.5 mV peak at every corner and the record leaves about 298 mV of the swing, which an electrode offset difference of about 3 mV uses up. The 300 mV of an ECG monitor therefore still needs the DC servo, which is later work. Without the loop the fast record would leave 19.7 mV. The in-band error comes mostly from the electrode loading of the chopped input at low frequencies. The 50 Hz line enters the model only through the electrode imbalance, so use the CMRR above for the transistors' own rejection.
+
+The model's ripple with the loop is close to gm1 Vos / (4 gm3), 2.69 to 2.72 mV for every mV of offset at the four corners. The ripple bench reads the transistors at 4.42 mV at cold and 2.95 mV at fast with offsets of 0.82 and 1.14 mV (1 us average), so at cold the transistors give about twice the model's ripple per mV. Take the loop rows as an estimate (see "Chopper ripple"). Before the loop was added, a transistor run at cold for 100 ms with 0.42 mV in series with the OTA input (`make review-ripple`) settled to a ripple of 150 to 170 mV peak to peak, about 85 mV peak, against 105 mV from the model.
 
 ## Chopper ripple
 
@@ -88,7 +92,7 @@ The model figures come from block runs with the extracted OTA core and the other
 
 The ripple row of the specification is read as the ripple bench's `ripple_mv`. OUT is split into chopping periods, and each period is averaged over a sliding window of 1 us before the largest distance from its mean is taken, over the periods from 8.75 ms (after ACQUIRE ends) to 14 ms. The average removes the glitches of tens of nanoseconds that every chopper edge leaves at OUT, which the loop cannot remove and which a sampling ADC that averages over the period does not see. The raw peak (`ripple_raw_mv`) is the same distance without the average and holds those glitches. The triangle column is the median over the same periods of each period's projection on a unit triangle, which drops the glitches and the period mean, and it is the figure that compares with the model.
 
-After every edge the transistor output steps by a few mV and relaxes over most of the half period (see the plot), which the model leaves out and the 1 us average keeps, so the averaged peak is 1.7 to 3.2 times the triangle. The model's triangle with the loop is 0.66 times the transistors' at tt, 1.3 times at cold and 3.4 times at fast, where the transistors' triangle still grows over the bench's window (from 0.80 to 1.09 mV). Take it as an estimate within a factor of 3.5. The model's speed is the continuous-time one and leaves out the half-period delay of the copies, and it reads about twice the transistors' speed while ACQUIRE is high. The loop also adds 18 to 20 fF at each folding node, which raises the model's residual offset from the folding-node charge by about 5 % (0.027 uV at tt), still far below the offset bench. The ECG records above were run with the open-loop ripple, and `make ecg` now prints the ripple and the margin with the loop beside them.
+After every edge the transistor output steps by a few mV and relaxes over most of the half period (see the plot), which the model leaves out and the 1 us average keeps, so the averaged peak is 1.7 to 3.2 times the triangle. The model's triangle with the loop is 0.66 times the transistors' at tt, 1.3 times at cold and 3.4 times at fast, where the transistors' triangle still grows over the bench's window (from 0.80 to 1.09 mV). Take it as an estimate within a factor of 3.5. The model's speed is the continuous-time one and leaves out the half-period delay of the copies, and it reads about twice the transistors' speed while ACQUIRE is high. The loop also adds 18 to 20 fF at each folding node, which raises the model's residual offset from the folding-node charge by about 5 % (0.027 uV at tt), still far below the offset bench. The ECG records above carry the ripple with the loop.
 
 ![OUT minus VREF over two chopping periods at cold with the worst offset sample, loop running](plots/ripple_cold.png)
 
@@ -112,7 +116,7 @@ After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for 
 
 ![Normal mode, then the test step](plots/test_step.png)
 
-![Ten-second ECG record on the model](plots/ecg_record.png)
+![Ten-second ECG record at fast on the model with the loop running, run build/ecg](plots/ecg_record.png)
 
 ![The drawn OTA core](plots/ia_ota_layout.png)
 
