@@ -31,12 +31,12 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The steady chopper ripple is gm1 Vos/(4 fchop Cc), twice the first estimate, and can clip the output with ECG present.
      - serious
      - The swing budget takes the larger ripple, and the equivalent OTA offset must stay under 0.5 mV for the worst seed at cold.
-     - ``make review-ripple`` runs ia_ota with its bias block over 20 samples at cold and slow (worst held input offset 0.42 mV at cold and 0.46 mV at slow, extracted core), then the whole circuit for 100 ms at cold, past five pseudo-resistor time constants, with 0.42 mV of each sign in series with the OTA input (``review/ripple_long.sp``). The ripple grows from about 20 mV peak to peak in the first milliseconds to 150 to 170 mV, about 85 mV peak, where the model gives 105 mV (251 mV per mV at cold). ``make ecg`` runs the model's ten-second records with the worst equivalent offset of each corner (vg difference included, C1): the ripple peak is 199, 121, 363 and 205 mV at tt, slow, fast and cold, and with 1 mV R waves the fast record exceeds the 0.4 V swing budget by 62.5 mV (datasheet, ECG records). The swing budget is therefore not held while C1 is open (``offset_budget`` in ``signoff/pending``).
+     - ``make review-ripple`` runs ia_ota with its bias block over 20 samples at cold and slow (worst held input offset 0.42 mV at cold and 0.46 mV at slow, extracted core), then the whole circuit for 100 ms at cold, past five pseudo-resistor time constants, with 0.42 mV of each sign in series with the OTA input (``review/ripple_long.sp``). The ripple grows from about 20 mV peak to peak in the first milliseconds to 150 to 170 mV, about 85 mV peak, where the model gives 105 mV (251 mV per mV at cold). ``make ecg`` runs the model's ten-second records with the worst equivalent offset of each corner (vg difference included, C1) and the ripple-reduction loop running (run ``build/ecg``, model with parameters from block runs on the schematic with the extracted OTA core). With offsets of 0.825, 0.677, 0.897 and 0.819 mV the ripple peak is 2.23, 1.82, 2.42 and 2.23 mV at tt, slow, fast and cold, and with 1 mV R waves the margin to the 0.4 V swing budget is 298.6, 299.2, 298.4 and 298.8 mV (datasheet, ECG records). Without the loop the same records give 208, 133, 281 and 201 mV of ripple and leave 19.7 mV at fast. The ripple bench with the loop reads 4.42 mV at cold and 2.95 mV at fast with the offsets of the earlier mismatch run (0.82 and 1.14 mV), so at cold the transistors give about twice the model's ripple per mV. The swing budget holds with the loop, and the 0.5 mV offset figure stays open under C1.
    * - R5
      - Leakage at vg was budgeted as common mode only, but pseudo-resistor mismatch turns it into a vg difference that acts as offset.
      - serious
      - A vg difference under 0.1 mV for the worst seed at 70 C and a common shift under 5 mV.
-     - ``make review-vg`` (``review/vg_match.sp``, 20 samples, held operating point, each side free in turn) read the vg difference on the schematic with the OTA before its resizing: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. On the final circuit with the extracted core most held operating points failed, so the deck was run with ``--schematic`` at every corner (runs ``build/review/vg-match-schematic`` and ``-ttfast``), where all 160 were found: 0.28 mV worst at slow, 0.65 mV at cold, 0.83 mV at tt and 1.20 mV at fast. The common shift on the final circuit is within 4.1 mV of VCI at every corner (``review/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
+     - ``make review-vg`` (``review/vg_match.sp``, 20 samples, held operating point, each side free in turn) read the vg difference on the schematic with the OTA before its resizing: 0.35 mV worst at slow and 0.71 mV at cold, against 0.1 mV. On the final circuit with the extracted core most held operating points failed, so the deck runs with ``--schematic``. On the circuit with the VCP bias split, its three nodesets on HOLD, ACQUIRE and VCI lost six of the 160 operating points (two at tt, four at cold) and found one at tt with VCI at -0.54 V. The deck now starts from the held nodeset, and all 160 are found (run ``build/ecg/offsets``): the worst difference is 0.89 mV at tt, 0.75 mV at slow, 1.01 mV at fast and 0.87 mV at cold, with 17, 15, 19 and 17 of 20 samples over 0.1 mV. On the worst tt sample a replay with reltol=1e-6 moves the difference by 0.015 mV. The common shift on the final circuit is within 4.1 mV of VCI at every corner (``review/vg_level.sp``, chopping, nominal). Open in ``signoff/pending`` with C1.
    * - R6
      - SETTLE releases vg with charge left on Cfb from a railed output.
      - serious

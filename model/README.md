@@ -135,17 +135,20 @@ Each corner prints these figures, with the corner as prefix (for example `fast_m
 
 ## ECG record results
 
-These figures come from the model in run `build/ecg`, with parameters from block runs on the schematic with the extracted OTA and offsets from the schematic mismatch run of `vg_match`.
+These figures come from the model in run `build/ecg`, with parameters from block runs on the schematic with the extracted OTA and offsets from the schematic mismatch run of `vg_match`, in which all 160 held operating points were found.
 
 | Figure | tt | slow | fast | cold |
 |---|---|---|---|---|
-| Worst OTA offset (mV) | 0.772 | 0.602 | 1.136 | 0.816 |
-| Sample | tt_sample_9 | slow_sample_4 | fast_sample_9 | cold_sample_17 |
-| Output peak, ripple included (mV) | 298.5 | 220.2 | 462.5 | 304.1 |
-| Ripple peak (mV) | 199.3 | 121.1 | 363.3 | 205.1 |
-| Margin to 400 mV (mV) | 101.5 | 179.8 | -62.5 | 95.9 |
-| In-band error (%) | 0.99 | 1.11 | 0.89 | 1.08 |
-| Tolerated electrode offset difference (mV) | 1.02 | 1.82 | -0.63 | 0.97 |
+| Worst OTA offset (mV) | -0.825 | -0.677 | -0.897 | -0.819 |
+| Sample | tt_sample_20 | slow_sample_20 | fast_sample_20 | cold_sample_20 |
+| Ripple peak, loop running (mV) | 2.23 | 1.82 | 2.42 | 2.23 |
+| Output peak, loop running (mV) | 101.4 | 100.8 | 101.6 | 101.2 |
+| Margin to 400 mV, loop running (mV) | 298.6 | 299.2 | 298.4 | 298.8 |
+| Tolerated electrode offset difference, loop running (mV) | 3.01 | 3.02 | 3.01 | 3.02 |
+| Ripple peak without the loop (mV) | 208.3 | 133.2 | 281.1 | 201.4 |
+| Output peak without the loop (mV) | 307.4 | 232.2 | 380.3 | 300.4 |
+| Margin to 400 mV without the loop (mV) | 92.6 | 167.8 | 19.7 | 99.6 |
+| In-band error (%) | 1.01 | 1.15 | 0.90 | 1.11 |
 | 50 Hz tone at OUT (uV) | 12.2 | 12.9 | 11.5 | 12.8 |
 
-The fast corner misses the swing budget by 62.5 mV, because its worst sample (1.14 mV) meets the largest ripple per offset (320 mV per mV). No electrode offset is tolerated there, and at the other corners only about 1 to 1.8 mV, far below the offsets of real electrodes, so the DC servo for electrode offset is needed. Note that the budget is the one at 1.08 V, while fast runs at 1.32 V. The in-band error is mostly the electrode loading of the chopped input (51 kohm against 2 fchop Cin gives a gain about 0.8 % low), together with the phase of the gain at the QRS frequencies. `make ecg CORES=3` took about 2 minutes, most of it in the mismatch run.
+The loop's ripple per mV of offset is 2.69 to 2.72 mV at the four corners. The ripple bench reads 5.4 mV per mV at cold and 2.6 mV per mV at fast on the transistors (1 us average), so at cold the model gives about half the transistors' ripple.
