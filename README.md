@@ -1,6 +1,6 @@
 # Intcia
 
-Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4.4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple, which a ripple-reduction loop (ia_rrl) senses at OUT and cancels at the folding nodes. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change. The OTA core and the ripple-reduction loop are drawn, and every bench simulates their extracted netlists. A Python model with parameters from block runs at each corner carries the ten-second ECG records, and the control logic has its own self-checking testbench and goes through the stock OpenROAD flow. A DC servo for electrode offset is not built yet.
+Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) for the ECG front end of a wearable patch, in IHP SG13G2 at 1.2 V. It amplifies the differential electrode signal by 40 dB (Cin/Cfb = 100) into a 2 pF sampling load and draws about 4.4 uA. The input chopper moves the signal to the 4 kHz chopping frequency ahead of the input capacitors, the OTA demodulates it at the folding nodes of its first stage, and the feedback chopper returns the output through Cfb. The offset and 1/f noise of the input pair therefore leave the band as a 4 kHz ripple, which a ripple-reduction loop (ia_rrl) senses at OUT and cancels at the folding nodes. Four test modes (normal, chop-stopped, input-short and test-step) are selected on TM[1:0], and a SystemVerilog controller settles the amplifier after EN and after every mode change. The OTA core and the ripple-reduction loop are drawn. Every bench simulates the extracted OTA core, while the drawn loop signs off on its own and the whole-circuit benches simulate its schematic. A Python model with parameters from block runs at each corner carries the ten-second ECG records, and the control logic has its own self-checking testbench and goes through the stock OpenROAD flow. A DC servo for electrode offset is not built yet.
 
 ```
  INP ──┬─────────┐ ┌─────────┐ Cin  vgp  ┌─────────────────────────┐

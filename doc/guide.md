@@ -103,4 +103,4 @@ With the drawn core in every bench (123 extracted transistors in place of 66) an
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP but the hold nodes of ia_rrl has a DC path: vg through the pseudo-resistors to VCF, and the OTA through its own power-down switches while EN is low. The hold, copy and sense nodes of ia_rrl are capacitors that only its switches reach, and no held state closes enough of them to give every node a DC path, so the held benches leave ia_rrl out and their noise lacks gm3's share (about 4 % of the noise power, see the ripple-reduction loop above). The whole-circuit benches simulate the schematic of ia_rrl, because the held operating point failed with its extracted netlist. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench takes 20 to 30 minutes, so `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP has a DC path: vg through the pseudo-resistors to VCF, the OTA through its own power-down switches while EN is low, and every capacitor node of ia_rrl through its reset switches while its EN is low. The held benches carry ia_rrl at zero correction, with its EN tied low, its HOLD low and its phases those of the held choppers, so that gm3 and its returns load the folding nodes and add their noise there. The whole-circuit benches simulate the schematic of ia_rrl, while its drawn netlist signs off on its own. In single runs with the drawn loop in the whole circuit, the held benches met their rows at the four corners and the ripple bench read 6.25 mV at cold and 5.65 mV at fast (`build/scratch/x.toml`, runs `/tmp/p2`), against 4.42 and 2.94 mV with the schematic. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench simulates 108.8 ms and takes about 35 CPU minutes alone and over an hour while the other benches share the cores, so it has a time-out of 50 minutes and `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
