@@ -3,10 +3,12 @@
 .subckt ia_bias IREF EN VBP VBN VCP VCN VB2 IREP VCI VGP VGN VPR VCF VDD VSS
 
 * buffer enable
+* The PMOS have a 0.2 um channel at 1.4 times the width, which keeps their
+* drive and cuts the leakage of the one that is off with EN low to a third.
 xmn_enb enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic inverter, no static current
-xmp_enb enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; logic inverter
+xmp_enb enb EN VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; logic inverter
 xmn_eni eni enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic inverter
-xmp_eni eni enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; logic inverter
+xmp_eni eni enb VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; logic inverter
 
 * take the reference current
 xmn_ref IREF IREF VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; 1/14 of a folding sink, gm/ID near 8
@@ -41,7 +43,7 @@ xmn_rep_on rep_foot eni VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; under 1 mV at 1
 * A copy of the folding node follows VCN down by one cascode Vgs, so that the
 * pair keeps its own Vsg as drain headroom at every corner.
 xmn_vci vci_supply VCN VCI VSS sg13_lv_nmos w=8u l=12u ng=1 ; half an NMOS cascode at half its current
-xmp_vci_on vci_supply enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; while off it stacks with the copy against 19 nA of leakage at fast and 70 C
+xmp_vci_on vci_supply enb VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 ; while off it stacks with the copy against 19 nA of leakage at fast and 70 C, and 0.5 um cuts its own from 2.5 to 0.3 nA
 xmn_vci_sink VCI VBN VSS VSS sg13_lv_nmos w=0.43u l=40u ng=1 ; one folding-sink finger, 100 nA
 
 * bias the pseudo-resistor gates

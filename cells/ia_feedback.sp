@@ -5,8 +5,11 @@
 * park gating
 * PARK opens both OUT switches and closes both VREF switches, so that the
 * outer Cfb plates sit at VREF whatever phase the chopper is in.
+* The PMOS of the inverters and NOR gates in this block have a 0.2 um channel
+* at 1.4 times the width, which keeps their drive at cold and cuts their
+* leakage with EN low, when PARK is high, to a third.
 xmn_inv_park park_n PARK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, two gate loads
-xmp_inv_park park_n PARK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
+xmp_inv_park park_n PARK VDD VDD sg13_lv_pmos w=0.45u l=0.2u ng=1 ; drive of the minimum ratio
 
 * OUT to the VGN plate, PV and not PARK
 xmn_nand_os1 out_s_n PV nand_os VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; two in series, doubled from minimum
@@ -14,7 +17,7 @@ xmn_nand_os2 nand_os park_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
 xmp_nand_os1 out_s_n PV VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up, one device is enough
 xmp_nand_os2 out_s_n park_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same
 xmn_inv_os out_s out_s_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; one 1.2 um switch gate in a few ns
-xmp_inv_os out_s out_s_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS
+xmp_inv_os out_s out_s_n VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; drive of twice the NMOS
 
 * OUT to the VGP plate, PVB and not PARK
 xmn_nand_oc1 out_c_n PVB nand_oc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; mirror of the straight gate
@@ -22,23 +25,23 @@ xmn_nand_oc2 nand_oc park_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
 xmp_nand_oc1 out_c_n PVB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same
 xmp_nand_oc2 out_c_n park_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same
 xmn_inv_oc out_c out_c_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
-xmp_inv_oc out_c out_c_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_inv_oc out_c out_c_n VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; same
 
 * VREF to the VGP plate, PV or PARK
 xmn_nor_rs1 ref_s_n PV VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
 xmn_nor_rs2 ref_s_n PARK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
-xmp_nor_rs1 nor_rs PV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
-xmp_nor_rs2 ref_s_n PARK nor_rs VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_nor_rs1 nor_rs PV VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; two in series, drive of the doubled ratio
+xmp_nor_rs2 ref_s_n PARK nor_rs VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; same
 xmn_inv_rs ref_s ref_s_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; one 1.2 um switch gate in a few ns
-xmp_inv_rs ref_s ref_s_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS
+xmp_inv_rs ref_s ref_s_n VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; drive of twice the NMOS
 
 * VREF to the VGN plate, PVB or PARK
 xmn_nor_rc1 ref_c_n PVB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; mirror of the straight gate
 xmn_nor_rc2 ref_c_n PARK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
-xmp_nor_rc1 nor_rc PVB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
-xmp_nor_rc2 ref_c_n PARK nor_rc VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_nor_rc1 nor_rc PVB VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; same
+xmp_nor_rc2 ref_c_n PARK nor_rc VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; same
 xmn_inv_rc ref_c ref_c_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same
-xmp_inv_rc ref_c ref_c_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_inv_rc ref_c ref_c_n VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; same
 
 * feedback chopper
 * Bodies sit on the OUT or VREF terminal, each PMOS in its own n-well and

@@ -5,12 +5,15 @@
 * local phase inverters
 * The chopper and short switches are transmission gates, so every gate
 * signal needs its complement here. Each inverter is driven rail to rail.
+* The PMOS of these inverters and of the test drivers have a 0.2 um channel
+* at 1.4 times the width, which keeps their drive at cold and cuts their
+* leakage with EN low to a third.
 xmn_inv_short short_n SHORT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic inverter, four small gates
-xmp_inv_short short_n SHORT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for a mid-supply trip
+xmp_inv_short short_n SHORT VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; drive of twice the NMOS for a mid-supply trip
 xmn_inv_pv pv_n PV VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; drives two 1.5 um PMOS gates in a few ns
-xmp_inv_pv pv_n PV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for a mid-supply trip
+xmp_inv_pv pv_n PV VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; drive of twice the NMOS for a mid-supply trip
 xmn_inv_pvb pvb_n PVB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same load as pv_n
-xmp_inv_pvb pvb_n PVB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same load as pv_n
+xmp_inv_pvb pvb_n PVB VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; same load as pv_n
 
 * series switches, open while SHORT is high
 * Bodies sit on the electrode terminal (PMOS in its own n-well, NMOS in an
@@ -250,7 +253,7 @@ xmp_aoi_p2 aoi_p_c PV VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
 xmp_aoi_p3 dp_n STEPB aoi_p_c VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
 xmp_aoi_p4 dp_n PVB aoi_p_c VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
 xmn_drive_p dp dp_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 20 fF of tee in a few ns, rail to rail
-xmp_drive_p dp dp_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for equal edges
+xmp_drive_p dp dp_n VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; drive of twice the NMOS for equal edges
 
 * test drive for VGN, Dn = STEP PVB + STEPB PV
 xmn_aoi_n1 dn_n STEP aoi_n_a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; mirror of the VGP drive
@@ -262,7 +265,7 @@ xmp_aoi_n2 aoi_n_c PVB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
 xmp_aoi_n3 dn_n STEPB aoi_n_c VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
 xmp_aoi_n4 dn_n PV aoi_n_c VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
 xmn_drive_n dn dn_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same as the VGP drive
-xmp_drive_n dn dn_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same as the VGP drive
+xmp_drive_n dn dn_n VDD VDD sg13_lv_pmos w=0.85u l=0.2u ng=1 ; same as the VGP drive
 
 * Ctest tee networks, Cu/6 each
 * The tee is built from the Cin unit, so Ctest/Cin is set by unit counts and
