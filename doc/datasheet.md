@@ -137,4 +137,4 @@ In chop-stopped mode the output leaves VREF with the pseudo-resistor time consta
 
 The pair's gate current flows through the pseudo-resistor chains, and their mismatch leaves a difference between vgp and vgn that adds to the amplifier's own offset. On the circuit before the first-stage repair the sum reached 0.77 mV at tt, 0.60 mV at slow, 1.14 mV at fast and 0.82 mV at cold over 20 mismatch samples (schematic). Without the ripple-reduction loop each millivolt of it would leave about 250 mV of chopper ripple at OUT. With the loop, these offsets leave a few millivolts (see the chopper ripple above).
 
-With mismatch, the output of the circuit before the loop settled within 10 mV only after about 45 ms at slow, because the vg difference settled with the pseudo-resistor time constant. That run has not been repeated with the loop. With EN low the supply current at fast process, 1.32 V and 70 C is 83.4 nA, over the 50 nA that the project sets (single-bench run), mostly leakage of the logic gates and the off NMOS cascodes. The integrated noise of the stretch row is missed at slow. These items stand in `signoff/pending` with their figures.
+With mismatch, the output of the circuit before the loop settled within 10 mV only after about 45 ms at slow, because the vg difference settled with the pseudo-resistor time constant. That run has not been repeated with the loop. The integrated noise of the stretch row is missed at slow. These items stand in `signoff/pending` with their figures.

@@ -103,4 +103,4 @@ With the drawn core in every bench (123 extracted transistors in place of 66) an
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP but the hold nodes of ia_rrl has a DC path: vg through the pseudo-resistors to VCF, and the OTA through its own power-down switches while EN is low. The hold, copy and sense nodes of ia_rrl are capacitors that only its switches reach, and no held state closes enough of them to give every node a DC path, so the held benches leave ia_rrl out and their noise lacks gm3's share (about 4 % of the noise power, see the ripple-reduction loop above). The whole-circuit benches simulate the schematic of ia_rrl, because the held operating point failed with its extracted netlist. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench takes 20 to 30 minutes, so `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP but the hold nodes of ia_rrl has a DC path: vg through the pseudo-resistors to VCF, and the OTA through its own power-down switches while EN is low. The sources of its NMOS cascodes are the exception, because EN low opens the demodulating chopper, and they settle through leakage at 0.13 to 0.20 V. The hold, copy and sense nodes of ia_rrl are capacitors that only its switches reach, and no held state closes enough of them to give every node a DC path, so the held benches leave ia_rrl out and their noise lacks gm3's share (about 4 % of the noise power, see the ripple-reduction loop above). The whole-circuit benches simulate the schematic of ia_rrl, because the held operating point failed with its extracted netlist. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench takes 20 to 30 minutes, so `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
