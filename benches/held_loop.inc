@@ -18,10 +18,10 @@ xinput INP INN VREF PV PVB SHORT STEP STEPB VGP VGN VDD VSS ia_input
 xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD FOLDP FOLDN VDD VSS ia_ota
 
-* ripple-reduction loop at zero correction, as it leaves EN: its EN low holds
-* the hold nodes at VREF, PI and PIB both high join the copies to them, and
-* HOLD and PARK low let gm3 and its returns load the folding nodes and add
-* their noise there
+* ripple-reduction loop at zero correction
+* Its own EN is tied low, which holds every capacitor node of the loop at
+* VREF, and its HOLD is low, so that gm3 and its returns load the folding
+* nodes and add their noise there as in normal mode.
 xrrl OUT VREF PI PIB PARK VSS ACQUIRE VSS VBP VBN FOLDP FOLDN VDD VSS ia_rrl
 
 * bench servo fixture
