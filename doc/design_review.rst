@@ -126,17 +126,17 @@ The architecture was reviewed before the first circuit was written, by reading i
      - At fast process, 1.08 V and 70 C the pair kept 9.2 mV and the PMOS cascode 5.0 mV of saturation margin, because VCI did not follow the folding-node level, and the held loop gain at 10 Hz fell to 26.5 dB.
      - serious
      - VCI is a copy of the folding node (a half-cascode follower on VCN over a sink finger), VCN and VCP come from cascode copies over triode devices, and the mirror runs in moderate inversion (1.9/16 um units) so that its Vsg covers its own and the cascode's Vds (``doc/failures/first-stage-headroom.md``).
-     - Rows ``devices_margin`` at every corner and ``devices_margin_crossing``, ``phase_margin_crossing`` and ``noise_4khz_crossing`` at fast with 1.08 V and 70 C (``benches/devices.sp``, net voltages and bench-side device copies). In single-bench runs with the extracted core the smallest margin read 52.4, 51.8, 54.3 and 51.0 mV at tt, slow, fast and cold and 52.8 mV at the crossing. ``make review-crossings`` gave 50.3 mV at sf and 57.0 mV at fs, both at 1.08 V and 70 C. The sign-off figures are in the README.
+     - Rows ``devices_margin`` at every corner and ``devices_margin_crossing``, ``phase_margin_crossing`` and ``noise_4khz_crossing`` at fast with 1.08 V and 70 C (``benches/devices.sp``, net voltages and bench-side device copies). In single-bench runs with the extracted core the smallest margin read 52.4, 51.8, 54.3 and 51.0 mV at tt, slow, fast and cold and 52.8 mV at the crossing. Once the held benches carried ia_rrl, the PMOS cascode at the crossing fell to 48.7 mV, because its returns and gm3 leave about 2 nA more in each folding node there and load the folding-sink gate, so the cascode branch carries about 6 % less. A VCP bias device 0.5 % wider moved that margin from the mirror to the cascode: 52.3, 51.1, 55.0 and 50.3 mV at the corners and 50.2 mV at the crossing (``build/pd/devices``), so the row holds with little to spare. ``make review-crossings`` gave 50.3 mV at sf and 57.0 mV at fs, both at 1.08 V and 70 C. The sign-off figures are in the README.
    * - R22
      - The VPR replica diode sat at Vgs = Vds = 4.9 mV at the same crossing, so the chains ran at 0.11 Gohm a side, and the noise at 4 kHz read 109.8 nV/rtHz.
      - serious
      - A follower lifts the replica's drain above VPR, so that it stays saturated at every corner (``doc/failures/pseudo-resistor-replica.md``). VPR does not reach 0.15 V above VCI as planned, because that needs chains about 40 times weaker in W/L.
-     - The devices bench prints the replica's Vds (149 mV at the crossing against 4 kT/q = 118 mV, 272 to 408 mV at the corners), and the noise row at the crossing read 80.0 nV/rtHz in a single-bench run (``build/me/held-cross``), inside the 90 nV/rtHz aimed at.
+     - The devices bench prints the replica's Vds (149 mV at the crossing against 4 kT/q = 118 mV, 272 to 408 mV at the corners), and the noise row at the crossing read 80.0 nV/rtHz in a single-bench run (``build/me/held-cross``), and 81.5 nV/rtHz once the held benches carried gm3 (``/tmp/p1/noise`` of that change), inside the 90 nV/rtHz aimed at.
    * - R23
      - With EN low the tail was pulled to VDD while vg went to VSS, so the eight pair units drew 0.2 to 0.28 uA through their oxide at 1.32 V, and the mirror gates sat across the whole supply too.
      - serious
      - The tail goes to VSS with vg, the mirror gate line (diode) to VDD, VPR to VSS, and the bias copies have enable switches in series (``doc/failures/powerdown-leakage.md``).
-     - Rows ``powerdown_current`` (at most 50 nA at every corner) and ``powerdown_current_hot`` (fast, 1.32 V, 70 C) on ``benches/powerdown.sp``. The hot row is missed, 83.4 nA in a single-bench run, of which the logic gates of the clock, input and feedback blocks take 46 nA and the off NMOS cascodes 22 nA. It stands in ``signoff/pending``.
+     - Rows ``powerdown_current`` (at most 50 nA at every corner) and ``powerdown_current_hot`` (fast, 1.32 V, 70 C) on ``benches/powerdown.sp``. The hot row first read 83.4 nA, and 93.5 nA once ia_rrl had its reset switches, of which the logic PMOS that are off with the whole supply across them took 37.8 nA and the NMOS cascodes of ia_ota, through the closed demodulating chopper, 22.4 nA. With EN low, PI and PIB are now both held low, and the off PMOS of the always-on logic have 0.2 um channels at 1.4 times the width (in this kit a longer NMOS leaks more, so the NMOS stay short or are stacked). The bench then reads 1.9, 0.9, 6.5 and -0.2 nA at tt, slow, fast and cold and 41.1 nA at fast with 70 C (single-bench runs, ``build/pd/corners`` of that change, extracted OTA core; ``doc/failures/powerdown-leakage.md``).
    * - R24
      - The extracted core coupled PI 6.24 fF into fold_p against 0.56 fF into fold_n, pi_n 12.2 fF into the mirror gate line, and OUT 2.45 fF into VGN against 0.057 fF into VGP.
      - serious
