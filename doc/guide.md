@@ -80,26 +80,23 @@ The loop is drawn by `layout/ia_rrl.py` in the same rows, routing channels and M
 
 Each chopping transient starts from EN rising and costs about 12 to 17 s of CPU per simulated millisecond. Every CLK edge takes about 425 time points: some 120 at the trip of the clock input, 150 at the end of the non-overlap gap, and 115 at the 1 us step limit until the next edge. Nearly all of that time goes into evaluating the PSP transistor models, and the co-simulated logic and the matrix solver cost little. Looser step settings cut the cost by up to three times at tt, but every one of them stopped at slow, so the benches keep 1 us steps (see the failure note on chopping transients with looser step settings).
 
-The tone gains are fitted over whole periods of every tone, which made the gain, band and teststep benches longer. The CPU times below are those of the ngspice process of one `signoff sim` run at a time on this 8-core machine, while runs of other work trees shared it, for example:
+Every chopping window opens at 8.75 ms, after ACQUIRE, and each tone is fitted over whole periods, so the chopping benches are long. The table gives the wall time of each run in a `signoff run` of the whole circuit on this 8-core machine, with every core busy (the `spec` group of commit e46720c, from each run's deck to its measurement log, while three other simulations shared the machine).
 
-```
-time signoff sim signoff/intcia.toml gain --corner tt --out build/speed-runs/after-gain-tt
-```
+| Bench | Simulated time | Wall time of one run | Runs in CI |
+|---|---|---|---|
+| gain | 18.8 ms | 10 to 11 min | 4 corners |
+| band | 108.8 ms | over 60 min (stopped at the time-out of that run) | tt |
+| teststep | 42 ms | 28 to 29 min | 4 corners |
+| startup | 18.8 ms | 12 to 13 min | 4 corners |
+| offset | 9.8 ms | up to 9 min a sample | 20 samples at tt and 20 at slow, and the nominal run at both |
+| supply | 9.8 ms | 7 min | tt |
+| ripple | 14 ms | 7 min | cold and fast |
+| model | 18.8 ms, and its parameter decks | 11 to 12 min | 4 corners |
+| loop, bandwidth, noise, devices | AC, `.noise` and operating points | seconds | 4 corners and the crossing |
+| powerdown | 0.5 ms with EN low | under 1 min | 4 corners and fast at 70 C |
+| flow | the stock OpenROAD flow | 2.4 min | once |
 
-| Bench | Simulated time, before and now | CPU time before | CPU time now | Runs in CI |
-|---|---|---|---|---|
-| gain | 5.8 ms, 12.8 ms | 76 s at tt | 203 s at tt, 214 s at slow | 4 corners |
-| band | 22.8 ms, 102.8 ms | 327 s at tt | 1283 s (22 min of wall time) at tt | tt |
-| teststep | 17.9 ms, 29.6 ms | 262 s at tt | 462 s at tt | 4 corners |
-| offset | 3.8 ms | 55 s a sample | unchanged | 20 samples at tt and 20 at slow |
-| supply | 3.8 ms | 54 s | unchanged | tt |
-| startup | 8 ms | 112 s | unchanged | 4 corners |
-| loop, bandwidth, noise | AC and `.noise` | 7 s each | unchanged | 4 corners (bandwidth at slow) |
-
-The gain times at tt (76 s and 203 s) are the analysis times that `.options acct` printed in copies of the gain bench of 4a6a9d9, the second already 12.8 ms long, and the other before times come from the sign-off run of that commit on two cores. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
-
-With the drawn core in every bench (123 extracted transistors in place of 66) and the common-mode loop at vg, each run costs more. In the `.ci/run` of the Results, the wall time of each run at tt, from its deck to its last file, was 231 s for gain, 1937 s for band, 598 s for teststep, 82 s for supply, 165 s for startup, 2 s for loop, 256 s for the model bench (its chopping transient included, 287 s at cold) and 114 s for the flow. The band run is the longest, and the three planted faults of the whole circuit rerun their rows after the clean runs (490 s, most of it the model bench at four corners), so `.ci/run` takes 38 to 42 min on 8 cores, above the 30 min aimed at.
-
+These runs add up to about 550 minutes of wall time a core, so the `spec` group takes at least 70 minutes on 8 cores, and the band run alone needs most of that. The planted faults then rerun the model bench at four corners and the ripple bench at two (about 19 minutes). `.ci/run` therefore takes about 100 minutes on 8 cores, against the 60 minutes aimed at, and `transient_speed` stays in `signoff/pending`. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
 
 ## Simulation settings
 
