@@ -19,8 +19,8 @@ vfoldp foldp 0 dc {fold_v} ac 0
 vfoldn foldn 0 dc {fold_v} ac 0
 
 * Loop held at zero correction. PARK opens the sense switches and closes the
-* copy switches, and the low EN of the loop alone keeps both hold nodes on
-* VREF through the reset while the bias runs.
+* copy switches, and the low EN of the loop alone keeps its capacitor nodes
+* on VREF through the resets while the bias runs.
 * Both phases are held low, because a floating node of the NOR stacks stops
 * Newton with PI high. The nodes are not named pi, which ngspice would read
 * as the constant in the expressions below.
@@ -42,10 +42,8 @@ xsense csense 0 cap_cmim w={sense_w} l={sense_l}
 vstore cstore 0 dc 0 ac 0
 xstore cstore 0 cap_cmim w={hold_w} l={hold_l}
 
-* The sense nodes and the middle of two NOR stacks float while PARK is high,
-* and the operating point is not found without a path of 1 Gohm.
-rfloat_sp xrrl.sense_p vref 1g
-rfloat_sn xrrl.sense_n vref 1g
+* The middle of two NOR stacks floats while PARK is high, and the operating
+* point is not found without a path of 1 Gohm.
 rfloat_s2 xrrl.nor_s2 0 1g
 rfloat_c2 xrrl.nor_c2 0 1g
 
