@@ -41,6 +41,7 @@ module ia_ctrl (
   logic [5:0] release_count;
   logic [4:0] step_count;
 
+  logic       leaving_step;
   logic       mode_change;
   logic [1:0] mode_next;
   logic [5:0] release_next;
@@ -89,8 +90,14 @@ module ia_ctrl (
   // first stage without a restart, so that a mode other than 00 at EN rising
   // does not stretch the first settle.
   always_comb begin
-    mode_change = sync_valid && (tm_sync != mode);
-    mode_next   = sync_valid ? tm_sync : tm_meta;
+    // Stop a running step one period before leaving test-step
+    // The loop then brings OUT back from the step plateau before SETTLE and
+    // PARK start. Parked straight from the plateau, the OTA keeps that level
+    // in its own nodes past the release, and the next chop-stopped reading
+    // carries it.
+    leaving_step = sync_valid && (mode == ModeStep) && (tm_sync != ModeStep) && (step || stepb);
+    mode_change  = sync_valid && (tm_sync != mode) && !leaving_step;
+    mode_next    = leaving_step ? mode : (sync_valid ? tm_sync : tm_meta);
 
     if (mode_change) release_next = ReleaseCount;
     else if (release_count != 6'd0) release_next = release_count - 6'd1;
@@ -100,7 +107,7 @@ module ia_ctrl (
     // The loops settle from what they sense at OUT during ACQUIRE, and a step
     // running then would put 200 mV edges there that they take for an error.
     // Starting later also puts the first step edge on a settled output.
-    step_enable = (mode_next == ModeStep) && (release_next == 6'd0);
+    step_enable = (mode_next == ModeStep) && (release_next == 6'd0) && !leaving_step;
   end
 
   // Register the mode outputs

@@ -36,6 +36,8 @@ module ia_ctrl_bench;
   int acquire_ends;
   time last_event;
   bit late;
+  bit settle_before;
+  bit step_before;
 
   ia_ctrl_reference reference ();
 
@@ -125,6 +127,21 @@ module ia_ctrl_bench;
       fail("STEP and STEPB differ while the step must rest");
   end
 
+  // Check that a running step stops one edge before SETTLE starts
+  // EN falling clears the record, because the reset ends the step and starts
+  // SETTLE together.
+  always @(posedge clock_gated) begin
+    #2;
+    if (settle === 1'b1 && !settle_before && step_before) fail("SETTLE started on the edge that stopped the step");
+    settle_before = (settle === 1'b1);
+    step_before = (step === 1'b1 || stepb === 1'b1);
+  end
+
+  always @(negedge enable) begin
+    settle_before = 1'b1;
+    step_before = 1'b0;
+  end
+
   // Wait for rising clock edges
   task automatic wait_edges(int count);
     repeat (count) @(posedge clock);
@@ -199,6 +216,8 @@ module ia_ctrl_bench;
     acquire_ends = 0;
     last_event = 0;
     late = 1'b0;
+    settle_before = 1'b1;
+    step_before = 1'b0;
     clock_running = 1'b1;
     enable = 1'b0;
     tm = 2'b00;

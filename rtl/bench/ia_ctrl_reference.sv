@@ -33,6 +33,8 @@ module ia_ctrl_reference;
   bit [1:0] samples[History];
   bit [1:0] mode;
   int settle_start;
+  int step_restart;
+  bit stopping;
 
   initial disable_logic();
 
@@ -42,6 +44,8 @@ module ia_ctrl_reference;
     edges = 0;
     mode = Normal;
     settle_start = 1;
+    step_restart = 0;
+    stopping = 1'b0;
     update();
   endfunction
 
@@ -58,9 +62,25 @@ module ia_ctrl_reference;
       mode = samples[first % History];
     end else if (edges >= first + SampleDelay) begin
       delivered = samples[(edges - SampleDelay) % History];
-      if (delivered != mode) begin
-        mode = delivered;
-        settle_start = edges;
+
+      // Leave test-step one edge after the running step stops
+      // If TM is back at test-step by then, the step starts again from its
+      // first half period without a SETTLE.
+      if (stopping) begin
+        stopping = 1'b0;
+        if (delivered != mode) begin
+          mode = delivered;
+          settle_start = edges;
+        end else begin
+          step_restart = edges;
+        end
+      end else if (delivered != mode) begin
+        if (mode == TestStep && (step || stepb)) begin
+          stopping = 1'b1;
+        end else begin
+          mode = delivered;
+          settle_start = edges;
+        end
       end
     end
 
@@ -73,6 +93,7 @@ module ia_ctrl_reference;
     int park_end;
     int acquire_end;
     int half_periods;
+    int step_start;
 
     settle_end = settle_start + SettlePeriods;
     park_end = settle_end + ParkPeriods;
@@ -85,8 +106,9 @@ module ia_ctrl_reference;
     short = mode[1] || park;
 
     // The step starts when ACQUIRE ends
-    if (mode == TestStep && edges >= acquire_end) begin
-      half_periods = (edges - acquire_end) / StepHalfPeriods;
+    step_start = (step_restart > acquire_end) ? step_restart : acquire_end;
+    if (mode == TestStep && !stopping && edges >= step_start) begin
+      half_periods = (edges - step_start) / StepHalfPeriods;
       step = (half_periods % 2 == 0);
       stepb = !step;
     end else begin

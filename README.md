@@ -85,7 +85,7 @@ After EN rises and after every change of TM, the logic runs the release sequence
 | PARK | 1 | PARK, SHORT | 2.520 ms |
 | ACQUIRE | 24 | ACQUIRE, and SHORT in input-short and test-step modes | 8.520 ms |
 
-The times hold for the clock of `benches/environment.inc`, whose rising edges fall at 20 us plus whole periods of 250 us. The first two rising edges after EN release the reset, so SETTLE after EN ends on the ninth. After a change of TM the sequence starts on the second rising edge after the edge that samples the new TM.
+The times hold for the clock of `benches/environment.inc`, whose rising edges fall at 20 us plus whole periods of 250 us. The first two rising edges after EN release the reset, so SETTLE after EN ends on the ninth. After a change of TM the sequence starts on the second rising edge after the edge that samples the new TM. When TM leaves test-step while the step runs, the step stops on that edge and the sequence starts one period later, so that the closed loop brings OUT back from the step plateau before it is parked. If TM is back at test-step by then, the step starts again from its first half period without a new sequence.
 
 In chop-stopped mode the ripple-reduction loop is held with its correction steered away from the folding nodes, so the raw offset reads in full. The output leaves VREF with the pseudo-resistor time constant (at fast process, 70 C and 1.08 V it reached the rail about 60 ms after the release in `make review-hold`), so read the raw offset within a millisecond of the release.
 

@@ -102,7 +102,7 @@ The plot shows the last two whole chopping periods of the `ripple` bench at cold
 
 The electrodes drive INP and INN through the series switches, the input chopper and the two 10 pF input capacitors. The OTA keeps its inputs (vgp, vgn) at VCI, about 0.3 V, through the pseudo-resistors, and the feedback chopper returns OUT to the amplifier input through one 100 fF unit on each side. OUT therefore follows VREF + 100 (INP - INN), with a ripple at 4 kHz that carries the offset of the input pair. A sampling ADC that averages over whole chopping periods removes the ripple. The offset of the input pair leaves a triangle at 4 kHz, which the ripple-reduction loop senses at OUT and cancels at the folding nodes of the OTA. The input is AC-coupled only in the chopped sense, so an electrode offset difference passes with the full gain, and the DC servo that would remove it is later work. The ECG records give the largest electrode offset difference that the output swing tolerates.
 
-After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for one period more, and then ACQUIRE for 24 periods with the electrodes connected and the loop closed. The output is valid when ACQUIRE ends, about 8.5 ms after EN, and in test-step mode the step starts then. While PARK is high, OUT is held at VREF, so every mode starts from the same state. The same sequence follows every change of TM.
+After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for one period more, and then ACQUIRE for 24 periods with the electrodes connected and the loop closed. The output is valid when ACQUIRE ends, about 8.5 ms after EN, and in test-step mode the step starts then. While PARK is high, OUT is held at VREF, so every mode starts from the same state. The same sequence follows every change of TM. When the change leaves test-step with the step running, the step stops one period before the sequence starts.
 
 ![Closed-loop gain in the band: model lines at each corner, chopping transients as points](plots/gain_band.png)
 
