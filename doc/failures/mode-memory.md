@@ -53,4 +53,4 @@ When TM leaves test-step while the step runs, ia_ctrl stops the step on the edge
 |---|---|---|
 | Step stopped one period before the sequence | 0.768 mV | `run_ts_cs_unstep` |
 
-This is 0.20 mV from the reading after input-short, down from 4.03 mV.
+This is 0.20 mV from the reading after input-short, down from 4.03 mV. At slow the pair reads 2.067 mV after input-short (`run_is_cs_slow`) and 1.774 mV after test-step with the step stopped first (`run_ts_cs_cure_slow`).
