@@ -22,7 +22,7 @@ A transmission gate in ia_feedback ties OUT to VREF while PARK is high, so both 
 # Chop-stopped read differently right after test-step
 
 ## Symptom
-With the tee reset, the ripple-reduction loop and ACQUIRE in place, the walk at 10 ms a mode (`make review-walk`, `build/review/walk`) held every mode within 1.17 mV at slow, but at tt chop-stopped read -4.20 mV right after test-step against -0.58 and -0.47 mV after normal and input-short. The short pair below shows the same shift: 10 ms in a first mode from EN and then 10 ms of chop-stopped, read over the last millisecond. Every run in this note is a `signoff sim` run at tt with the extracted OTA core and the other blocks as schematics, in `build/scratch/walk`.
+With the tee reset, the ripple-reduction loop and ACQUIRE in place, the walk at 10 ms a mode (`make review-walk`, `build/review/walk`) held every mode within 1.17 mV at slow, but at tt chop-stopped read -4.20 mV right after test-step against -0.58 and -0.47 mV after normal and input-short. The short pair below shows the same shift: 10 ms in a first mode from EN and then 10 ms of chop-stopped, read over the last millisecond. Every run in this note is a `signoff sim` run at tt, unless a corner is named, with the extracted OTA core and the other blocks as schematics, in `build/scratch/walk`.
 
 | First mode | Chop-stopped reading | Run |
 |---|---|---|
