@@ -53,4 +53,4 @@ When TM leaves test-step while the step runs, ia_ctrl stops the step on the edge
 |---|---|---|
 | Step stopped one period before the sequence | 0.768 mV | `run_ts_cs_unstep` |
 
-This is 0.20 mV from the reading after input-short, down from 4.03 mV. At slow the pair reads 2.067 mV after input-short (`run_is_cs_slow`) and 1.774 mV after test-step with the step stopped first (`run_ts_cs_cure_slow`).
+This is 0.20 mV from the reading after input-short, down from 4.03 mV. A walk of its own through normal, test-step and chop-stopped at tt, 10 ms each (`run_walk3`), reads -0.693, 197.14 and 1.121 mV, so chop-stopped after test-step lies 1.7 mV from the readings of the full walk after normal and input-short. At slow the pair reads 2.067 mV after input-short (`run_is_cs_slow`) and 1.774 mV after test-step with the step stopped first (`run_ts_cs_cure_slow`).
