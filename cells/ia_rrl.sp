@@ -92,14 +92,13 @@ xc_copy_p copy_p VSS cap_cmim w=18u l=18u ; 0.49 pF, a quarter of the hold capac
 xc_copy_n copy_n VSS cap_cmim w=18u l=18u ; same
 
 * reset to zero correction while EN is low
-* Every capacitor node of the loop meets VREF, so that none is left to its
-* switches' leakage: the loop starts from zero at EN, and a bench that holds
-* EN low here has a defined operating point.
+* The sense nodes meet VREF too, so that none is left to its switches'
+* leakage. The copies follow the hold nodes through the transfer switches,
+* which PARK closes while EN is low. Resets on the copies themselves added
+* 8 uV of systematic offset at slow.
 xmn_reset_p store_p en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; body on VREF, on at cold with EN low
 xmn_reset_n store_n en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; same
-xmn_reset_cp copy_p en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; unit of the hold reset, drawn in its row
-xmn_reset_cn copy_n en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; same
-xmn_reset_sp sense_p en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; same, static while EN is high
+xmn_reset_sp sense_p en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; unit of the hold reset, drawn in its row
 xmn_reset_sn sense_n en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; same
 
 * gm3

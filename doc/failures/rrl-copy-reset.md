@@ -1,0 +1,17 @@
+# Resets on the loop's copy capacitors
+
+## Symptom
+With reset switches to VREF on every capacitor node of ia_rrl (hold, copy and sense nodes), the offset bench without mismatch read 14.55 uV at slow against 6.50 uV without the two copy resets (`signoff sim ... offset --corner slow --samples 0`, runs `build/me/offset`, `build/me/offE`, `build/me/offF` and `build/me/offG`, extracted OTA core, other blocks as schematics). The worst of the 20 slow samples read 33.27 uV, over the limit of 25 uV. Replayed to 27.5 ms, the nominal run fell from 14.56 to 7.81 uV and sample 11 from 33.27 to 26.49 uV, at about 0.3 uV per ms, so the extra offset decays with a time constant of some 20 ms, near that of the pseudo-resistors at vg.
+
+| Resets on | Offset at slow, no mismatch |
+|---|---|
+| hold, copy and sense nodes | 14.55 uV |
+| hold and copy nodes | 14.41 uV |
+| hold and sense nodes | 6.40 uV |
+| hold nodes | 6.50 uV |
+
+## Cause
+Not found. The copy resets are off in operation, with 0.54 V from gate to source, and the copies already follow the hold nodes through the transfer switches while PARK is high, so the two resets change neither the start nor the DC state. Their effect is on the slow settling after the release.
+
+## Fix
+The copies have no reset of their own. The sense nodes keep theirs, so that every capacitor node of the loop has a DC path while EN is low. The held testbenches hold the loop's PARK high, which joins the copies to the hold nodes.
