@@ -37,7 +37,7 @@ The offset of the input pair leaves the demodulating chopper of ia_ota as a 4 kH
 | PARK | high holds the loop (the sense switches open), as during SETTLE and PARK |
 | HOLD | high holds the loop and sends gm3's current to VSS with both returns open, so that a chop-stopped reading shows the raw offset |
 | ACQUIRE | high adds a second pair of sense capacitors, which doubles the loop's speed |
-| EN | low resets both hold nodes to VREF (zero correction); the bias lines then carry no current |
+| EN | low resets the hold and sense nodes to VREF (zero correction); the bias lines then carry no current |
 | VBP, VBN | the tail-mirror and folding-sink gates of ia_bias |
 | FOLDP, FOLDN | the folding nodes of ia_ota (its ports fold_p and fold_n) |
 
@@ -85,7 +85,7 @@ Every chopping window opens at 8.75 ms, after ACQUIRE, and each tone is fitted o
 | Bench | Simulated time | Wall time of one run | Runs in CI |
 |---|---|---|---|
 | gain | 18.8 ms | 10 to 11 min | 4 corners |
-| band | 108.8 ms | over 60 min (stopped at the time-out of that run) | tt |
+| band | 108.8 ms | over 60 min (stopped at the time-out of that run), 75 min in a run of its own beside six other simulations | tt |
 | teststep | 42 ms | 28 to 29 min | 4 corners |
 | startup | 18.8 ms | 12 to 13 min | 4 corners |
 | offset | 9.8 ms | up to 9 min a sample | 20 samples at tt and 20 at slow, and the nominal run at both |
@@ -100,4 +100,4 @@ These runs add up to about 550 minutes of wall time a core, so the `spec` group 
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP has a DC path: vg through the pseudo-resistors to VCF, the OTA through its own power-down switches while EN is low, and every capacitor node of ia_rrl through its reset switches while its EN is low. The sources of the NMOS cascodes of ia_ota are the exception, because EN low opens the demodulating chopper, and they settle through leakage at 0.13 to 0.20 V. The held benches carry ia_rrl at zero correction, with its EN tied low, its HOLD low and its phases those of the held choppers, so that gm3 and its returns load the folding nodes and add their noise there. The whole-circuit benches simulate the schematic of ia_rrl, while its drawn netlist signs off on its own. In single runs with the drawn loop in the whole circuit, the held benches met their rows at the four corners and the ripple bench read 6.25 mV at cold and 5.65 mV at fast (`build/scratch/x.toml`, runs `/tmp/p2`), against 4.42 and 2.94 mV with the schematic. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench simulates 108.8 ms and takes about 35 CPU minutes alone and over an hour while the other benches share the cores, so it has a time-out of 50 minutes and `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP has a DC path: vg through the pseudo-resistors to VCF, the OTA through its own power-down switches while EN is low, and the hold and sense nodes of ia_rrl through its reset switches while its EN is low, with the copies joined to the hold nodes while PARK is high. The sources of the NMOS cascodes of ia_ota are the exception, because EN low opens the demodulating chopper, and they settle through leakage at 0.13 to 0.20 V. The held benches carry ia_rrl at zero correction, with its EN tied low, its PARK high and its HOLD low, so that gm3 and its returns load the folding nodes and add their noise there. The whole-circuit benches simulate the schematic of ia_rrl, while its drawn netlist signs off on its own. In single runs with the drawn loop in the whole circuit, the held benches met their rows at the four corners and the ripple bench read 6.25 mV at cold and 5.65 mV at fast (scratch configuration `build/scratch/x.toml` on commit 3cf526a, whose loop still had resets on its copies), against 4.42 and 2.94 mV with the schematic. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench simulates 108.8 ms and took 75 minutes of wall time at about 90 % of one core while other runs shared the machine (`build/me/band`, 39.917 dB at 10 Hz and 39.974 dB at 150 Hz), so it has a time-out of 50 minutes and `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
