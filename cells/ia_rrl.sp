@@ -73,15 +73,19 @@ xc_hold_p store_p VSS cap_cmim w=37u l=37u ; 2.05 pF, pole near 9 Hz with 28 fF 
 xc_hold_n store_n VSS cap_cmim w=37u l=37u ; same
 
 * copy both hold nodes together at the chopper edges
+* EN low keeps the copies joined to the hold nodes whatever the phases, which
+* the logic leaves at zero at the first operating point.
 * Each hold node moves only over its own phase, so the pair of them carries a
 * step at the chopping rate, which gm3 would turn into a current that the
 * demodulator takes as offset. The copies are made while PI and PIB overlap,
 * when neither hold node moves, so in the steady state the gm3 gates stand
 * still and both switches inject alike.
-xmn_nor_t1 transfer straight VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
-xmn_nor_t2 transfer crossed VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmn_nor_t1 transfer straight nor_t_foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
+xmn_nor_t2 transfer crossed nor_t_foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmn_nor_t3 nor_t_foot EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same, in series with both
 xmp_nor_t1 nor_t straight VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
 xmp_nor_t2 transfer crossed nor_t VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_nor_t3 transfer EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
 xmn_inv_t transfer_n transfer VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, two gate loads
 xmp_inv_t transfer_n transfer VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
 xmn_tr_p copy_p transfer store_p VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; under 100 kohm near VREF at cold, settles 0.5 pF within the 300 ns overlap
@@ -93,9 +97,8 @@ xc_copy_n copy_n VSS cap_cmim w=18u l=18u ; same
 
 * reset to zero correction while EN is low
 * The sense nodes meet VREF too, so that none is left to its switches'
-* leakage. The copies follow the hold nodes through the transfer switches,
-* which PARK closes while EN is low. Resets on the copies themselves added
-* 8 uV of systematic offset at slow.
+* leakage, and the copies follow the hold nodes through the transfer
+* switches.
 xmn_reset_p store_p en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; body on VREF, on at cold with EN low
 xmn_reset_n store_n en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; same
 xmn_reset_sp sense_p en_n VREF VREF sg13_lv_nmos w=1u l=0.13u ng=1 ; unit of the hold reset, drawn in its row
