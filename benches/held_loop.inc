@@ -19,11 +19,10 @@ xfeedback OUT VREF PV PVB PARK SETTLE VCI VPR VCF VGP VGN VDD VSS ia_feedback
 xota VGP VGN OTAOUT PI PIB VBP VBN VCP VCN VB2 IREP VDD FOLDP FOLDN VDD VSS ia_ota
 
 * ripple-reduction loop at zero correction
-* Its own EN is tied low, which holds the hold and sense nodes at VREF, and
-* its own PARK high, which joins the copies to the hold nodes. Its HOLD is
-* low, so that gm3 and its returns load the folding nodes and add their
-* noise there as in normal mode.
-xrrl OUT VREF PI PIB VDD VSS ACQUIRE VSS VBP VBN FOLDP FOLDN VDD VSS ia_rrl
+* Its own EN is tied low, which holds the hold and sense nodes at VREF and
+* joins the copies to them. Its HOLD is low, so that gm3 and its returns load
+* the folding nodes and add their noise there as in normal mode.
+xrrl OUT VREF PI PIB PARK VSS ACQUIRE VSS VBP VBN FOLDP FOLDN VDD VSS ia_rrl
 
 * bench servo fixture
 bservo servo VSS v = v(VGP) + v(OUT) - v(VREF)

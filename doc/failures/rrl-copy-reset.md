@@ -14,7 +14,7 @@ With reset switches to VREF on every capacitor node of ia_rrl (hold, copy and se
 Not found. The copy resets are off in operation, with 0.54 V from gate to source, and the copies already follow the hold nodes through the transfer switches while PARK is high, so the two resets change neither the start nor the DC state. Their effect is on the slow settling after the release.
 
 ## Fix
-The copies have no reset of their own. The sense nodes keep theirs, so that every capacitor node of the loop has a DC path while EN is low. The held testbenches hold the loop's PARK high, which joins the copies to the hold nodes.
+The copies have no reset of their own. The sense nodes keep theirs, so that every capacitor node of the loop has a DC path while EN is low. The held testbenches tie the loop's EN low, which now also joins the copies to the hold nodes.
 
 ## Copies at the first operating point
 Without their resets the copies float at the first operating point of every chopping bench, because the logic's outputs start at zero there, so PI, PIB, PARK and HOLD are all low, both sense phases are high and the transfer switches are open. Three of the 20 slow samples of the offset bench then found no operating point (the `.ci/run` of commit 48ef44c), as three tt samples had before the loop had any reset on its copies. The transfer gate now has EN in series with its pull-down and a pull-up on EN, so that EN low joins the copies to the hold nodes whatever the phases.
