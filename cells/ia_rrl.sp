@@ -72,19 +72,33 @@ xmp_rest_n VREF ACQUIRE fast_n fast_n sg13_lv_pmos w=0.15u l=0.13u ng=1 ; same
 xc_hold_p store_p VSS cap_cmim w=37u l=37u ; 2.05 pF, pole near 9 Hz with 28 fF at 4 kHz, crossover near 300 Hz
 xc_hold_n store_n VSS cap_cmim w=37u l=37u ; same
 
-* copy both hold nodes together at the chopper edges
+* copy both hold nodes together once a period
 * EN low keeps the copies joined to the hold nodes whatever the phases, which
 * the logic leaves at zero at the first operating point.
-* Each hold node moves only over its own phase, so the pair of them carries a
-* step at the chopping rate, which gm3 would turn into a current that the
-* demodulator takes as offset. The copies are made while PI and PIB overlap,
-* when neither hold node moves, so in the steady state the gm3 gates stand
-* still and both switches inject alike.
+* Each hold node moves only over its own phase: it shares charge with its
+* sense capacitor, which left VREF, as the phase starts, and then follows OUT.
+* Copied at both overlaps, the pair would carry a step at the chopping rate,
+* the common-mode level of the hold nodes times the sharing ratio, which gm3
+* turns into a current that the demodulator takes as offset (0.5 uV for each
+* mV of that level at slow). The copies are therefore made only in the overlap
+* that follows the crossed phase, when each hold node has run exactly one phase
+* since the last copy and neither moves. The latch remembers which phase ran
+* last, and the transfer gate falls as the straight phase rises.
+xmn_lat_s1 last_s crossed VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; NOR latch, minimum, cleared by the crossed phase
+xmn_lat_s2 last_s last_c VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmp_lat_s1 lat_s crossed VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
+xmp_lat_s2 last_s last_c lat_s VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmn_lat_c1 last_c straight VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; mirror half, cleared by the straight phase
+xmn_lat_c2 last_c last_s VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
+xmp_lat_c1 lat_c straight VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_lat_c2 last_c last_s lat_c VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
 xmn_nor_t1 transfer straight nor_t_foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
 xmn_nor_t2 transfer crossed nor_t_foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
-xmn_nor_t3 nor_t_foot EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same, in series with both
-xmp_nor_t1 nor_t straight VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
-xmp_nor_t2 transfer crossed nor_t VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmn_nor_t4 transfer last_s nor_t_foot VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same, holds the overlap after the straight phase
+xmn_nor_t3 nor_t_foot EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same, in series with all three
+xmp_nor_t4 nor_t4 last_s VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; three in series, as the sense gates
+xmp_nor_t1 nor_t straight nor_t4 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
+xmp_nor_t2 transfer crossed nor_t VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same, last to turn on, nearest the output
 xmp_nor_t3 transfer EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio
 xmn_inv_t transfer_n transfer VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, two gate loads
 xmp_inv_t transfer_n transfer VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum ratio

@@ -45,7 +45,12 @@ ROWS = [
                           ("nor_p", "nor_c2_p", "nor_c1", "nor_c2", "PARK"),
                           ("nor_p", "nor_c3_p", "nor_c2", "crossed", "HOLD"),
                           ("inv_p", "inv_c_p", "VDD", "crossed_n", "crossed"),
-                          ("nor_p", "nor_t1_p", "VDD", "nor_t", "straight"),
+                          ("nor_p", "lat_s1_p", "VDD", "lat_s", "crossed"),
+                          ("nor_p", "lat_s2_p", "lat_s", "last_s", "last_c"),
+                          ("nor_p", "lat_c1_p", "VDD", "lat_c", "straight"),
+                          ("nor_p", "lat_c2_p", "lat_c", "last_c", "last_s"),
+                          ("nor_p", "nor_t4_p", "VDD", "nor_t4", "last_s"),
+                          ("nor_p", "nor_t1_p", "nor_t4", "nor_t", "straight"),
                           ("nor_p", "nor_t2_p", "nor_t", "transfer", "crossed"),
                           ("inv_p", "nor_t3_p", "VDD", "transfer", "EN"),
                           ("inv_p", "inv_t_p", "VDD", "transfer_n", "transfer")])]),
@@ -60,9 +65,14 @@ ROWS = [
                           ("inv_n", "nor_c2_n", "VSS", "crossed", "PARK"),
                           ("inv_n", "nor_c3_n", "VSS", "crossed", "HOLD"),
                           ("inv_n", "inv_c_n", "VSS", "crossed_n", "crossed"),
+                          ("inv_n", "lat_s1_n", "VSS", "last_s", "crossed"),
+                          ("inv_n", "lat_s2_n", "VSS", "last_s", "last_c"),
+                          ("inv_n", "lat_c1_n", "VSS", "last_c", "straight"),
+                          ("inv_n", "lat_c2_n", "VSS", "last_c", "last_s"),
                           ("inv_n", "nor_t3_n", "VSS", "nor_t_foot", "EN"),
                           ("inv_n", "nor_t1_n", "nor_t_foot", "transfer", "straight"),
                           ("inv_n", "nor_t2_n", "nor_t_foot", "transfer", "crossed"),
+                          ("inv_n", "nor_t4_n", "nor_t_foot", "transfer", "last_s"),
                           ("inv_n", "inv_t_n", "VSS", "transfer_n", "transfer")])]),
     ("switch_p", [("sense_p", [("switch_p", "sw_pp_p", "sense_p", "store_p", "straight_n"),
                                ("switch_p", "sw_pr_p", "sense_p", "VREF", "crossed_n")]),
@@ -106,7 +116,7 @@ GROUP_GAPS = {"switch_n": 9.0, "switch_p": 4.0, "copy_n": 9.0}
 
 PORTS = "OUT VREF PI PIB PARK HOLD ACQUIRE EN VBP VBN FOLDP FOLDN VDD VSS".split()
 INNER = ("en_n hold_n acq_n straight straight_n crossed crossed_n nor_s1 nor_s2 nor_c1 nor_c2 nor_t nor_t_foot "
-         "transfer transfer_n sense_p sense_n fast_p fast_n store_p store_n copy_p copy_n "
+         "last_s last_c lat_s lat_c nor_t4 transfer transfer_n sense_p sense_n fast_p fast_n store_p store_n copy_p copy_n "
          "g3_tail drain_p drain_n return_p return_n").split()
 
 # order the bus columns, nearest the devices first
@@ -116,6 +126,7 @@ INNER = ("en_n hold_n acq_n straight straight_n crossed crossed_n nor_s1 nor_s2 
 FULL_HEIGHT = ("VSS", "VREF", "VDD", "VBP", "VBN", "g3_tail")
 COLUMNS = ("VSS store_p VREF store_n VDD copy_p VBP copy_n VBN drain_p g3_tail drain_n return_p "
            "return_n FOLDP FOLDN sense_p sense_n fast_p fast_n nor_s1 nor_s2 nor_c1 nor_c2 nor_t nor_t_foot "
+           "lat_s lat_c nor_t4 last_s last_c "
            "en_n hold_n acq_n EN HOLD ACQUIRE PARK transfer transfer_n straight straight_n "
            "crossed crossed_n PI PIB OUT").split()
 
@@ -124,7 +135,7 @@ COLUMNS = ("VSS store_p VREF store_n VDD copy_p VBP copy_n VBN drain_p g3_tail d
 # node beside a phase line takes a charge at every edge into its hold node,
 # which the loop must then cancel as offset.
 NOISY = set(("PI PIB PARK HOLD ACQUIRE EN OUT straight straight_n crossed crossed_n transfer transfer_n "
-             "en_n hold_n acq_n nor_s1 nor_s2 nor_c1 nor_c2 nor_t nor_t_foot").split())
+             "en_n hold_n acq_n nor_s1 nor_s2 nor_c1 nor_c2 nor_t nor_t_foot lat_s lat_c nor_t4 last_s last_c").split())
 SENSITIVE = ("store_p store_n copy_p copy_n sense_p sense_n fast_p fast_n FOLDP FOLDN drain_p drain_n "
              "return_p return_n g3_tail").split()
 PAIRS = [("store_p", "store_n"), ("copy_p", "copy_n"), ("sense_p", "sense_n"), ("fast_p", "fast_n"),
