@@ -22,7 +22,7 @@ You can call `model/intcia.py` from any script. Its parameters are a `Parameters
 
 The pseudo-resistors run from vg to VCF, where the signal is chopped, so their corner of a few tens of mHz acts at 4 kHz. They add 1/(j w_c Rpr) to the noise-gain admittance and leave the baseband gain flat down to DC, which is why the electrode offset passes and a DC servo is later work. In chop-stopped mode, by contrast, they set the seconds-long drift of the output.
 
-In ia_rrl each sense capacitor Cs passes the change of OUT over its own phase into its hold capacitor Ch and returns to VREF over the other phase. In the steady state each hold node therefore stands at twice the triangle peak, of opposite signs, and the copies give gm3 a difference of 4 A. gm3 returns that difference as a current into the folding nodes ahead of the demodulating chopper, where it meets the offset current gm1 Vos, so the current that ramps Cc is gm1 Vos - 4 gm3 A and the peak falls to A0 / (1 + L). The return of each sense capacitor to VREF leaks its hold node by Cs / (Cs + Ch) once a period, a pole near 9 Hz, which the loop raises by 1 + L. The expression for the speed is the continuous-time one and holds while it stays well below fchop. It leaves out the half-period delay of the copies and the parasitic capacitance at the sense nodes. gm3 is read at zero correction, so the model is linear in Vos. While ACQUIRE is high, Cs doubles and so does the speed, and the steady ripple is unchanged. The loop's drains, returns and steering switches add their own capacitance at each folding node, which enters the residual offset.
+In ia_rrl each sense capacitor Cs passes the change of OUT over its own phase into its hold capacitor Ch and returns to VREF over the other phase. In the steady state each hold node therefore stands at twice the triangle peak, of opposite signs, and the copies give gm3 a difference of 4 A. gm3 returns that difference as a current into the folding nodes ahead of the demodulating chopper, where it meets the offset current gm1 Vos, so the current that ramps Cc is gm1 Vos - 4 gm3 A and the peak falls to A0 / (1 + L). The return of each sense capacitor to VREF leaks its hold node by Cs / (Cs + Ch) once a period, a pole near 9 Hz, which the loop raises by 1 + L. The expression for the speed is the continuous-time one and holds while it stays well below fchop. It leaves out the delay of the copies, which are made once a period, after the crossed phase, and the parasitic capacitance at the sense nodes. gm3 is read at zero correction, so the model is linear in Vos. While ACQUIRE is high, Cs doubles and so does the speed, and the steady ripple is unchanged. The loop's drains, returns and steering switches add their own capacitance at each folding node, which enters the residual offset.
 
 The settling time constants are the switch resistances against Cin or Cfb in series with the rest of the vg node. gm1 is read from the integrator region of A(f) at the chopping frequency, where |A| = gm1 / (2 pi f Cc). Above the frequency of its lowest density the held OTA's input-referred noise rises only because A(f) falls, so the folding holds it at that floor.
 
