@@ -11,7 +11,7 @@ With reset switches to VREF on every capacitor node of ia_rrl (hold, copy and se
 | hold nodes | 6.50 uV |
 
 ## Cause
-Not found. The copy resets are off in operation, with 0.54 V from gate to source, and the copies already follow the hold nodes through the transfer switches while PARK is high, so the two resets change neither the start nor the DC state. Their effect is on the slow settling after the release.
+The copy resets are off in operation, with 0.54 V from gate to source, and the copies already follow the hold nodes through the transfer switches while PARK is high, so the two resets change neither the differential start nor the DC state. What they change is the common-mode level at which the hold nodes start, and with copies made at both overlaps that level turned into offset, about 0.5 uV for each mV at slow, and settled with a time constant of 18 ms. The cause and its fix, copies made once a period, are in `doc/failures/rrl-copy-alternation.md`.
 
 ## Fix
 The copies have no reset of their own. The sense nodes keep theirs, so that every capacitor node of the loop has a DC path while EN is low. The held testbenches tie the loop's EN low, which now also joins the copies to the hold nodes.
