@@ -1,0 +1,10 @@
+# Test-step bench stopped at slow at the step's fall
+
+## Symptom
+The `.ci/run` of commit 532d6e8 failed on the test-step row: at slow the bench stopped at 35.770 ms with "Timestep too small; time = 0.03577, timestep = 1.25e-18: cause unrecorded", so the row had no value at slow (`error test_step: 1 of 4 runs gave no value`). A `signoff run --only spec` of the same commit on a clean clone stopped at the same time (run `/work/ci2`, teststep/slow/run.log), so the stop is repeatable for a given circuit and deck. In the `.ci/run` of commit 48ef44c, which differed only in the transfer gate of ia_rrl, the same bench had run through at slow.
+
+## Cause
+The same hazard as design review finding R18 (`doc/failures/r18-clock-edge-stop.md`). 35.770 ms is a CLK edge (20 us plus 286 half periods), the one at which the logic ends the test step, so the chopper phases and the step lines switch together while the co-simulated logic cannot take back a rejected time step. Which state the failed step leaves behind was not found, as before. The circuit change only moved the numbers that decide whether a step fails there.
+
+## Fix
+None for the hazard. With the copies of ia_rrl made once a period (`doc/failures/rrl-copy-alternation.md`) the bench runs through at slow and reads 0.2285 % (`signoff sim signoff/intcia.toml teststep --corner slow`, run `build/me/ts_slow`), and every later change to the circuit can bring the stop back at any chopping bench. Every whole run is read for a bench that gave no value.
