@@ -111,7 +111,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - At slow a long transient stopped with 'timestep too small' at a CLK edge or an EN fall when the bench's sources were written in another form.
      - serious
      - The logic's input bridge has 1 ps delays instead of 1 ns (``doc/failures/r18-clock-edge-stop.md``). Every long review run is checked for a stop at slow.
-     - ``make review-r18`` (the failing environment, TM changed at 4.04 ms, EN low at 4.1 ms) now runs to its end at slow. The same kind of stop came back with looser step settings, so the hazard is not cured, only the case.
+     - ``make review-r18`` (the failing environment, TM changed at 4.04 ms, EN low at 4.1 ms) now runs to its end at slow. The same kind of stop came back with looser step settings, so the hazard is not cured, only the case. It came back once more in the sign-off benches: the test-step bench of commit 532d6e8 stopped at slow at 35.770 ms, the CLK edge at which the step ends, in two whole runs, and runs through with the circuit of the next change (0.2285 %, ``doc/failures/teststep-slow-edge-stop.md``).
    * - R19
      - Test-step mode left a lasting shift in the modes after it, up to 10 mV at OUT.
      - minor
