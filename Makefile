@@ -10,7 +10,7 @@ BENCH ?= gain
 CORNER ?= tt
 CORES ?= $(shell nproc)
 
-.PHONY: all build gmid typical sim logic model unit signoff test plots review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 review-rejection review-ripple review-steady clean
+.PHONY: all build gmid typical sim logic model unit signoff test plots steady-plot review review-holdstep review-gap review-devices review-walk review-hold review-soa review-startup review-crossings review-vg held-nodeset review-r18 review-rejection review-ripple review-steady clean
 
 all: build
 
@@ -68,6 +68,12 @@ model: build gds
 # datasheet plots from the last sign-off run
 plots: $(PYENV)
 	$(PYTHON) doc/plots.py --runs build/signoff/intcia --out doc/plots
+
+# steady-state plot from one replay of review-steady, for example
+# make steady-plot STEADY=build/review/steady/slow_sample_14 STEADY_RUN="the 45 ms replay of slow sample 14"
+steady-plot: $(PYENV)
+	test -n "$(STEADY)" || { echo "steady-plot: set STEADY to a replay folder"; exit 1; }
+	$(PYTHON) doc/plots.py --steady $(STEADY)/wave.dat --steady-run "$(STEADY_RUN)" --out doc/plots
 
 # design-review runs, outside CI
 REVIEW := review/intcia_review.toml

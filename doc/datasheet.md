@@ -81,6 +81,12 @@ These figures come from short transistor runs at tt outside CI (`make review-rej
 
 The input impedance is that of the chopped Cin, about 1/(4 fchop Cin) for each side in series, with the pin and bottom-plate capacitance in parallel. Against the 51 kohm electrode model it costs about 0.02 dB of gain (model, electrode loading).
 
+## Residual offset in the steady state
+
+The offset row is read over four chopping periods from 8.75 ms, after ACQUIRE. Replayed to 45 ms (`review/steady.py`, run `build/review/steady_slow`, schematic blocks with the extracted OTA core), the two worst slow samples of a single offset run (`build/me/offset3`, 20.52 uV worst of 20) read 20.52 and 15.89 uV in that window and 20.49 and 15.66 uV from 42 ms. The plot shows the worst of them, each point the mean of one chopping period divided by the gain of 100. The tt samples were not replayed. `make steady-plot` draws it again from a replay folder.
+
+![Input offset of the worst slow sample, period by period, from EN to 45 ms](plots/offset_steady.png)
+
 ## Ten-second ECG records
 
 `make ecg` runs the model over ten seconds of synthetic ECG (ECGSYN from neurokit2 with a fixed seed, 72 beats a minute, R waves of 1 mV) with 0.1 V of 50 Hz on both leads, at each corner with that corner's block parameters and the ripple-reduction loop running. The ripple is driven by the worst equivalent OTA offset of the mismatch run at that corner (the vg difference plus the held OTA offset, 20 samples on the schematic). The output swing is the design's budget, VREF +/- 0.4 V at 1.08 V, applied at every corner. The figures below come from the model in run `build/ecg`, with parameters from block runs on the schematic with the extracted OTA core.
@@ -123,7 +129,7 @@ The model figures come from block runs with the extracted OTA core and the other
 
 The ripple row of the specification is read as the ripple bench's `ripple_mv`. OUT is split into chopping periods, and each period is averaged over a sliding window of 1 us before the largest distance from its mean is taken, over the periods from 8.75 ms (after ACQUIRE ends) to 14 ms. The average removes the glitches of tens of nanoseconds that every chopper edge leaves at OUT, which the loop cannot remove and which a sampling ADC that averages over the period does not see. The raw peak (`ripple_raw_mv`) is the same distance without the average and holds those glitches. The triangle column is the median over the same periods of each period's projection on a unit triangle, which drops the glitches and the period mean, and it is the figure that compares with the model.
 
-After every edge the transistor output steps by a few mV and relaxes over most of the half period (see the plot), which the model leaves out and the 1 us average keeps, so the averaged peak is 1.7 to 3.2 times the triangle. The model's triangle with the loop is 0.66 times the transistors' at tt, 1.3 times at cold and 3.4 times at fast, where the transistors' triangle still grows over the bench's window (from 0.80 to 1.09 mV). Take it as an estimate within a factor of 3.5. The model's speed is the continuous-time one and leaves out the half-period delay of the copies, and it reads about twice the transistors' speed while ACQUIRE is high. The loop also adds 18 to 20 fF at each folding node, which raises the model's residual offset from the folding-node charge by about 5 % (0.027 uV at tt), still far below the offset bench. The ECG records above carry the ripple with the loop.
+After every edge the transistor output steps by a few mV and relaxes over most of the half period (see the plot), which the model leaves out and the 1 us average keeps, so the averaged peak is 1.7 to 3.2 times the triangle. The model's triangle with the loop is 0.66 times the transistors' at tt, 1.3 times at cold and 3.4 times at fast, where the transistors' triangle still grows over the bench's window (from 0.80 to 1.09 mV). Take it as an estimate within a factor of 3.5. The model's speed is the continuous-time one and leaves out the delay of the copies, which are made once a period, and it reads about twice the transistors' speed while ACQUIRE is high. The loop also adds 18 to 20 fF at each folding node, which raises the model's residual offset from the folding-node charge by about 5 % (0.027 uV at tt), still far below the offset bench. The ECG records above carry the ripple with the loop.
 
 ![OUT minus VREF over two chopping periods at cold with the worst offset sample, loop running](plots/ripple_cold.png)
 
