@@ -28,7 +28,7 @@ Intcia is built and checked through make, which calls `signoff` for every simula
 
 ## Ripple-reduction loop
 
-The offset of the input pair leaves the demodulating chopper of ia_ota as a 4 kHz ripple at OUT. ia_rrl senses that ripple and returns a correcting current into the folding nodes of ia_ota, ahead of its demodulating chopper, so that the correction is modulated with the offset it cancels. Two sense capacitors of 28 fF hang from OUT. Over its own phase each one passes the change of OUT into a hold capacitor of 2.05 pF, and over the other phase it returns to VREF. A triangle of peak A therefore leaves 4 A between the two hold nodes, while the baseband signal reaches both alike. Both hold nodes are copied together onto a second pair of capacitors (0.49 pF) while PI and PIB overlap at each chopper edge, when neither hold node moves, so that gm3 sees no step at the chopping rate (see the failure note on the hold step). The copies drive gm3, a PMOS pair in weak inversion on two units of the tail mirror (200 nA), whose drains feed FOLDP and FOLDN. Two sinks on the folding-sink gate take the same 200 nA back out of the folding nodes, so that the diode level of ia_ota does not move. The sense phases break before they make at every PI edge The loop closes near 300 Hz, and near 600 to 800 Hz while ACQUIRE is high.
+The offset of the input pair leaves the demodulating chopper of ia_ota as a 4 kHz ripple at OUT. ia_rrl senses that ripple and returns a correcting current into the folding nodes of ia_ota, ahead of its demodulating chopper, so that the correction is modulated with the offset it cancels. Two sense capacitors of 28 fF hang from OUT. Over its own phase each one passes the change of OUT into a hold capacitor of 2.05 pF, and over the other phase it returns to VREF. A triangle of peak A therefore leaves 4 A between the two hold nodes, while the baseband signal reaches both alike. Both hold nodes are copied together onto a second pair of capacitors (0.49 pF) once a period, while PI and PIB overlap after the crossed phase, when each hold node has run exactly one phase since the last copy and neither moves, so that gm3 sees no step at the chopping rate (see the failure notes on the hold step and on the offset from the hold nodes' common-mode level). A NOR latch set by the two sense phases remembers which ran last and gates the transfer. Copied at both overlaps, the hold nodes' shares of their common-mode level reached the copies alternately and read as offset, up to 0.5 uV for each mV of that level at slow. The copies drive gm3, a PMOS pair in weak inversion on two units of the tail mirror (200 nA), whose drains feed FOLDP and FOLDN. Two sinks on the folding-sink gate take the same 200 nA back out of the folding nodes, so that the diode level of ia_ota does not move. The sense phases break before they make at every PI edge. The loop closes near 300 Hz, and near 600 to 800 Hz while ACQUIRE is high.
 
 | Port | Function |
 |---|---|
