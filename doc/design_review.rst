@@ -136,7 +136,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - With EN low the tail was pulled to VDD while vg went to VSS, so the eight pair units drew 0.2 to 0.28 uA through their oxide at 1.32 V, and the mirror gates sat across the whole supply too.
      - serious
      - The tail goes to VSS with vg, the mirror gate line (diode) to VDD, VPR to VSS, and the bias copies have enable switches in series (``doc/failures/powerdown-leakage.md``).
-     - Rows ``powerdown_current`` (at most 50 nA at every corner) and ``powerdown_current_hot`` (fast, 1.32 V, 70 C) on ``benches/powerdown.sp``. The hot row first read 83.4 nA, and 93.5 nA once ia_rrl had its reset switches, of which the logic PMOS that are off with the whole supply across them took 37.8 nA and the NMOS cascodes of ia_ota, through the closed demodulating chopper, 22.4 nA. With EN low, PI and PIB are now both held low, and the off PMOS of the always-on logic have 0.2 um channels at 1.4 times the width (in this kit a longer NMOS leaks more, so the NMOS stay short or are stacked). The bench then reads 1.9, 0.9, 6.5 and -0.2 nA at tt, slow, fast and cold and 41.1 nA at fast with 70 C (single-bench runs, ``build/pd/corners`` of that change, extracted OTA core; ``doc/failures/powerdown-leakage.md``).
+     - Rows ``powerdown_current`` (at most 50 nA at every corner) and ``powerdown_current_hot`` (fast, 1.32 V, 70 C) on ``benches/powerdown.sp``. The hot row first read 83.4 nA, and 93.5 nA once ia_rrl had its reset switches, of which the logic PMOS that are off with the whole supply across them took 37.8 nA and the NMOS cascodes of ia_ota, through the closed demodulating chopper, 22.4 nA. With EN low, PI and PIB are now both held low, and the off PMOS of the always-on logic have 0.2 um channels at 1.4 times the width (in this kit a longer NMOS leaks more, so the NMOS stay short or are stacked). The bench then reads 1.9, 0.9, 6.5 and -0.2 nA at tt, slow, fast and cold and 41.1 nA at fast with 70 C (single-bench runs, ``build/pd/corners`` of that change, extracted OTA core; ``doc/failures/powerdown-leakage.md``). The ``.ci/run`` of commit 07aaa94, whose ia_rrl has a latch more in its always-on logic, reads 43.18 nA there.
    * - R24
      - The extracted core coupled PI 6.24 fF into fold_p against 0.56 fF into fold_n, pi_n 12.2 fF into the mirror gate line, and OUT 2.45 fF into VGN against 0.057 fF into VGP.
      - serious

@@ -33,19 +33,20 @@ The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 70 C, resistors and capa
 
 Every row of the specification, and every row that the project adds, is listed below with its limit and its worst figure at each corner that the row names. The table is written by `doc/tables.py` from the values of the sign-off run named above it. The source column says what was simulated. "Extracted OTA" means the drawn OTA core from its capacitance extraction with the other blocks as transistor-level schematics with estimated wire loads. "Model" means the Python model in `model/intcia.py` with parameters from block runs at the same corner. Offsets are untrimmed. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis. A row at a crossing of the ranges carries its supply and temperature in its name.
 
-<!-- results: written by doc/tables.py from the .ci/run of commit 48ef44c on a clean clone; do not edit by hand -->
+<!-- results: written by doc/tables.py from the .ci/run of commit 07aaa94 on a clean clone; do not edit by hand -->
 | Row | Limit | tt | slow | fast | cold | Source |
 |---|---|---|---|---|---|---|
 | Closed-loop gain at 100 Hz from the electrode source, choppers running, transistors (dB) | 39.6 to 40.4 | 39.96 | 39.95 | 39.97 | 39.94 | schematic |
 | Closed-loop gain at 10 Hz from the electrode source, choppers running, transistors (dB) | 39.6 to 40.4 | 39.92 |  |  |  | schematic |
 | Closed-loop gain at 150 Hz from the electrode source, choppers running, transistors (dB) | 39.6 to 40.4 | 39.97 |  |  |  | schematic |
-| Loop phase margin with the choppers held and the 2 pF load, transistors (deg) | at least 55 | 90.41 | 92.85 | 89.81 | 95.29 | schematic |
-| -3 dB bandwidth from the electrode source with the choppers held, extracted core (Hz) | at least 2000 |  | 4111.8 |  |  | schematic |
+| Loop phase margin with the choppers held and the 2 pF load, transistors (deg) | at least 55 | 90.41 | 92.85 | 89.81 | 95.30 | schematic |
+| -3 dB bandwidth from the electrode source with the choppers held, extracted core (Hz) | at least 2000 |  | 4111.7 |  |  | schematic |
+| Residual input offset with chopping, untrimmed, averaged over whole chopping periods (uV) | at most 25 | 18.96 | 20.52 |  |  | schematic |
 | Input-referred noise at 4 kHz with the choppers held, an estimate from .noise (nV/rtHz) | at most 100 | 64.73 | 70.80 | 68.01 | 61.47 | schematic |
-| Gain from the on-chip test step against the normal-mode gain, transistors (%) | at most 2 | 0.42 | 0.2705 | 0.4946 | 0.1942 | schematic |
+| Gain from the on-chip test step against the normal-mode gain, transistors (%) | at most 2 | 0.3603 | 0.2285 | 0.4281 | 0.1377 | schematic |
 | Supply current averaged over whole chopping periods, choppers running (uA) | at most 9 | 4.413 |  |  |  | schematic |
-| Enable to the output's per-period mean staying within 10 mV of its final value (ms) | at most 10 | 2.75 | 2.75 | 2.75 | 2.75 | schematic |
-| Model against transistors on the gain at 100 Hz (dB) | at most 0.2 | 0.007912 | 0.01708 | 0.004629 | 0.02288 | model and extracted |
+| Enable to the output's per-period mean staying within 10 mV of its final value (ms) | at most 10 | 3 | 3 | 2.75 | 3 | schematic |
+| Model against transistors on the gain at 100 Hz (dB) | at most 0.2 | 0.008312 | 0.01728 | 0.005329 | 0.02278 | model and extracted |
 | Lowest model gain from 10 to 150 Hz (dB) | at least 39.6 | 39.92 | 39.91 | 39.93 | 39.91 | model |
 | Highest model gain from 10 to 150 Hz (dB) | at most 40.4 | 39.98 | 39.97 | 39.98 | 39.97 | model |
 | Input noise from 0.5 to 150 Hz with the electrode model, on the model (uVrms) | at most 1 | 0.9184 | 1.014 | 0.8944 | 0.8143 | model |
@@ -54,20 +55,20 @@ Every row of the specification, and every row that the project adds, is listed b
 | Worst setup slack at the slow corner with a 5% derate, routed (ns) | at least 0 | 224999.1 |  |  |  | routed logic |
 | Worst hold slack at the fast corner with a 5% derate, routed (ns) | at least 0 | 0.0845 |  |  |  | routed logic |
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  |  |  | routed logic |
-| Residual input offset of the offset bench without mismatch (uV) | at most 25 | 6.622 | 6.404 |  |  | schematic |
+| Residual input offset of the offset bench without mismatch (uV) | at most 25 | 7.44 | 6.738 |  |  | schematic |
 | Smallest saturation margin, Vds minus Vdsat, of the tail, pair, folding sinks, NMOS and PMOS cascodes and mirror, choppers held (mV) | at least 50 | 52.29 | 51.14 | 55.04 | 50.25 | schematic |
 | Smallest saturation margin of the first stage at fast process, 1.08 V and 70 C (mV) | at least 50 |  |  | 50.22 |  | schematic |
 | Loop phase margin with the choppers held and the 2 pF load at fast process, 1.08 V and 70 C (deg) | at least 55 |  |  | 90.24 |  | schematic |
 | Input noise density at 4 kHz with the choppers held at fast process, 1.08 V and 70 C, an estimate from .noise (nV/rtHz) | at most 100 |  |  | 81.52 |  | schematic |
-| Supply current with EN low, averaged over two whole clock periods (nA) | -1 to 50 | 1.864 | 0.8946 | 6.533 | 0.1969 | schematic |
-| Supply current with EN low at fast process, 1.32 V and 70 C, averaged over two whole clock periods (nA) | -1 to 50 |  |  | 41.11 |  | schematic |
-| Steady chopper ripple at OUT, peak about the period mean, with the worst equivalent offset in series with the OTA input and the ripple-reduction loop running (mV) | at most 10 |  |  | 2.961 | 4.452 | schematic |
+| Supply current with EN low, averaged over two whole clock periods (nA) | -1 to 50 | 1.936 | 0.9224 | 6.804 | -0.2283 | schematic |
+| Supply current with EN low at fast process, 1.32 V and 70 C, averaged over two whole clock periods (nA) | -1 to 50 |  |  | 43.18 |  | schematic |
+| Steady chopper ripple at OUT, peak about the period mean, with the worst equivalent offset in series with the OTA input and the ripple-reduction loop running (mV) | at most 10 |  |  | 2.345 | 3.691 | schematic |
 | Unity-gain frequency into Cc with the choppers held and a 2 pF load, extracted core (MHz) | at least 0.3 | 0.7821 | 1.055 | 0.7015 | 1.431 | extracted |
 | Largest difference between the couplings of PI, PIB, pi_n, pib_n to fold_p and fold_n, and of OUT to VGP and VGN (%) | at most 20 | 1.28 |  |  |  | extracted |
-| Difference of the DC currents into FOLDP and FOLDN at zero correction, extracted loop (nA) | at most 2 | 5.984e-07 | 5.789e-07 | 5.581e-07 | 0.0005797 | extracted |
+| Difference of the DC currents into FOLDP and FOLDN at zero correction, extracted loop (nA) | at most 2 | 1.598e-07 | 3.29e-07 | 3.149e-07 | 0.0009979 | extracted |
 <!-- end of results -->
 
-A blank cell is a corner that the row does not name. The residual offset row has no line in that run, because three of the 20 slow samples found no operating point while the copy capacitors of the ripple-reduction loop floated there. The final circuit joins the copies to the hold nodes while EN is low, and its worst slow sample reads 33.4 uV against 25 uV (single `signoff sim` run of the offset bench, first 12 of 21 slow runs, schematic blocks with the extracted OTA), with at most 22.8 uV at tt on a circuit whose loop starts the same way. The row stands in `signoff/pending`. The logic and flow rows are judged once, at tt, because Icarus has no corner and the flow times its own slow and fast libraries.
+A blank cell is a corner that the row does not name. The logic and flow rows are judged once, at tt, because Icarus has no corner and the flow times its own slow and fast libraries.
 
 ## Further characteristics at tt
 
