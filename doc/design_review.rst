@@ -186,4 +186,4 @@ The architecture was reviewed before the first circuit was written, by reading i
      - A loop gain of 30 dB left 11.1 mV of ripple at fast, and gm3 at gm1/10 in the folding nodes would have moved the diode level by 23 mV.
      - minor
      - gm3 carries 100 nA a side (0.2 uA, inside the 0.3 uA budget), because in this loop it gives all the gain, and two sinks on the folding-sink gate return its current, so that the folding nodes carry the same DC current.
-     - Row ``ripple`` at cold and fast: 4.42 and 2.95 mV (``build/me/rrl2``) against the 205 and 363 mV that the model gives without the loop for the same offsets (``make ecg``), at least 33 dB of reduction. gm3 adds 4.2 % and 4.5 % to the noise power at 4 kHz at tt and slow (``build/rrl-noise2`` against ``build/rrl-noise``), and the offset bench without mismatch reads 7.43 uV at tt with the loop against 7.79 uV without it (``doc/failures/rrl-hold-step.md``).
+     - Row ``ripple`` at cold and fast: 4.42 and 2.95 mV (``build/me/rrl2``), and 3.69 and 2.35 mV in the ``.ci/run`` of commit 07aaa94, whose copies are made once a period, against the 205 and 363 mV that the model gives without the loop for the same offsets (``make ecg``), at least 33 dB of reduction. gm3 adds 4.2 % and 4.5 % to the noise power at 4 kHz at tt and slow (``build/rrl-noise2`` against ``build/rrl-noise``), and the offset bench without mismatch reads 7.43 uV at tt with the loop against 7.79 uV without it (``doc/failures/rrl-hold-step.md``).
