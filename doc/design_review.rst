@@ -101,7 +101,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - Model and logic figures must carry the locked names.
      - serious
      - One bench each, named model, logic and flow.
-     - The ``model`` command bench runs the parameter decks of ``model/decks/`` and the whole circuit's 100 Hz chopping transient at each corner, and prints ``agreement_db`` (0.0003 dB at tt, 0.0142 dB worst at cold), ``band_min_db``, ``band_max_db`` and ``noise_uvrms``. The ``logic`` bench prints ``failures`` and ``unknowns`` (0 and 0 over 32,646 and 1,939 checks), and the ``flow`` bench ``setup_slack_ns``, ``hold_slack_ns`` and ``violations`` (224999.1 ns, 0.083 ns and 0). ``signoff run`` prints every one of these rows with a figure (README, Results). A planted Cin fault (ten units left out of one side) fails ``model_band_low`` at 39.485 dB, and a release count that a TM change no longer restarts fails ``logic_bench`` with 772 failures.
+     - The ``model`` command bench runs the parameter decks of ``model/decks/`` and the whole circuit's 100 Hz chopping transient at each corner, and prints ``agreement_db`` (0.0003 dB at tt, 0.0142 dB worst at cold), ``band_min_db``, ``band_max_db`` and ``noise_uvrms``. The ``logic`` bench prints ``failures`` and ``unknowns`` (0 and 0 over 32,646 and 1,939 checks), and the ``flow`` bench ``setup_slack_ns``, ``hold_slack_ns`` and ``violations`` (224999.1 ns, 0.083 ns and 0). ``signoff run`` prints every one of these rows with a figure (README, Results). A planted Cin fault (ten units left out of one side) fails ``model_band_low`` at 39.485 dB (in the ``.ci/run`` of commit 07aaa94 at tt and fast only, 39.491 and 39.483 dB, because its runs at cold and slow stopped at a CLK edge; R18), and a release count that a TM change no longer restarts fails ``logic_bench`` with 772 failures.
    * - R17
      - A cascode on the pair's drains has no headroom at slow with VCI of 0.3 V.
      - serious if chosen
@@ -111,7 +111,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - At slow a long transient stopped with 'timestep too small' at a CLK edge or an EN fall when the bench's sources were written in another form.
      - serious
      - The logic's input bridge has 1 ps delays instead of 1 ns (``doc/failures/r18-clock-edge-stop.md``). Every long review run is checked for a stop at slow.
-     - ``make review-r18`` (the failing environment, TM changed at 4.04 ms, EN low at 4.1 ms) now runs to its end at slow. The same kind of stop came back with looser step settings, so the hazard is not cured, only the case. It came back once more in the sign-off benches: the test-step bench of commit 532d6e8 stopped at slow at 35.770 ms, the CLK edge at which the step ends, in two whole runs, and runs through with the circuit of the next change (0.2285 %, ``doc/failures/teststep-slow-edge-stop.md``).
+     - ``make review-r18`` (the failing environment, TM changed at 4.04 ms, EN low at 4.1 ms) now runs to its end at slow. The same kind of stop came back with looser step settings, so the hazard is not cured, only the case. It came back once more in the sign-off benches: the test-step bench of commit 532d6e8 stopped at slow at 35.770 ms, the CLK edge at which the step ends, in two whole runs, and runs through with the circuit of the next change (0.2285 %, ``doc/failures/clk-edge-stops-after-rrl-change.md``). In the ``.ci/run`` of that circuit (commit 07aaa94) the stop moved to the model bench of the planted Cin fault at cold and slow, so that fault was not shown caught there, and it stands in ``signoff/pending``.
    * - R19
      - Test-step mode left a lasting shift in the modes after it, up to 10 mV at OUT.
      - minor

@@ -1,4 +1,4 @@
-# Test-step bench stopped at slow at the step's fall
+# Chopping transients stopped at CLK edges after a change of ia_rrl
 
 ## Symptom
 The `.ci/run` of commit 532d6e8 failed on the test-step row: at slow the bench stopped at 35.770 ms with "Timestep too small; time = 0.03577, timestep = 1.25e-18: cause unrecorded", so the row had no value at slow (`error test_step: 1 of 4 runs gave no value`). A `signoff run --only spec` of the same commit on a clean clone stopped at the same time (run `/work/ci2`, teststep/slow/run.log), so the stop is repeatable for a given circuit and deck. In the `.ci/run` of commit 48ef44c, which differed only in the transfer gate of ia_rrl, the same bench had run through at slow.
@@ -8,3 +8,6 @@ The same hazard as design review finding R18 (`doc/failures/r18-clock-edge-stop.
 
 ## Fix
 None for the hazard. With the copies of ia_rrl made once a period (`doc/failures/rrl-copy-alternation.md`) the bench runs through at slow and reads 0.2285 % (`signoff sim signoff/intcia.toml teststep --corner slow`, run `build/me/ts_slow`), and every later change to the circuit can bring the stop back at any chopping bench. Every whole run is read for a bench that gave no value.
+
+## Recurrence in the planted Cin fault
+In the `.ci/run` of commit 07aaa94, with the copies of ia_rrl made once a period, every row of the specification was met at every corner, the test-step bench included, but the copy of the project with the planted Cin fault (`tests/faults/cin_row_missing.patch`) stopped in the model bench's gain transient with "Timestep too small" at cold (14.02 ms, "trouble with node iref") and at slow (16.27 ms), both CLK edges. tt and fast read 39.491 and 39.483 dB for the lowest model gain, below the 39.6 dB of the row, so the fault was caught there, but the fault check counts a run without a value as no catch. The same patch was caught at all four corners in the `.ci/run` of commit 48ef44c. The item stands in `signoff/pending` with these figures. Three circuits in a row have now moved this stop from one chopping transient to another, so the hazard, not a case of it, needs a cure; none is found yet.
