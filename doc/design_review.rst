@@ -121,7 +121,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - Every transient row was read within 1.5 ms of the release from SETTLE, while the pseudo-resistors were still draining the correction that the loop had put on vg. At tt the worst of the 20 offset samples read 12.1 uV in the window and 22.6 uV from 42 ms, still rising, and the chopper ripple grew with it.
      - serious
      - The ripple-reduction loop (ia_rrl) removes the offset where it arises, so vg holds no correction, and the ACQUIRE state of 24 periods lets it settle before the output is valid. Every chopping bench opens its window at 8.75 ms, one period after ACQUIRE falls.
-     - ``make review-steady`` replays the three worst offset samples of each corner of the last sign-off run to 45 ms and reads the offset in the sign-off window and from 42 ms (``review/steady.py``). A replay of the offset bench without mismatch at slow to 40 ms with the loop's nodes saved (``build/scratch/slowprobe``) found the slow quantity of the earlier circuit: the common-mode level of the hold nodes, which starts near 67 mV above VREF after EN rises and settles over 18 ms, turned into offset at about 0.5 uV a mV, because the copies took each hold node's share of it alternately (``doc/failures/rrl-copy-alternation.md``). With the copies made once a period, the same run reads -6.7 uV from 5 ms to 12.5 ms with the level left alone or held at 40 mV by an ideal probe (``build/scratch/once``, ``once40``), and the offset row reads at most 18.96 uV at tt and 20.52 uV at slow over 20 samples each, with 7.44 and 6.74 uV without mismatch (single ``signoff sim`` runs ``build/me/offset3tt`` and ``build/me/offset3``, schematic blocks with the extracted OTA core). Replayed to 45 ms with ``review/steady.py`` (``build/review/steady_slow``), the two worst slow samples read 20.52 and 15.89 uV in the window and 20.49 and 15.66 uV from 42 ms, so the window now reads the steady state within 0.24 uV, but the worst sample misses the 17.5 uV that the finding's test sets, and the third slow sample and the tt samples have not been replayed; ``review_r20_steady`` stays in ``signoff/pending``. ``make review-startup`` (50 ms with two mismatch samples at slow and at cold, ``build/review/startup-long``, an earlier circuit with the loop) settled within 10 mV after 3.0, 2.75, 3.0 and 3.0 ms, where the circuit before the loop took 44.75 ms at slow (R6).
+     - ``make review-steady`` replays the three worst offset samples of each corner of the last sign-off run to 45 ms and reads the offset in the sign-off window and from 42 ms (``review/steady.py``). A replay of the offset bench without mismatch at slow to 40 ms with the loop's nodes saved (``build/scratch/slowprobe``) found the slow quantity of the earlier circuit: the common-mode level of the hold nodes, which starts near 67 mV above VREF after EN rises and settles over 18 ms, turned into offset at about 0.5 uV a mV, because the copies took each hold node's share of it alternately (``doc/failures/rrl-copy-alternation.md``). With the copies made once a period, the same run reads -6.7 uV from 5 ms to 12.5 ms with the level left alone or held at 40 mV by an ideal probe (``build/scratch/once``, ``once40``), and the offset row reads at most 18.96 uV at tt and 20.52 uV at slow over 20 samples each, with 7.44 and 6.74 uV without mismatch (single ``signoff sim`` runs ``build/me/offset3tt`` and ``build/me/offset3``, schematic blocks with the extracted OTA core). Replayed to 45 ms with ``review/steady.py`` (``build/review/steady_slow``), the two worst slow samples read 20.52 and 15.89 uV in the window and 20.49 and 15.66 uV from 42 ms, so at slow the window reads the steady state within 0.24 uV. The three worst tt samples read 18.96, 16.52 and 14.35 uV in the window and 21.66, 15.93 and 13.04 uV from 42 ms (``build/review/steady_tt``), so tt sample 13 still moves by 2.70 uV, against the 2 uV of the finding's test, and the worst samples miss its 17.5 uV at both corners; about 7 uV of each is the systematic part. The third slow sample was not replayed. ``review_r20_steady`` stays in ``signoff/pending``. ``make review-startup`` (50 ms with two mismatch samples at slow and at cold, ``build/review/startup-long``, an earlier circuit with the loop) settled within 10 mV after 3.0, 2.75, 3.0 and 3.0 ms, where the circuit before the loop took 44.75 ms at slow (R6).
    * - R21
      - At fast process, 1.08 V and 70 C the pair kept 9.2 mV and the PMOS cascode 5.0 mV of saturation margin, because VCI did not follow the folding-node level, and the held loop gain at 10 Hz fell to 26.5 dB.
      - serious

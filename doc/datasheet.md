@@ -84,7 +84,7 @@ The input impedance is that of the chopped Cin, about 1/(4 fchop Cin) for each s
 
 ## Residual offset in the steady state
 
-The offset row is read over four chopping periods from 8.75 ms, after ACQUIRE. Replayed to 45 ms (`review/steady.py`, run `build/review/steady_slow`, schematic blocks with the extracted OTA core), the two worst slow samples of a single offset run (`build/me/offset3`, 20.52 uV worst of 20) read 20.52 and 15.89 uV in that window and 20.49 and 15.66 uV from 42 ms. The plot shows the worst of them, each point the mean of one chopping period divided by the gain of 100. The tt samples were not replayed. `make steady-plot` draws it again from a replay folder.
+The offset row is read over four chopping periods from 8.75 ms, after ACQUIRE. Replayed to 45 ms (`review/steady.py`, run `build/review/steady_slow`, schematic blocks with the extracted OTA core), the two worst slow samples of a single offset run (`build/me/offset3`, 20.52 uV worst of 20) read 20.52 and 15.89 uV in that window and 20.49 and 15.66 uV from 42 ms. The three worst tt samples (`build/me/offset3tt`, replays `build/review/steady_tt`) read 18.96, 16.52 and 14.35 uV in the window and 21.66, 15.93 and 13.04 uV from 42 ms, so the worst tt sample still drifts by 2.7 uV after the window. The plot shows the worst slow sample, each point the mean of one chopping period divided by the gain of 100. `make steady-plot` draws it again from a replay folder.
 
 ![Input offset of the worst slow sample, period by period, from EN to 45 ms](plots/offset_steady.png)
 
