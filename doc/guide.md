@@ -96,7 +96,7 @@ Every chopping window opens at 8.75 ms, after ACQUIRE, and each tone is fitted o
 | powerdown | 0.5 ms with EN low | under 1 min | 4 corners and fast at 70 C |
 | flow | the stock OpenROAD flow | 2.4 min | once |
 
-These runs add up to about 550 minutes of wall time a core, so the `spec` group takes at least 70 minutes on 8 cores, and the band run alone needs most of that. The planted faults then rerun the model bench at four corners and the ripple bench at two (about 19 minutes). The `.ci/run` of commit 48ef44c on a clean clone took 106 minutes on 8 cores (its `spec` group 4818 s and its planted faults 1332 s), against the 60 minutes aimed at, so `transient_speed` stays in `signoff/pending`. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
+These runs add up to about 550 minutes of wall time a core, so the `spec` group takes at least 70 minutes on 8 cores, and the band run alone needs most of that. The planted faults then rerun the model bench at four corners and the ripple bench at two (about 19 minutes). The `.ci/run` of commit 07aaa94 on a clean clone took 99 minutes on 8 cores (its `spec` group 4544 s and its planted faults 1302 s), against the 60 minutes aimed at, so `transient_speed` stays in `signoff/pending`. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
 
 ## Simulation settings
 
