@@ -57,7 +57,7 @@ The table is written by `doc/tables.py` from the `spec/values.csv` of a sign-off
 | Difference of the DC currents into FOLDP and FOLDN at zero correction, extracted loop | at most 2 nA | 0.0009979 nA at cold | tt, slow, fast, cold | extracted | met |
 <!-- end of results -->
 
-Every row of that run is met except the model's noise stretch row. The residual offset row reads 20.52 uV at slow and 18.96 uV at tt over 20 mismatch samples each, with the copies of the ripple-reduction loop made once a period; replayed to 45 ms, the two worst slow samples keep their window figures within 0.24 uV, while the worst tt sample drifts from 18.96 to 21.66 uV (datasheet, "Residual offset in the steady state"). The planted Cin fault was caught at tt and fast only, because its model runs at cold and slow stopped at a CLK edge (design review, R18); it stands in `signoff/pending`, so that run ends SIGNOFF FAIL on the faults check alone, and with the pending item the verdict is SIGNOFF OPEN.
+Every row of that run is met except the model's noise stretch row. The residual offset row reads 20.52 uV at slow and 18.96 uV at tt over 20 mismatch samples each, with the copies of the ripple-reduction loop made once a period; replayed to 45 ms, the two worst slow samples keep their window figures within 0.24 uV, while the worst tt sample drifts from 18.96 to 21.66 uV (datasheet, "Residual offset in the steady state"). The planted Cin fault was caught at tt and fast only, because its model runs at cold and slow stopped at a CLK edge (design review, R18); that run ended SIGNOFF FAIL on the faults check alone, before the item was listed in `signoff/pending`.
 
 The project needs the `signoff` command, which runs every bench at its corners and judges each row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its best figure and reason, and `make test` prints that list at its end. The design review (`doc/design_review.rst`) names the runs kept out of CI and what they found.
 
