@@ -146,7 +146,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - After a test-step visit, chop-stopped read 3.70 mV against 0.48 mV after input-short at tt, and the visits of chop-stopped spread by 2.8 to 3.5 mV at every corner. The Ctest tee nodes had no DC path.
      - minor
      - The tee nodes are tied to VSS whenever STEP and STEPB are both low, through minimum NMOS switches driven from a NOR of the two, so that a test-step visit leaves no charge there. When TM leaves test-step while the step runs, ia_ctrl stops the step one period before SETTLE and PARK start, so that the closed loop brings OUT back from the step plateau before it is parked. Parked straight from the plateau, the OTA was still relaxing when SETTLE fell (folding nodes 1.38 mV apart against 0.13 mV after input-short), and vg kept the difference (``doc/failures/mode-memory.md``).
-     - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. With the loop, at 10 ms a mode (``build/review/walk``), slow holds every mode within 1.17 mV, but at tt chop-stopped reads -4.20 mV right after test-step against -0.58 and -0.47 mV after the other modes (spread 3.73 mV), so the finding stays open in ``signoff/pending`` (``review_r25_walk``). In runs of 10 ms in a first mode and 10 ms of chop-stopped at tt (``build/scratch/walk``, extracted OTA core), chop-stopped read 0.564 mV after input-short and -3.463 mV after test-step before the step was stopped first, and 0.768 mV after test-step with it. With the step stopped first and the copies of ia_rrl made once a period, ``make review-walk`` ran to its end at tt and slow (``build/review/walk``, 10 ms a mode): the visits agree within 0.026 mV (normal), 1.366 mV (chop-stopped: 0.860 mV after normal, -0.432 mV after test-step, -0.506 mV after input-short), 0.011 mV (input-short) and 0.014 mV (test-step) at tt, and within 0.011, 0.623, 0.011 and 0.016 mV at slow, inside the 2.5 mV.
+     - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. With the loop, at 10 ms a mode (``build/review/walk``), slow holds every mode within 1.17 mV, but at tt chop-stopped reads -4.20 mV right after test-step against -0.58 and -0.47 mV after the other modes (spread 3.73 mV), so the finding stood open in ``signoff/pending`` until the run below. In runs of 10 ms in a first mode and 10 ms of chop-stopped at tt (``build/scratch/walk``, extracted OTA core), chop-stopped read 0.564 mV after input-short and -3.463 mV after test-step before the step was stopped first, and 0.768 mV after test-step with it. With the step stopped first and the copies of ia_rrl made once a period, ``make review-walk`` ran to its end at tt and slow (``build/review/walk``, 10 ms a mode): the visits agree within 0.026 mV (normal), 1.366 mV (chop-stopped: 0.860 mV after normal, -0.432 mV after test-step, -0.506 mV after input-short), 0.011 mV (input-short) and 0.014 mV (test-step) at tt, and within 0.011, 0.623, 0.011 and 0.016 mV at slow, inside the 2.5 mV.
    * - R26
      - The start-up measurement passed a dead amplifier, reading settle_ms = 0.250 with an output held at VDD.
      - serious
