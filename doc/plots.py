@@ -15,6 +15,9 @@ import numpy  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import bench, intcia  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import measure  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast", "cold")
 CHOP_HZ = 4000.0
 FIRST_EDGE_S = 20e-6
@@ -222,13 +225,7 @@ def plot_steady(path, folder, run):
     period = 1 / CHOP_HZ
     count = int((time[-1] - FIRST_EDGE_S) / period)
     starts = FIRST_EDGE_S + period * numpy.arange(count)
-    means = []
-    for start in starts:
-        inside = (time >= start) & (time < start + period)
-        if inside.sum() < 10:
-            sys.exit(f"plots: {path} has too few points in the period from {start * 1e3:.3f} ms")
-        means.append(numpy.trapezoid(output[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    offset_uv = numpy.array(means) * 1e6 / 100
+    offset_uv = measure.period_means(time, output, period, FIRST_EDGE_S, count) * 1e6 / 100
     figure, axis = plt.subplots(figsize=(5, 3))
     axis.plot((starts + period / 2) * 1e3, offset_uv, linewidth=0.8)
     axis.axvspan(8.75, 9.75, color="green", alpha=0.15, label="sign-off window")
