@@ -284,15 +284,20 @@ xc_test_n5 tee_n VSS cap_cmim w=8.115u l=8.115u ; same unit
 xc_test_n6 VGN tee_n cap_cmim w=8.115u l=8.115u ; same unit
 
 * tee reset while the step is off
-* The tee nodes sit between capacitor plates only. Tying them to VSS whenever
+* The tee nodes sit between capacitor plates only. Tying them to VREF whenever
 * STEP and STEPB are both low gives them a DC path and clears the charge that
 * a test-step visit leaves, with the drive at VSS at the same time.
+* Reset to VREF, not VSS, so that while the step runs each switch gate sits
+* half a supply below both of its terminals. Reset to VSS, the off switches
+* leaked about 0.1 nA at fast process and 70 C, which took 2.1 to 2.4 % of
+* the step. A longer channel leaks more here, because the halo implant lowers
+* the threshold of a long LV NMOS (below 0.1 V at L = 1 um, ff, 70 C).
 xmn_nor_tee1 tee_reset STEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; parallel pull-down, minimum
 xmn_nor_tee2 tee_reset STEPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same
 xmp_nor_tee1 nor_tee STEP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; two in series, doubled ratio
 xmp_nor_tee2 tee_reset STEPB nor_tee VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; same
-xmn_reset_tee_p tee_p tee_reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, its charge reaches vg through one unit of the six
-xmn_reset_tee_n tee_n tee_reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as the VGP side
+xmn_reset_tee_p tee_p tee_reset VREF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, settles the tee in 5 us at slow and cold, 1.08 V
+xmn_reset_tee_n tee_n tee_reset VREF VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as the VGP side
 
 * estimated wire loads
 xc_inp_sw inp_sw VSS cparasitic c=10f ; wide switches and the short to VREF
