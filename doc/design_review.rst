@@ -145,7 +145,7 @@ The architecture was reviewed before the first circuit was written, by reading i
    * - R25
      - After a test-step visit, chop-stopped read 3.70 mV against 0.48 mV after input-short at tt, and the visits of chop-stopped spread by 2.8 to 3.5 mV at every corner. The Ctest tee nodes had no DC path.
      - minor
-     - The tee nodes are tied to VSS whenever STEP and STEPB are both low, through minimum NMOS switches driven from a NOR of the two, so that a test-step visit leaves no charge there. When TM leaves test-step while the step runs, ia_ctrl stops the step one period before SETTLE and PARK start, so that the closed loop brings OUT back from the step plateau before it is parked. Parked straight from the plateau, the OTA was still relaxing when SETTLE fell (folding nodes 1.38 mV apart against 0.13 mV after input-short), and vg kept the difference (``doc/failures/mode-memory.md``).
+     - The tee nodes are tied to VREF whenever STEP and STEPB are both low, through minimum NMOS switches driven from a NOR of the two, so that a test-step visit leaves no charge there. When TM leaves test-step while the step runs, ia_ctrl stops the step one period before SETTLE and PARK start, so that the closed loop brings OUT back from the step plateau before it is parked. Parked straight from the plateau, the OTA was still relaxing when SETTLE fell (folding nodes 1.38 mV apart against 0.13 mV after input-short), and vg kept the difference (``doc/failures/mode-memory.md``).
      - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. With the loop, at 10 ms a mode (``build/review/walk``), slow holds every mode within 1.17 mV, but at tt chop-stopped reads -4.20 mV right after test-step against -0.58 and -0.47 mV after the other modes (spread 3.73 mV), so the finding stood open in ``signoff/pending`` until the run below. In runs of 10 ms in a first mode and 10 ms of chop-stopped at tt (``build/scratch/walk``, extracted OTA core), chop-stopped read 0.564 mV after input-short and -3.463 mV after test-step before the step was stopped first, and 0.768 mV after test-step with it. With the step stopped first and the copies of ia_rrl made once a period, ``make review-walk`` ran to its end at tt and slow (``build/review/walk``, 10 ms a mode): the visits agree within 0.026 mV (normal), 1.366 mV (chop-stopped: 0.860 mV after normal, -0.432 mV after test-step, -0.506 mV after input-short), 0.011 mV (input-short) and 0.014 mV (test-step) at tt, and within 0.011, 0.623, 0.011 and 0.016 mV at slow, inside the 2.5 mV.
    * - R26
      - The start-up measurement passed a dead amplifier, reading settle_ms = 0.250 with an output held at VDD.
@@ -187,3 +187,8 @@ The architecture was reviewed before the first circuit was written, by reading i
      - minor
      - gm3 carries 100 nA a side (0.2 uA, inside the 0.3 uA budget), because in this loop it gives all the gain, and two sinks on the folding-sink gate return its current, so that the folding nodes carry the same DC current.
      - Row ``ripple`` at cold and fast: 4.42 and 2.95 mV (``build/me/rrl2``), and 3.69 and 2.35 mV in the ``.ci/run`` of commit 07aaa94, whose copies are made once a period, against the 205 and 363 mV that the model gives without the loop for the same offsets (``make ecg``), at least 33 dB of reduction. gm3 adds 4.2 % and 4.5 % to the noise power at 4 kHz at tt and slow (``build/rrl-noise2`` against ``build/rrl-noise``), and the offset bench without mismatch reads 7.43 uV at tt with the loop against 7.79 uV without it (``doc/failures/rrl-hold-step.md``).
+   * - R34
+     - At ff, 70 C the test step read 2.90 % (1.08 V) and 2.61 % (1.32 V) low, because the off tee resets leaked.
+     - serious
+     - The tee resets go to VREF (``doc/failures/tee-reset-leak.md``).
+     - Row ``test_step_crossing``: 0.40 and 0.42 % (``build/scratch/ts-after-x``).
