@@ -171,7 +171,7 @@ After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for 
 | 10 | input-short | both inputs at VREF, for the residual offset with chopping |
 | 11 | test-step | a 62.5 Hz square wave of 4 mV peak to peak enters at the amplifier input, so that you can check the gain without an input signal |
 
-In test-step mode the output steps by 100 times 2 VDD Ctest/Cin, where Ctest/Cin = 1/600 (a T network of 1, 4 and 1 units against 100 units). Compare the measured step with 0.4 V at 1.2 V to obtain the gain.
+In test-step mode the output steps by 100 times 2 VDD Ctest/Cin, where Ctest/Cin = 1/600 (a T network of 1, 4 and 1 units against 100 units). Compare the measured step with 0.4 V at 1.2 V to obtain the gain. The gain obtained this way lies 0.36, 0.23, 0.42 and 0.13 % below the normal-mode gain at tt, slow, fast and cold, and 0.40 and 0.42 % below it at ff, 70 C with 1.08 and 1.32 V (`teststep` bench, runs `build/scratch/ts-after` and `build/scratch/ts-after-x`, schematic with the extracted OTA core). Between test-step visits the tee nodes of the T networks are held at VREF.
 
 ## Limitations
 
