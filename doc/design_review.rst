@@ -181,7 +181,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The new benches at 15 s of CPU per simulated ms would have doubled CI's time.
      - serious
      - The ripple row runs the worst equivalent offset of each corner, taken from held operating points, in one chopping transient at cold and at fast, and the runs longer than 20 ms (steady state, walk, long start-up) are make targets.
-     - The guide's table of wall times (simulation time) and the ``.ci/run`` time in the README. The ``spec`` group of the circuit with the loop adds up to about 550 minutes of wall time a core with every core busy, and the band run alone took more than its 60-minute time-out in the first whole run of this circuit, so the band bench now has 50 minutes doubled by ``patience = 2``, and the ``.ci/run`` of commit 07aaa94 took 99 minutes on 8 cores. The 60 minutes are missed (``transient_speed`` in ``signoff/pending``).
+     - The guide's table of wall times (simulation time) and the ``.ci/run`` time in the README. The ``spec`` group of the circuit with the loop adds up to about 550 minutes of wall time a core with every core busy, and the band run alone took more than its 60-minute time-out in the first whole run of this circuit, so the band bench now has 60 minutes doubled by ``patience = 2``, and the ``.ci/run`` of commit 07aaa94 took 99 minutes on 8 cores. The 60 minutes are missed (``transient_speed`` in ``signoff/pending``).
    * - R33
      - A loop gain of 30 dB left 11.1 mV of ripple at fast, and gm3 at gm1/10 in the folding nodes would have moved the diode level by 23 mV.
      - minor

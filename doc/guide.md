@@ -86,7 +86,7 @@ Every chopping window opens at 8.75 ms, after ACQUIRE, and each tone is fitted o
 |---|---|---|---|
 | gain | 18.8 ms | 10 to 11 min | 4 corners |
 | band | 108.8 ms | over 60 min (stopped at the time-out of that run), 75 min in a run of its own beside six other simulations | tt |
-| teststep | 42 ms | 28 to 29 min | 4 corners |
+| teststep | 42 ms | 28 to 29 min | 4 corners, and fast at 70 C with 1.08 and 1.32 V |
 | startup | 18.8 ms | 12 to 13 min | 4 corners |
 | offset | 9.8 ms | up to 9 min a sample | 20 samples at tt and 20 at slow, and the nominal run at both |
 | supply | 9.8 ms | 7 min | tt |
@@ -100,4 +100,4 @@ These runs add up to about 550 minutes of wall time a core, so the `spec` group 
 
 ## Simulation settings
 
-The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP has a DC path: vg through the pseudo-resistors to VCF, the OTA through its own power-down switches while EN is low, and the hold and sense nodes of ia_rrl through its reset switches while its EN is low, with the copies joined to the hold nodes while EN is low. The sources of the NMOS cascodes of ia_ota are the exception, because EN low opens the demodulating chopper, and they settle through leakage at 0.13 to 0.20 V. The held benches carry ia_rrl at zero correction, with its EN tied low and its HOLD low, so that gm3 and its returns load the folding nodes and add their noise there. The whole-circuit benches simulate the schematic of ia_rrl, while its drawn netlist signs off on its own. In single runs with the drawn loop in the whole circuit, the held benches met their rows at the four corners and the ripple bench read 6.25 mV at cold and 5.65 mV at fast (scratch configuration `build/scratch/x.toml` on commit 3cf526a, whose loop still had resets on its copies), against 4.42 and 2.94 mV with the schematic. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench simulates 108.8 ms and took 75 minutes of wall time at about 90 % of one core while other runs shared the machine (`build/me/band`, 39.917 dB at 10 Hz and 39.974 dB at 150 Hz), so it has a time-out of 50 minutes and `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.
+The sign-off configuration sets `method=gear reltol=1e-4 gmin=1e-15` and no node shunt, since every node of the IP has a DC path: vg through the pseudo-resistors to VCF, the OTA through its own power-down switches while EN is low, and the hold and sense nodes of ia_rrl through its reset switches while its EN is low, with the copies joined to the hold nodes while EN is low. The sources of the NMOS cascodes of ia_ota are the exception, because EN low opens the demodulating chopper, and they settle through leakage at 0.13 to 0.20 V. The held benches carry ia_rrl at zero correction, with its EN tied low and its HOLD low, so that gm3 and its returns load the folding nodes and add their noise there. The whole-circuit benches simulate the schematic of ia_rrl, while its drawn netlist signs off on its own. In single runs with the drawn loop in the whole circuit, the held benches met their rows at the four corners and the ripple bench read 6.25 mV at cold and 5.65 mV at fast (scratch configuration `build/scratch/x.toml` on commit 3cf526a, whose loop still had resets on its copies), against 4.42 and 2.94 mV with the schematic. With the default gmin of 1e-12 S the held benches found no operating point at cold. The chopping benches limit the time step to 1 us. The held-chopper benches (loop, bandwidth and noise) set the operating point with a bench servo of gain 1 through 1e20 H, which acts only far below 1 mHz and holds OUT at VREF, and start Newton from `benches/held_nodeset.inc`, written from schematic operating points at slow and fast. The band bench simulates 108.8 ms and took 75 minutes of wall time at about 90 % of one core while other runs shared the machine (`build/me/band`, 39.917 dB at 10 Hz and 39.974 dB at 150 Hz), so it has a time-out of 60 minutes and `patience = 2` doubles every time-out. The notes under `doc/failures/` give the reasons.

@@ -21,3 +21,6 @@ The stacked long devices are far worse, as in the whole-circuit trial that read 
 The reset switches now tie the tee nodes to VREF instead of VSS. While the step runs, each tee node swings between VREF and VREF + VDD/6, so the switch gate sits at least VDD/2 below both terminals and the switch is cut off by about 0.5 V. The same block testbench reads 1.0000 to 1.0003 at ff, 70 C, ss, 0 C, tt and ff, 0 C. With the drive at VSS, the reset brings the tee back to VREF within 5 us at ss, 1.08 V, 0 C, so a test-step visit still leaves no charge there.
 
 The `teststep` bench then reads 0.40 % at ff, 1.08 V, 70 C and 0.42 % at ff, 1.32 V, 70 C (run `build/scratch/ts-after-x`), with the normal-mode gain unchanged (99.557 and 99.618).
+
+## Held operating points after the fix
+The held benches (loop, bandwidth, noise, devices) start Newton from `benches/held_nodeset.inc`, which still set the tee nodes at 0 V, their DC level with the old reset. With the tee nodes reset to VREF that start was far from the true operating point, and in a whole run on a clean clone the held benches found no unity-gain point at tt, slow and fast, no bandwidth at slow, 9.7e7 nV/rtHz of noise at tt and no operating point for the devices bench at tt. `make held-nodeset` rewrote the file from schematic operating points of the new circuit (the tee nodes at VDD/2), and the held benches then met their rows at the four corners and at the crossing rows with the figures they had before the fix (run `build/scratch/held-new`).
