@@ -218,15 +218,20 @@ def bench_startup(waves, args):
 
 
 def bench_teststep(waves, args):
-    time = waves["time"]
-    output = waves["v(out)"] - waves["v(vref)"]
-    source = waves["v(inp_src)"] - waves["v(inn_src)"]
+    """Step gain of the test-step record against the 100 Hz gain of the normal-mode record."""
     period = 1 / CHOP_HZ
     count = round(args.periods)
     if count < 2 or count % 2:
         raise MeasureError(f"{count} chopping periods do not split into two equal plateaus")
-    [(gain_db, _)] = closed_loop_gains(time, output, source, [100.0], args.start, count)
+    if not args.normal:
+        raise MeasureError("no normal-mode record (--normal)")
+    normal_waves = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.normal), BENCHES["gain"][1])
+    [(gain_db, _)] = closed_loop_gains(normal_waves["time"], normal_waves["v(out)"] - normal_waves["v(vref)"],
+                                       normal_waves["v(inp_src)"] - normal_waves["v(inn_src)"],
+                                       [100.0], args.start, count)
     normal = 10 ** (gain_db / 20)
+    time = waves["time"]
+    output = waves["v(out)"] - waves["v(vref)"]
 
     # find the first falling edge of STEP after it rose
     step = waves["v(xdut.step)"]
@@ -410,7 +415,7 @@ BENCHES = {
     "cmrr": (bench_cmrr, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(inp_mid)", "v(cm)", "v(inp)", "v(inn)", "i(vinp1)"]),
     "psrr": (bench_psrr, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(vdd)"]),
     "ripple": (bench_ripple, ["v(out)", "v(vref)"]),
-    "teststep": (bench_teststep, ["v(out)", "v(vref)", "v(inp_src)", "v(inn_src)", "v(xdut.step)"]),
+    "teststep": (bench_teststep, ["v(out)", "v(vref)", "v(xdut.step)"]),
 }
 
 
@@ -418,6 +423,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Intcia waveform measurements")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--file", default="wave.dat", help="wrdata file, in SIGNOFF_DIR when set")
+    parser.add_argument("--normal", help="wrdata file of the normal-mode run that the test step is judged against")
     parser.add_argument("--start", type=float, default=5e-3, help="first sample of the measuring window, s")
     parser.add_argument("--periods", type=float, default=8, help="chopping periods measured")
     parser.add_argument("--tail", type=float, default=16, help="chopping periods in the steady-state fit")

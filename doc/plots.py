@@ -194,8 +194,8 @@ def main(argv=None):
     # start-up from EN with a 2.5 mV, 100 Hz input
     plot_output(args, "startup", "time from t = 0, EN at 0.05 ms (ms)", "startup.png", note)
 
-    # normal mode, then the test step
-    plot_output(args, "teststep", "time (ms), TM from 00 to 11 at 12.8 ms", "test_step.png", note)
+    # the test step, in test-step mode from the start
+    plot_output(args, "teststep", "time from t = 0, TM = 11, EN at 0.05 ms (ms)", "test_step.png", note)
 
     plot_ripple(args.ripple or find(args.runs, "ripple", "cold", "wave.dat"), args.out, args.ripple_run)
     return 0

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -51,31 +50,8 @@ def parameters(header, netlist, folder, temp_c):
 
 
 def gain_deck(header, netlist, folder):
-    """benches/gain.sp with the corner's models and cells, and the logic linked into the run folder."""
-    link = os.path.join(folder, "ia_ctrl.vvp")
-    target = os.path.join(ROOT, "build", "ia_ctrl.vvp")
-    if not os.path.exists(target):
-        raise ExtractError(f"{target}: the logic is not built (make build)")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(target, link)
-
-    # d_cosim reads its path relative to the run folder
-    with open(os.path.join(ROOT, "cells", "intcia.sp")) as handle:
-        top = handle.read().replace("$ROOT/build/ia_ctrl.vvp", "./ia_ctrl.vvp").replace("$ROOT", ROOT)
-    with open(os.path.join(folder, "intcia.sp"), "w") as handle:
-        handle.write(top)
-
-    with open(os.path.join(ROOT, "benches", "gain.sp")) as handle:
-        lines = handle.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        if re.match(r"\s*\.include\s+\$ROOT/cells/intcia\.sp\s*$", line, re.IGNORECASE):
-            line = ".include intcia.sp"
-        body.append(line.replace("$ROOT", ROOT))
-    if ".include intcia.sp" not in body:
-        raise ExtractError("benches/gain.sp no longer includes the top level")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    """benches/gain.sp with the corner's models and cells."""
+    return extract.whole_circuit_deck(os.path.join(ROOT, "benches", "gain.sp"), header, netlist, folder)
 
 
 def transistor_gain(header, netlist, folder, minutes):

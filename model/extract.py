@@ -59,6 +59,36 @@ def run_ngspice(deck_text, name, folder, minutes=10):
     return log
 
 
+def whole_circuit_deck(bench, header, netlist, folder):
+    """A whole-circuit bench deck with the corner's models and cells, run in folder.
+
+    d_cosim reads the logic's path relative to the run folder, so the top
+    level is written there with the logic linked beside it."""
+    link = os.path.join(folder, "ia_ctrl.vvp")
+    target = os.path.join(ROOT, "build", "ia_ctrl.vvp")
+    if not os.path.exists(target):
+        raise ExtractError(f"{target}: the logic is not built (make build)")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(target, link)
+
+    with open(os.path.join(ROOT, "cells", "intcia.sp")) as handle:
+        top = handle.read().replace("$ROOT/build/ia_ctrl.vvp", "./ia_ctrl.vvp").replace("$ROOT", ROOT)
+    with open(os.path.join(folder, "intcia.sp"), "w") as handle:
+        handle.write(top)
+
+    with open(bench) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\s*\.include\s+\$ROOT/cells/intcia\.sp\s*$", line, re.IGNORECASE):
+            line = ".include intcia.sp"
+        body.append(line.replace("$ROOT", ROOT))
+    if ".include intcia.sp" not in body:
+        raise ExtractError(f"{bench} no longer includes the top level")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
 # Parsing
 
 def echoed(log, name, count=1):

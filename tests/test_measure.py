@@ -285,13 +285,17 @@ def step_record(vdd, gain_step, gain_normal):
     return time, source, out, step
 
 
-def run_teststep(tmp_path, gain_step, periods=40, with_step=True):
+def run_teststep(tmp_path, gain_step, periods=40, with_step=True, normal=True):
+    # one record serves as both runs: its normal-mode part for the normal run,
+    # its step for the test-step run
     time, source, out, step = step_record(1.2, gain_step, 100.0)
     write(tmp_path / "wave.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
-                                  "v(inp_src)": source / 2, "v(inn_src)": -source / 2,
                                   "v(xdut.step)": step if with_step else 0 * step})
+    write(tmp_path / "normal.dat", {"time": time, "v(out)": out, "v(vref)": numpy.full_like(time, 0.6),
+                                    "v(inp_src)": source / 2, "v(inn_src)": -source / 2})
+    extra = ["--normal", str(tmp_path / "normal.dat")] if normal else []
     return measure.main(["teststep", "--file", str(tmp_path / "wave.dat"), "--start", "0.002",
-                         "--periods", str(periods), "--vdd", "1.2"])
+                         "--periods", str(periods), "--vdd", "1.2"] + extra)
 
 
 def test_teststep_bench_known_error(tmp_path, capsys):
@@ -305,6 +309,10 @@ def test_teststep_bench_refuses_inverted_step(tmp_path):
 
 def test_teststep_bench_fails_without_step(tmp_path):
     assert run_teststep(tmp_path, 100.0, with_step=False) == 1
+
+
+def test_teststep_bench_fails_without_normal_record(tmp_path):
+    assert run_teststep(tmp_path, 100.0, normal=False) == 1
 
 
 def test_teststep_bench_refuses_odd_window(tmp_path):
