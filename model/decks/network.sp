@@ -7,6 +7,10 @@ iref vddref iref 100n
 cpin_iref iref 0 1p
 ven en 0 {vdd}
 vref vref 0 dc {vdd/2} ac 0
+* The input block has a reference of its own: its Ctest tee nodes sit at
+* VREF through their reset switches, and an AC test signal on the VREF of the
+* feedback block would reach VGP through the tee's unit and read as Cfb.
+vref_in vref_in 0 dc {vdd/2} ac 0
 xbias iref en vbp vbn vcp vcn vb2 irep vci vgp vgn vpr vcf vdd 0 ia_bias
 
 * choppers held straight, released from SETTLE and PARK, no test step
@@ -37,7 +41,7 @@ itest 0 xinput.dp dc 0 ac 0
 vcomp ccomp 0 dc 0 ac 0
 xcomp ccomp 0 cap_cmim w={comp_w} l={comp_l}
 
-xinput inp inn vref pv pvb short step stepb vgp vgn vdd 0 ia_input
+xinput inp inn vref_in pv pvb short step stepb vgp vgn vdd 0 ia_input
 xfeedback out vref pv pvb park settle vci vpr vcf vgp vgn vdd 0 ia_feedback
 
 .control

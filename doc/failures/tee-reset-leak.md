@@ -24,3 +24,6 @@ The `teststep` bench then reads 0.40 % at ff, 1.08 V, 70 C and 0.42 % at ff, 1.3
 
 ## Held operating points after the fix
 The held benches (loop, bandwidth, noise, devices) start Newton from `benches/held_nodeset.inc`, which still set the tee nodes at 0 V, their DC level with the old reset. With the tee nodes reset to VREF that start was far from the true operating point, and in a whole run on a clean clone the held benches found no unity-gain point at tt, slow and fast, no bandwidth at slow, 9.7e7 nV/rtHz of noise at tt and no operating point for the devices bench at tt. `make held-nodeset` rewrote the file from schematic operating points of the new circuit (the tee nodes at VDD/2), and the held benches then met their rows at the four corners and at the crossing rows with the figures they had before the fix (run `build/scratch/held-new`).
+
+## The model's feedback capacitance after the fix
+In the `.ci/run` of commit 0f72c84 on a clean clone, every row of the specification was met except the two model rows: the model read 36.40 to 36.46 dB in the band against 39.94 to 39.97 dB of the transistors (agreement 3.49 to 3.51 dB). The network deck of the model (`model/decks/network.sp`) measured Cfb of the VGP side as the coupling from an AC signal on VREF to VGP. With the tee nodes now held at VREF, the tee's unit to VGP (100 fF) read as part of that coupling, so Cfb came out at 150 fF where the drawn value is 100 fF. In the circuit VREF is a DC reference and that unit only loads vg, as it did when the tee sat at VSS. The deck now gives the input block a reference of its own, so that the signal on VREF reaches VGP only through Cfb; the block runs then read Cfb at 100.08, 109.97, 90.19 and 109.95 fF at tt, slow, fast and cold, as before the fix, and the model gain 39.971, 39.964, 39.975 and 39.965 dB (run `build/scratch/mp`).
