@@ -101,7 +101,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - Model and logic figures must carry the locked names.
      - serious
      - One bench each, named model, logic and flow.
-     - The ``model`` command bench runs the parameter decks of ``model/decks/`` and the whole circuit's 100 Hz chopping transient at each corner, and prints ``agreement_db`` (0.0003 dB at tt, 0.0142 dB worst at cold), ``band_min_db``, ``band_max_db`` and ``noise_uvrms``. The ``logic`` bench prints ``failures`` and ``unknowns`` (0 and 0 over 32,646 and 1,939 checks), and the ``flow`` bench ``setup_slack_ns``, ``hold_slack_ns`` and ``violations`` (224999.1 ns, 0.083 ns and 0). ``signoff run`` prints every one of these rows with a figure (README, Results). A planted Cin fault (ten units left out of one side) fails ``model_band_low`` at 39.485 dB (in the ``.ci/run`` of commit 07aaa94 at tt and fast only, 39.491 and 39.483 dB, because its runs at cold and slow stopped at a CLK edge; R18), and a release count that a TM change no longer restarts fails ``logic_bench`` with 772 failures.
+     - The ``model`` command bench runs the parameter decks of ``model/decks/`` and the whole circuit's 100 Hz chopping transient at each corner, and prints ``agreement_db`` (0.0003 dB at tt, 0.0142 dB worst at cold), ``band_min_db``, ``band_max_db`` and ``noise_uvrms``. The ``logic`` bench prints ``failures`` and ``unknowns`` (0 and 0 over 32,646 and 1,939 checks), and the ``flow`` bench ``setup_slack_ns``, ``hold_slack_ns`` and ``violations`` (224999.1 ns, 0.083 ns and 0). ``signoff run`` prints every one of these rows with a figure (README, Results). A planted Cin fault (ten units left out of one side) failed ``model_band_low`` at 39.485 dB at tt (``signoff sim``), and in the ``.ci/run`` of commit 07aaa94 at tt and fast only, because its runs at cold and slow stopped at a CLK edge (R18); the sign-off now plants it against the held gain row, which it fails at 39.508 to 39.523 dB at the four corners (planted-faults check of the ``.ci/run`` of commit 0f72c84), and a release count that a TM change no longer restarts fails ``logic_bench`` with 772 failures.
    * - R17
      - A cascode on the pair's drains has no headroom at slow with VCI of 0.3 V.
      - serious if chosen
@@ -146,7 +146,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - After a test-step visit, chop-stopped read 3.70 mV against 0.48 mV after input-short at tt, and the visits of chop-stopped spread by 2.8 to 3.5 mV at every corner. The Ctest tee nodes had no DC path.
      - minor
      - The tee nodes are tied to VREF whenever STEP and STEPB are both low, through minimum NMOS switches driven from a NOR of the two, so that a test-step visit leaves no charge there. When TM leaves test-step while the step runs, ia_ctrl stops the step one period before SETTLE and PARK start, so that the closed loop brings OUT back from the step plateau before it is parked. Parked straight from the plateau, the OTA was still relaxing when SETTLE fell (folding nodes 1.38 mV apart against 0.13 mV after input-short), and vg kept the difference (``doc/failures/mode-memory.md``).
-     - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. With the loop, at 10 ms a mode (``build/review/walk``), slow holds every mode within 1.17 mV, but at tt chop-stopped reads -4.20 mV right after test-step against -0.58 and -0.47 mV after the other modes (spread 3.73 mV), so the finding stood open in ``signoff/pending`` until the run below. In runs of 10 ms in a first mode and 10 ms of chop-stopped at tt (``build/scratch/walk``, extracted OTA core), chop-stopped read 0.564 mV after input-short and -3.463 mV after test-step before the step was stopped first, and 0.768 mV after test-step with it. With the step stopped first and the copies of ia_rrl made once a period, ``make review-walk`` ran to its end at tt and slow (``build/review/walk``, 10 ms a mode): the visits agree within 0.026 mV (normal), 1.366 mV (chop-stopped: 0.860 mV after normal, -0.432 mV after test-step, -0.506 mV after input-short), 0.011 mV (input-short) and 0.014 mV (test-step) at tt, and within 0.011, 0.623, 0.011 and 0.016 mV at slow, inside the 2.5 mV.
+     - ``make review-walk`` walks all twelve transitions at tt and slow. With the tee reset and before ACQUIRE, at 4 ms a mode (``build/me/walk-tee``, tt), the visits agreed within 0.75 mV (normal), 1.74 mV (chop-stopped, 2.06 mV right after test-step against 0.33 and 0.32 mV), 0.69 mV (input-short) and 0.007 mV (test-step). The walk now dwells 10 ms a mode, so that each reading follows its release sequence. With the loop, at 10 ms a mode (``build/review/walk``), slow holds every mode within 1.17 mV, but at tt chop-stopped reads -4.20 mV right after test-step against -0.58 and -0.47 mV after the other modes (spread 3.73 mV), so the finding stood open in ``signoff/pending`` until the run below. In runs of 10 ms in a first mode and 10 ms of chop-stopped at tt (``build/scratch/walk``, extracted OTA core), chop-stopped read 0.564 mV after input-short and -3.463 mV after test-step before the step was stopped first, and 0.768 mV after test-step with it. With the step stopped first, the copies of ia_rrl made once a period and the tee nodes reset to VREF, ``make review-walk`` ran to its end at tt and slow (``build/review/walk``, 10 ms a mode, on commit e8c3f8c): the visits agree within 0.026 mV (normal), 0.283 mV (chop-stopped: -0.411 mV after normal, -0.359 mV after test-step, -0.642 mV after input-short), 0.006 mV (input-short) and 0.002 mV (test-step) at tt, and within 0.008, 0.321, 0.011 and 0.002 mV at slow, inside the 2.5 mV.
    * - R26
      - The start-up measurement passed a dead amplifier, reading settle_ms = 0.250 with an output held at VDD.
      - serious
@@ -181,7 +181,7 @@ The architecture was reviewed before the first circuit was written, by reading i
      - The new benches at 15 s of CPU per simulated ms would have doubled CI's time.
      - serious
      - The ripple row runs the worst equivalent offset of each corner, taken from held operating points, in one chopping transient at cold and at fast, and the runs longer than 20 ms (steady state, walk, long start-up) are make targets.
-     - The guide's table of wall times (simulation time) and the ``.ci/run`` time in the README. The ``spec`` group of the circuit with the loop adds up to about 550 minutes of wall time a core with every core busy, and the band run alone took more than its 60-minute time-out in the first whole run of this circuit, so the band bench now has 60 minutes doubled by ``patience = 2``, and the ``.ci/run`` of commit 07aaa94 took 99 minutes on 8 cores. The 60 minutes are missed (``transient_speed`` in ``signoff/pending``).
+     - The guide's table of wall times (simulation time) and the ``.ci/run`` time in the README. The ``spec`` group of the circuit with the loop adds up to about 550 minutes of wall time a core with every core busy, and the band run alone took more than its 60-minute time-out in the first whole run of this circuit, so the band bench now has 60 minutes doubled by ``patience = 2``, and the ``.ci/run`` of commit 07aaa94 took 99 minutes on 8 cores. The test-step bench now runs its two modes side by side and the planted Cin fault needs no chopping transient; the ``.ci/run`` of commit 0f72c84 took 119.6 minutes on a day when this machine ran each transient about 1.4 times slower than before. The 60 minutes are missed (``transient_speed`` in ``signoff/pending``).
    * - R33
      - A loop gain of 30 dB left 11.1 mV of ripple at fast, and gm3 at gm1/10 in the folding nodes would have moved the diode level by 23 mV.
      - minor
@@ -191,4 +191,4 @@ The architecture was reviewed before the first circuit was written, by reading i
      - At ff, 70 C the test step read 2.90 % (1.08 V) and 2.61 % (1.32 V) low, because the off tee resets leaked.
      - serious
      - The tee resets go to VREF (``doc/failures/tee-reset-leak.md``).
-     - Row ``test_step_crossing``: 0.40 and 0.42 % (``build/scratch/ts-after-x``).
+     - Row ``test_step_crossing``: 0.40 and 0.42 % (``.ci/run`` of commit 0f72c84).

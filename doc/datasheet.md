@@ -152,7 +152,7 @@ After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for 
 
 ![Start-up from EN with a 2.5 mV, 100 Hz input](plots/startup.png)
 
-![Normal mode, then the test step](plots/test_step.png)
+![The test step, in test-step mode from EN](plots/test_step.png)
 
 ![Ten-second ECG record at fast on the model with the loop running, run build/ecg](plots/ecg_record.png)
 
@@ -171,7 +171,7 @@ After EN rises, the logic holds SETTLE for 8 periods of CLK, PARK and SHORT for 
 | 10 | input-short | both inputs at VREF, for the residual offset with chopping |
 | 11 | test-step | a 62.5 Hz square wave of 4 mV peak to peak enters at the amplifier input, so that you can check the gain without an input signal |
 
-In test-step mode the output steps by 100 times 2 VDD Ctest/Cin, where Ctest/Cin = 1/600 (a T network of 1, 4 and 1 units against 100 units). Compare the measured step with 0.4 V at 1.2 V to obtain the gain. The gain obtained this way lies 0.36, 0.23, 0.42 and 0.13 % below the normal-mode gain at tt, slow, fast and cold, and 0.40 and 0.42 % below it at ff, 70 C with 1.08 and 1.32 V (`teststep` bench, runs `build/scratch/ts-after` and `build/scratch/ts-after-x`, schematic with the extracted OTA core). Between test-step visits the tee nodes of the T networks are held at VREF.
+In test-step mode the output steps by 100 times 2 VDD Ctest/Cin, where Ctest/Cin = 1/600 (a T network of 1, 4 and 1 units against 100 units). Compare the measured step with 0.4 V at 1.2 V to obtain the gain. The gain obtained this way lies 0.36, 0.22, 0.42 and 0.13 % below the normal-mode gain at tt, slow, fast and cold, and 0.40 and 0.42 % below it at ff, 70 C with 1.08 and 1.32 V (`teststep` bench, the `.ci/run` of commit 0f72c84, schematic with the extracted OTA core; the step is read in test-step mode from EN, the normal-mode gain in a run of its own). Between test-step visits the tee nodes of the T networks are held at VREF.
 
 ## Limitations
 

@@ -68,7 +68,7 @@ The loop is drawn by `layout/ia_rrl.py` in the same rows, routing channels and M
 | `rtl/bench/` | the logic testbench, its reference model and the reset test |
 | `flow/` | the stock OpenROAD flow of the logic: settings, constraints, the flow script and its report script |
 | `model/` | the Python model (`intcia.py`), its parameter runs and bench (`extract.py`, `bench.py`, `decks/`), the ECG records (`ecg.py`) and the model guide |
-| `benches/` | one ngspice testbench per row, the shared bench environment, and `measure.py` for the transient figures |
+| `benches/` | one ngspice testbench per row, the shared bench environment, `measure.py` for the transient figures, and `teststep.py`, which runs the normal-mode and test-step transients of the test-step row side by side |
 | `signoff/` | the locked limits, the sign-off configuration of the whole circuit, the configurations of the drawn blocks (`ia_ota.toml`, `ia_rrl.toml`) and the pending list |
 | `tests/` | unit tests of the measurements, the model, the logic and flow scripts and the ECG records, and the planted faults in `tests/faults/` |
 | `sizing/gmid.py` | the gm/ID sweeps behind the device sizes |
@@ -80,23 +80,23 @@ The loop is drawn by `layout/ia_rrl.py` in the same rows, routing channels and M
 
 Each chopping transient starts from EN rising and costs about 12 to 17 s of CPU per simulated millisecond. Every CLK edge takes about 425 time points: some 120 at the trip of the clock input, 150 at the end of the non-overlap gap, and 115 at the 1 us step limit until the next edge. Nearly all of that time goes into evaluating the PSP transistor models, and the co-simulated logic and the matrix solver cost little. Looser step settings cut the cost by up to three times at tt, but every one of them stopped at slow, so the benches keep 1 us steps (see the failure note on chopping transients with looser step settings).
 
-Every chopping window opens at 8.75 ms, after ACQUIRE, and each tone is fitted over whole periods, so the chopping benches are long. The table gives the wall time of each run in a `signoff run` of the whole circuit on this 8-core machine, with every core busy (the `spec` group of commit e46720c, from each run's deck to its measurement log, while three other simulations shared the machine).
+Every chopping window opens at 8.75 ms, after ACQUIRE, and each tone is fitted over whole periods, so the chopping benches are long. The table gives the wall time of each run in the `.ci/run` of commit 0f72c84 on a clean clone of this 8-core machine, with every core busy (from each run's first file to its last). That day a chopping transient took about 53 s of wall time per simulated millisecond with eight runs at once (the band run: 97 min for 108.8 ms), against 33 to 41 s in the `spec` group of commit e46720c on the same kind of machine.
 
 | Bench | Simulated time | Wall time of one run | Runs in CI |
 |---|---|---|---|
-| gain | 18.8 ms | 10 to 11 min | 4 corners |
-| band | 108.8 ms | over 60 min (stopped at the time-out of that run), 75 min in a run of its own beside six other simulations | tt |
-| teststep | 42 ms | 28 to 29 min | 4 corners, and fast at 70 C with 1.08 and 1.32 V |
-| startup | 18.8 ms | 12 to 13 min | 4 corners |
-| offset | 9.8 ms | up to 9 min a sample | 20 samples at tt and 20 at slow, and the nominal run at both |
-| supply | 9.8 ms | 7 min | tt |
-| ripple | 14 ms | 7 min | cold and fast |
-| model | 18.8 ms, and its parameter decks | 11 to 12 min | 4 corners |
+| gain | 18.8 ms | 16 to 17 min | 4 corners |
+| band | 108.8 ms | 97 min | tt |
+| teststep | 18.8 ms in normal mode and 22.5 ms in test-step mode, side by side | 19 to 24 min | 4 corners, and fast at 70 C with 1.08 and 1.32 V |
+| startup | 18.8 ms | 17 to 20 min | 4 corners |
+| offset | 9.8 ms | 7 to 9 min a sample | 20 samples at tt and 20 at slow, and the nominal run at both |
+| supply | 9.8 ms | 11 min | tt |
+| ripple | 14 ms | 12 min | cold and fast |
+| model | 18.8 ms, and its parameter decks | 16 to 18 min | 4 corners |
 | loop, bandwidth, noise, devices | AC, `.noise` and operating points | seconds | 4 corners and the crossing |
-| powerdown | 0.5 ms with EN low | under 1 min | 4 corners and fast at 70 C |
-| flow | the stock OpenROAD flow | 2.4 min | once |
+| powerdown | 0.77 ms | under 1 min | 4 corners and fast at 70 C |
+| flow | the stock OpenROAD flow | 2 min | once |
 
-These runs add up to about 550 minutes of wall time a core, so the `spec` group takes at least 70 minutes on 8 cores, and the band run alone needs most of that. The planted faults then rerun the model bench at four corners and the ripple bench at two (about 19 minutes). The `.ci/run` of commit 07aaa94 on a clean clone took 99 minutes on 8 cores (its `spec` group 4544 s and its planted faults 1302 s), against the 60 minutes aimed at, so `transient_speed` stays in `signoff/pending`. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
+signoff starts the runs in the order of the rows, those of the limits file first, so the test-step runs at the crossing of fast process and 70 C start near the end of the `spec` group. The test-step bench therefore runs its normal-mode and test-step transients side by side (`benches/teststep.py`), and takes two cores while it runs. The planted Cin fault is aimed at the held gain row, which needs no chopping transient, so the planted faults rerun only the ripple bench at two corners among the chopping benches. In the `.ci/run` of commit 0f72c84 the `spec` group took 6288 s and the whole run 119.6 minutes (its planted faults 759 s), with each transient about 1.4 times slower than in the `spec` group of commit e46720c, against the 60 minutes aimed at, so `transient_speed` stays in `signoff/pending`. The make targets run as many benches at once as the machine has cores (`CORES` defaults to `nproc`).
 
 ## Simulation settings
 
