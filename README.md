@@ -22,7 +22,7 @@ Intcia is a chopper-stabilised, capacitively coupled instrumentation amplifier (
 
 The table is written by `doc/tables.py` from the `spec/values.csv` of a sign-off run, and gives the worst figure of each row over the corners it names. The datasheet (`doc/datasheet.md`) gives every corner. "Extracted OTA" means the drawn core from its capacitance extraction with the other blocks as transistor-level schematics with estimated wire loads. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis.
 
-<!-- results: written by doc/tables.py from the .ci/run of commit 07aaa94 on a clean clone; do not edit by hand -->
+<!-- results: written by doc/tables.py from the .ci/run of commit 0f72c84 on a clean clone, with the model rows from signoff sim of the model bench on commit 6f1df28 (build/scratch/model-fix); do not edit by hand -->
 | Row | Limit | Worst | Corners run | Source | Status |
 |---|---|---|---|---|---|
 | Closed-loop gain at 100 Hz from the electrode source, choppers running, transistors | 39.6 to 40.4 dB | 39.94 dB at cold | tt, slow, fast, cold | schematic | met |
@@ -30,12 +30,12 @@ The table is written by `doc/tables.py` from the `spec/values.csv` of a sign-off
 | Closed-loop gain at 150 Hz from the electrode source, choppers running, transistors | 39.6 to 40.4 dB | 39.97 dB | tt | schematic | met |
 | Loop phase margin with the choppers held and the 2 pF load, transistors | at least 55 deg | 89.81 deg at fast | tt, slow, fast, cold | schematic | met |
 | -3 dB bandwidth from the electrode source with the choppers held, extracted core | at least 2000 Hz | 4111.7 Hz | slow | schematic | met |
-| Residual input offset with chopping, untrimmed, averaged over whole chopping periods | at most 25 uV | 20.52 uV at slow | tt, slow (20 samples) | schematic | met |
-| Input-referred noise at 4 kHz with the choppers held, an estimate from .noise | at most 100 nV/rtHz | 70.80 nV/rtHz at slow | tt, slow, fast, cold | schematic | met |
-| Gain from the on-chip test step against the normal-mode gain, transistors | at most 2 % | 0.4281 % at fast | tt, slow, fast, cold | schematic | met |
+| Residual input offset with chopping, untrimmed, averaged over whole chopping periods | at most 25 uV | 20.28 uV at slow | tt, slow (20 samples) | schematic | met |
+| Input-referred noise at 4 kHz with the choppers held, an estimate from .noise | at most 100 nV/rtHz | 70.81 nV/rtHz at slow | tt, slow, fast, cold | schematic | met |
+| Gain from the on-chip test step against the normal-mode gain, transistors | at most 2 % | 0.4196 % at fast | tt, slow, fast, cold | schematic | met |
 | Supply current averaged over whole chopping periods, choppers running | at most 9 uA | 4.413 uA | tt | schematic | met |
 | Enable to the output's per-period mean staying within 10 mV of its final value | at most 10 ms | 3 ms at tt | tt, slow, fast, cold | schematic | met |
-| Model against transistors on the gain at 100 Hz | at most 0.2 dB | 0.02278 dB at cold | tt, slow, fast, cold | model and extracted | met |
+| Model against transistors on the gain at 100 Hz | at most 0.2 dB | 0.02288 dB at cold | tt, slow, fast, cold | model and extracted | met |
 | Lowest model gain from 10 to 150 Hz | at least 39.6 dB | 39.91 dB at slow | tt, slow, fast, cold | model | met |
 | Highest model gain from 10 to 150 Hz | at most 40.4 dB | 39.98 dB at fast | tt, slow, fast, cold | model | met |
 | Input noise from 0.5 to 150 Hz with the electrode model, on the model | at most 1 uVrms | 1.014 uVrms at slow | tt, slow, fast, cold | model | missed (stretch row) |
@@ -44,20 +44,23 @@ The table is written by `doc/tables.py` from the `spec/values.csv` of a sign-off
 | Worst setup slack at the slow corner with a 5% derate, routed | at least 0 ns | 224999.1 ns | tt | routed logic | met |
 | Worst hold slack at the fast corner with a 5% derate, routed | at least 0 ns | 0.0845 ns | tt | routed logic | met |
 | Routing and antenna violations of the routed logic | at most 0  | 0 | tt | routed logic | met |
-| Residual input offset of the offset bench without mismatch | at most 25 uV | 7.44 uV at tt | tt, slow | schematic | met |
+| Gain from the on-chip test step against the normal-mode gain at fast process and 70 C, at 1.08 and 1.32 V | at most 2 % | 0.4037 % | fast | schematic | met |
+| Gain from the on-chip test step against the normal-mode gain at fast process and 70 C, at 1.08 and 1.32 V | at most 2 % | 0.4179 % | fast | schematic | met |
+| Steady chopper ripple at OUT, peak about the period mean, with the worst equivalent offset in series with the OTA input and the ripple-reduction loop running | at most 10 mV | 3.74 mV at cold | fast, cold | schematic | met |
+| Closed-loop gain at 100 Hz from the electrode source with the choppers held, transistors | 39.6 to 40.4 dB | 39.96 dB at fast | tt, slow, fast, cold | schematic | met |
+| Residual input offset of the offset bench without mismatch | at most 25 uV | 7.49 uV at tt | tt, slow | schematic | met |
 | Smallest saturation margin, Vds minus Vdsat, of the tail, pair, folding sinks, NMOS and PMOS cascodes and mirror, choppers held | at least 50 mV | 50.25 mV at cold | tt, slow, fast, cold | schematic | met |
 | Smallest saturation margin of the first stage at fast process, 1.08 V and 70 C | at least 50 mV | 50.22 mV | fast | schematic | met |
 | Loop phase margin with the choppers held and the 2 pF load at fast process, 1.08 V and 70 C | at least 55 deg | 90.24 deg | fast | schematic | met |
-| Input noise density at 4 kHz with the choppers held at fast process, 1.08 V and 70 C, an estimate from .noise | at most 100 nV/rtHz | 81.52 nV/rtHz | fast | schematic | met |
-| Supply current with EN low, averaged over two whole clock periods | -1 to 50 nA | -0.2283 nA at cold | tt, slow, fast, cold | schematic | met |
-| Supply current with EN low at fast process, 1.32 V and 70 C, averaged over two whole clock periods | -1 to 50 nA | 43.18 nA | fast | schematic | met |
-| Steady chopper ripple at OUT, peak about the period mean, with the worst equivalent offset in series with the OTA input and the ripple-reduction loop running | at most 10 mV | 3.691 mV at cold | fast, cold | schematic | met |
+| Input noise density at 4 kHz with the choppers held at fast process, 1.08 V and 70 C, an estimate from .noise | at most 100 nV/rtHz | 81.51 nV/rtHz | fast | schematic | met |
+| Supply current with EN low, averaged over two whole clock periods | -1 to 50 nA | -0.2284 nA at cold | tt, slow, fast, cold | schematic | met |
+| Supply current with EN low at fast process, 1.32 V and 70 C, averaged over two whole clock periods | -1 to 50 nA | 43.17 nA | fast | schematic | met |
 | Unity-gain frequency into Cc with the choppers held and a 2 pF load, extracted core | at least 0.3 MHz | 0.7015 MHz at fast | tt, slow, fast, cold | extracted | met |
 | Largest difference between the couplings of PI, PIB, pi_n, pib_n to fold_p and fold_n, and of OUT to VGP and VGN | at most 20 % | 1.28 % | tt | extracted | met |
 | Difference of the DC currents into FOLDP and FOLDN at zero correction, extracted loop | at most 2 nA | 0.0009979 nA at cold | tt, slow, fast, cold | extracted | met |
 <!-- end of results -->
 
-Every row of that run is met except the model's noise stretch row. The residual offset row reads 20.52 uV at slow and 18.96 uV at tt over 20 mismatch samples each, with the copies of the ripple-reduction loop made once a period; replayed to 45 ms, the two worst slow samples keep their window figures within 0.24 uV, while the worst tt sample drifts from 18.96 to 21.66 uV (datasheet, "Residual offset in the steady state"). The planted Cin fault was caught at tt and fast only, because its model runs at cold and slow stopped at a CLK edge (design review, R18); that run ended SIGNOFF FAIL on the faults check alone, before the item was listed in `signoff/pending`.
+In that run every row of the specification was met at every corner it names except the two model rows, and the four planted faults were caught; it ended SIGNOFF FAIL on those rows. The model's network deck read the Ctest tee's unit as part of Cfb once the tee nodes were held at VREF (Cfb 150 fF, model gain 36.4 dB); with the deck mended (commit 6f1df28) the model bench at the four corners meets its rows (agreement 0.023 dB worst, band 39.91 to 39.98 dB), and those are the model rows of the table. The commit with that mend was not run through a whole `.ci/run`. The model's noise stretch row is missed at slow (1.014 uVrms). The residual offset row reads 20.28 uV at slow and 17.81 uV at tt over 20 mismatch samples each; on the circuit before the tee nodes were held at VREF (20.52 uV at slow), replays to 45 ms kept the two worst slow samples within 0.24 uV of their window figures, while the worst tt sample drifted from 18.96 to 21.66 uV (datasheet, "Residual offset in the steady state"); the replays were not repeated on this circuit.
 
 The project needs the `signoff` command, which runs every bench at its corners and judges each row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its best figure and reason, and `make test` prints that list at its end. The design review (`doc/design_review.rst`) names the runs kept out of CI and what they found.
 

@@ -33,7 +33,7 @@ The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 70 C, resistors and capa
 
 Every row of the specification, and every row that the project adds, is listed below with its limit and its worst figure at each corner that the row names. The table is written by `doc/tables.py` from the values of the sign-off run named above it. The source column says what was simulated. "Extracted OTA" means the drawn OTA core from its capacitance extraction with the other blocks as transistor-level schematics with estimated wire loads. "Model" means the Python model in `model/intcia.py` with parameters from block runs at the same corner. Offsets are untrimmed. Noise is an estimate from `.noise` with the choppers held, because ngspice has no periodic noise analysis. A row at a crossing of the ranges carries its supply and temperature in its name.
 
-<!-- results: written by doc/tables.py from the .ci/run of commit 07aaa94 on a clean clone; do not edit by hand -->
+<!-- results: written by doc/tables.py from the .ci/run of commit 0f72c84 on a clean clone, with the model rows from signoff sim of the model bench on commit 6f1df28 (build/scratch/model-fix); do not edit by hand -->
 | Row | Limit | tt | slow | fast | cold | Source |
 |---|---|---|---|---|---|---|
 | Closed-loop gain at 100 Hz from the electrode source, choppers running, transistors (dB) | 39.6 to 40.4 | 39.96 | 39.95 | 39.97 | 39.94 | schematic |
@@ -41,12 +41,12 @@ Every row of the specification, and every row that the project adds, is listed b
 | Closed-loop gain at 150 Hz from the electrode source, choppers running, transistors (dB) | 39.6 to 40.4 | 39.97 |  |  |  | schematic |
 | Loop phase margin with the choppers held and the 2 pF load, transistors (deg) | at least 55 | 90.41 | 92.85 | 89.81 | 95.30 | schematic |
 | -3 dB bandwidth from the electrode source with the choppers held, extracted core (Hz) | at least 2000 |  | 4111.7 |  |  | schematic |
-| Residual input offset with chopping, untrimmed, averaged over whole chopping periods (uV) | at most 25 | 18.96 | 20.52 |  |  | schematic |
-| Input-referred noise at 4 kHz with the choppers held, an estimate from .noise (nV/rtHz) | at most 100 | 64.73 | 70.80 | 68.01 | 61.47 | schematic |
-| Gain from the on-chip test step against the normal-mode gain, transistors (%) | at most 2 | 0.3603 | 0.2285 | 0.4281 | 0.1377 | schematic |
+| Residual input offset with chopping, untrimmed, averaged over whole chopping periods (uV) | at most 25 | 17.81 | 20.28 |  |  | schematic |
+| Input-referred noise at 4 kHz with the choppers held, an estimate from .noise (nV/rtHz) | at most 100 | 64.73 | 70.81 | 68.01 | 61.49 | schematic |
+| Gain from the on-chip test step against the normal-mode gain, transistors (%) | at most 2 | 0.357 | 0.2248 | 0.4196 | 0.1337 | schematic |
 | Supply current averaged over whole chopping periods, choppers running (uA) | at most 9 | 4.413 |  |  |  | schematic |
 | Enable to the output's per-period mean staying within 10 mV of its final value (ms) | at most 10 | 3 | 3 | 2.75 | 3 | schematic |
-| Model against transistors on the gain at 100 Hz (dB) | at most 0.2 | 0.008312 | 0.01728 | 0.005329 | 0.02278 | model and extracted |
+| Model against transistors on the gain at 100 Hz (dB) | at most 0.2 | 0.008312 | 0.01728 | 0.005329 | 0.02288 | model and extracted |
 | Lowest model gain from 10 to 150 Hz (dB) | at least 39.6 | 39.92 | 39.91 | 39.93 | 39.91 | model |
 | Highest model gain from 10 to 150 Hz (dB) | at most 40.4 | 39.98 | 39.97 | 39.98 | 39.97 | model |
 | Input noise from 0.5 to 150 Hz with the electrode model, on the model (uVrms) | at most 1 | 0.9184 | 1.014 | 0.8944 | 0.8143 | model |
@@ -55,14 +55,17 @@ Every row of the specification, and every row that the project adds, is listed b
 | Worst setup slack at the slow corner with a 5% derate, routed (ns) | at least 0 | 224999.1 |  |  |  | routed logic |
 | Worst hold slack at the fast corner with a 5% derate, routed (ns) | at least 0 | 0.0845 |  |  |  | routed logic |
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  |  |  | routed logic |
-| Residual input offset of the offset bench without mismatch (uV) | at most 25 | 7.44 | 6.738 |  |  | schematic |
+| Gain from the on-chip test step against the normal-mode gain at fast process and 70 C, at 1.08 and 1.32 V (%) | at most 2 |  |  | 0.4037 |  | schematic |
+| Gain from the on-chip test step against the normal-mode gain at fast process and 70 C, at 1.08 and 1.32 V (%) | at most 2 |  |  | 0.4179 |  | schematic |
+| Steady chopper ripple at OUT, peak about the period mean, with the worst equivalent offset in series with the OTA input and the ripple-reduction loop running (mV) | at most 10 |  |  | 2.37 | 3.74 | schematic |
+| Closed-loop gain at 100 Hz from the electrode source with the choppers held, transistors (dB) | 39.6 to 40.4 | 39.98 | 39.98 | 39.96 | 39.99 | schematic |
+| Residual input offset of the offset bench without mismatch (uV) | at most 25 | 7.49 | 6.745 |  |  | schematic |
 | Smallest saturation margin, Vds minus Vdsat, of the tail, pair, folding sinks, NMOS and PMOS cascodes and mirror, choppers held (mV) | at least 50 | 52.29 | 51.14 | 55.04 | 50.25 | schematic |
 | Smallest saturation margin of the first stage at fast process, 1.08 V and 70 C (mV) | at least 50 |  |  | 50.22 |  | schematic |
 | Loop phase margin with the choppers held and the 2 pF load at fast process, 1.08 V and 70 C (deg) | at least 55 |  |  | 90.24 |  | schematic |
-| Input noise density at 4 kHz with the choppers held at fast process, 1.08 V and 70 C, an estimate from .noise (nV/rtHz) | at most 100 |  |  | 81.52 |  | schematic |
-| Supply current with EN low, averaged over two whole clock periods (nA) | -1 to 50 | 1.936 | 0.9224 | 6.804 | -0.2283 | schematic |
-| Supply current with EN low at fast process, 1.32 V and 70 C, averaged over two whole clock periods (nA) | -1 to 50 |  |  | 43.18 |  | schematic |
-| Steady chopper ripple at OUT, peak about the period mean, with the worst equivalent offset in series with the OTA input and the ripple-reduction loop running (mV) | at most 10 |  |  | 2.345 | 3.691 | schematic |
+| Input noise density at 4 kHz with the choppers held at fast process, 1.08 V and 70 C, an estimate from .noise (nV/rtHz) | at most 100 |  |  | 81.51 |  | schematic |
+| Supply current with EN low, averaged over two whole clock periods (nA) | -1 to 50 | 1.934 | 0.922 | 6.795 | -0.2284 | schematic |
+| Supply current with EN low at fast process, 1.32 V and 70 C, averaged over two whole clock periods (nA) | -1 to 50 |  |  | 43.17 |  | schematic |
 | Unity-gain frequency into Cc with the choppers held and a 2 pF load, extracted core (MHz) | at least 0.3 | 0.7821 | 1.055 | 0.7015 | 1.431 | extracted |
 | Largest difference between the couplings of PI, PIB, pi_n, pib_n to fold_p and fold_n, and of OUT to VGP and VGN (%) | at most 20 | 1.28 |  |  |  | extracted |
 | Difference of the DC currents into FOLDP and FOLDN at zero correction, extracted loop (nA) | at most 2 | 1.598e-07 | 3.29e-07 | 3.149e-07 | 0.0009979 | extracted |
@@ -84,7 +87,7 @@ The input impedance is that of the chopped Cin, about 1/(4 fchop Cin) for each s
 
 ## Residual offset in the steady state
 
-The offset row is read over four chopping periods from 8.75 ms, after ACQUIRE. Replayed to 45 ms (`review/steady.py`, run `build/review/steady_slow`, schematic blocks with the extracted OTA core), the two worst slow samples of a single offset run (`build/me/offset3`, 20.52 uV worst of 20) read 20.52 and 15.89 uV in that window and 20.49 and 15.66 uV from 42 ms. The three worst tt samples (`build/me/offset3tt`, replays `build/review/steady_tt`) read 18.96, 16.52 and 14.35 uV in the window and 21.66, 15.93 and 13.04 uV from 42 ms, so the worst tt sample still drifts by 2.7 uV after the window. The plot shows the worst slow sample, each point the mean of one chopping period divided by the gain of 100. `make steady-plot` draws it again from a replay folder.
+The offset row is read over four chopping periods from 8.75 ms, after ACQUIRE; in the `.ci/run` of commit 0f72c84 it reads 20.28 uV at slow and 17.81 uV at tt, worst of 20 samples each. The replays below were made on the circuit before the Ctest tee nodes were held at VREF, and were not repeated on this circuit. Replayed to 45 ms (`review/steady.py`, run `build/review/steady_slow`, schematic blocks with the extracted OTA core), the two worst slow samples of a single offset run (`build/me/offset3`, 20.52 uV worst of 20) read 20.52 and 15.89 uV in that window and 20.49 and 15.66 uV from 42 ms. The three worst tt samples (`build/me/offset3tt`, replays `build/review/steady_tt`) read 18.96, 16.52 and 14.35 uV in the window and 21.66, 15.93 and 13.04 uV from 42 ms, so the worst tt sample still drifts by 2.7 uV after the window. The plot shows the worst slow sample, each point the mean of one chopping period divided by the gain of 100. `make steady-plot` draws it again from a replay folder.
 
 ![Input offset of the worst slow sample, period by period, from EN to 45 ms](plots/offset_steady.png)
 
