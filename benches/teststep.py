@@ -12,13 +12,12 @@ longer takes 22.5 ms, so the bench takes two cores while it runs.
 import argparse
 import concurrent.futures
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import extract  # noqa: E402
-from model.extract import ROOT, ExtractError  # noqa: E402
+from model.extract import ROOT  # noqa: E402
 
 # Both gains over 40 chopping periods from 8.75 ms, after ACQUIRE
 MEASURE = ["teststep", "--file", "wave.dat", "--normal", os.path.join("normal", "wave.dat"),
@@ -43,20 +42,17 @@ def main(argv=None):
     os.makedirs(normal, exist_ok=True)
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(run, "gain.sp", header, netlist, normal, args.minutes),
-                pool.submit(run, "teststep.sp", header, netlist, folder, args.minutes)]
-        errors = [run.exception() for run in runs]
-    failed = [error for error in errors if error is not None]
+        futures = [pool.submit(run, "gain.sp", header, netlist, normal, args.minutes),
+                   pool.submit(run, "teststep.sp", header, netlist, folder, args.minutes)]
+        failed = [future.exception() for future in futures if future.exception() is not None]
     for error in failed:
         print(f"teststep bench: {error}", file=sys.stderr)
     if failed:
         return 1
 
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py")] + MEASURE,
-                            cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=folder))
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    return result.returncode
+    printed, code = extract.run_measure(MEASURE, folder)
+    sys.stdout.write(printed)
+    return code
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 
 import numpy
@@ -57,12 +56,10 @@ def gain_deck(header, netlist, folder):
 def transistor_gain(header, netlist, folder, minutes):
     extract.run_ngspice(gain_deck(header, netlist, folder), "gain", folder, minutes)
     print("measuring the transistor gain", file=sys.stderr, flush=True)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py")] + MEASURE,
-                            cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=folder))
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        raise ExtractError(f"benches/measure.py gain exited with {result.returncode}")
-    return extract.echoed(result.stdout, "gain_db")
+    printed, code = extract.run_measure(MEASURE, folder)
+    if code != 0:
+        raise ExtractError(f"benches/measure.py gain exited with {code}")
+    return extract.echoed(printed, "gain_db")
 
 
 def report(params, transistor_db):

@@ -89,6 +89,14 @@ def whole_circuit_deck(bench, header, netlist, folder):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def run_measure(arguments, folder):
+    """benches/measure.py on the records of a run folder; its printed figures and its exit code."""
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py")] + arguments,
+                            cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=folder))
+    sys.stderr.write(result.stderr)
+    return result.stdout, result.returncode
+
+
 # Parsing
 
 def echoed(log, name, count=1):

@@ -84,7 +84,7 @@ The model figures come from block runs on the schematic with the extracted OTA, 
 
 Each corner was run with `signoff sim -j 1 signoff/intcia.toml model --corner C` and took about 4 minutes on one core, most of it in the chopping transient. The stretch noise row is missed at slow (1.046 uVrms against 1.0), where the pseudo-resistors and the input pair give the most noise. The kit's pseudo-resistor chains make about twice the thermal noise current of their conductance (13.9 against 7.2 fA/rtHz at slow), and the model takes the simulated current.
 
-The planted fault `tests/faults/cin_row_missing.patch` leaves ten units out of the Cin array on the VGN side. With it the model reads 39.485 dB as its lowest band gain at tt, against the transistors' 39.511 dB at 100 Hz, so the model's band row fails while the agreement still holds. The sign-off plants this fault against the held gain row instead (the 100 Hz gain of the bandwidth bench), which sees the same capacitor ratio in a run of seconds, where the model bench needs its chopping transient at every corner.
+The planted fault `tests/faults/cin_row_missing.patch` leaves ten units out of the Cin array on the VGN side. With it the model reads 39.485 dB as its lowest band gain at tt, against the transistors' 39.511 dB at 100 Hz, so the model's band row fails while the agreement still holds. The sign-off plants this fault against the held gain row instead (the 100 Hz gain of the loop bench with the choppers held), which sees the same capacitor ratio in a run of seconds, where the model bench needs its chopping transient at every corner.
 
 The residual offset from the folding-node charge alone is far below the 1.33 uV that the offset bench reads at tt without mismatch, so that charge is not the main path of the residual at the present sizing.
 

@@ -13,4 +13,4 @@ None for the hazard. With the copies of ia_rrl made once a period (`doc/failures
 In the `.ci/run` of commit 07aaa94, with the copies of ia_rrl made once a period, every row of the specification was met at every corner, the test-step bench included, but the copy of the project with the planted Cin fault (`tests/faults/cin_row_missing.patch`) stopped in the model bench's gain transient with "Timestep too small" at cold (14.02 ms, "trouble with node iref") and at slow (16.27 ms), both CLK edges. tt and fast read 39.491 and 39.483 dB for the lowest model gain, below the 39.6 dB of the row, so the fault was caught there, but the fault check counts a run without a value as no catch. The same patch was caught at all four corners in the `.ci/run` of commit 48ef44c. The item stands in `signoff/pending` with these figures. Three circuits in a row have now moved this stop from one chopping transient to another, so the hazard, not a case of it, needs a cure; none is found yet.
 
 ## The Cin fault moved to a held row
-The planted Cin fault is now aimed at the held gain row, the 100 Hz gain of the bandwidth bench at every corner, which needs no chopping transient. With the patch that row read 39.523, 39.508, 39.514 and 39.523 dB at tt, slow, fast and cold, against 39.964 to 39.991 dB without it, so the fault no longer depends on a chopping transient running through. The hazard itself is not cured, and any chopping bench can still stop at a CLK edge.
+The planted Cin fault is now aimed at the held gain row, the 100 Hz gain with the choppers held at every corner, which needs no chopping transient and is printed by every held bench. With the patch the bandwidth bench read 39.523, 39.508, 39.514 and 39.523 dB at tt, slow, fast and cold, against 39.964 to 39.991 dB without it, so the fault no longer depends on a chopping transient running through. The row reads the figure from the loop bench, which runs at every corner anyway; with the patch its runs read the same 39.508 to 39.523 dB (`signoff sim` of the loop bench on a scratch copy with the patch). The hazard itself is not cured, and any chopping bench can still stop at a CLK edge.
