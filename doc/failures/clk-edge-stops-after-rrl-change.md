@@ -14,3 +14,6 @@ In the `.ci/run` of commit 07aaa94, with the copies of ia_rrl made once a period
 
 ## The Cin fault moved to a held row
 The planted Cin fault is now aimed at the held gain row, the 100 Hz gain with the choppers held at every corner, which needs no chopping transient and is printed by every held bench. With the patch the bandwidth bench read 39.523, 39.508, 39.514 and 39.523 dB at tt, slow, fast and cold, against 39.964 to 39.991 dB without it, so the fault no longer depends on a chopping transient running through. The row reads the figure from the loop bench, which runs at every corner anyway; with the patch its runs read the same 39.508 to 39.523 dB (`signoff sim` of the loop bench on a scratch copy with the patch). The hazard itself is not cured, and any chopping bench can still stop at a CLK edge.
+
+## Recurrence in the split test-step bench
+When the test-step bench was split into a normal-mode run and a test-step run from EN, the first form of the test-step deck kept the 2.5 mV, 100 Hz electrode signal of the old deck. Its run at cold stopped with "Timestep too small" at 11.27 ms, a rising CLK edge, while tt, slow, fast and the two runs at fast, 70 C went on. In test-step mode the input is held at VREF and the signal reaches nothing that the step is read from, so the deck now runs with no electrode signal, as the measurement behind the test-step rows at fast process and 70 C was made; with it every one of the six runs went through (`build/scratch/ts-split`, `ts-split-x`, and the `.ci/run` of commit 0f72c84). This moved the stop, it did not cure it.
